@@ -1,0 +1,165 @@
+"""Hold and write margins of a cell from the transfer curves of its two half-cells.
+
+Both measurements follow the maximum-square method of Hu et al., "Static Noise
+Margin of Ultrathin-Body SOI Subthreshold SRAM Cells: An Assessment Based on
+Analytical Solutions of Poisson's Equation" (section II.B). The butterfly is
+drawn in the plane of the two storage nodes and rotated by 45 degrees, so the
+diagonal of every square between the curves lies on a line of the new frame.
+"""
+
+import numpy as np
+
+ROOT2 = np.sqrt(2.0)
+
+# a sweep must start and end within this share of vdd from the rails
+SPAN_TOLERANCE = 0.01
+
+# an output may rise this much between sweep points and still count as falling
+RISE_TOLERANCE = 1e-3
+
+MINIMUM_POINTS = 20
+
+GRID_POINTS = 4001
+
+GRID_PAD = 0.01
+
+
+def _curve(curve, vdd, name):
+    data = np.asarray(curve, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise ValueError(f"{name}: expected an array of (vin, vout) pairs, got shape {data.shape}")
+    if data.shape[0] < MINIMUM_POINTS:
+        raise ValueError(f"{name}: {data.shape[0]} points, at least {MINIMUM_POINTS} are needed")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{name}: the sweep holds NaN or infinite values")
+
+    vin, vout = data[:, 0], data[:, 1]
+    if vin[0] > vin[-1]:
+        vin, vout = vin[::-1], vout[::-1]
+    if np.any(np.diff(vin) <= 0):
+        raise ValueError(f"{name}: the input voltage is not monotonic")
+    if vin[0] > SPAN_TOLERANCE * vdd or vin[-1] < (1 - SPAN_TOLERANCE) * vdd:
+        raise ValueError(f"{name}: the sweep runs from {vin[0]:.4g} to {vin[-1]:.4g} V, not 0 to {vdd:.4g} V")
+    if np.any(np.diff(vout) > RISE_TOLERANCE * vdd):
+        raise ValueError(f"{name}: the output rises along the sweep, so it is no inverter curve")
+    if vout.min() < -0.5 * vdd or vout.max() > 1.5 * vdd:
+        raise ValueError(f"{name}: the output leaves the range -vdd/2 to 1.5 vdd")
+    return vin, vout
+
+
+def _supply(curve1, curve2, vdd):
+    if vdd is None:
+        vdd = max(np.max(np.asarray(curve1, dtype=float)[:, 0]),
+                  np.max(np.asarray(curve2, dtype=float)[:, 0]))
+    vdd = float(vdd)
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"supply of {vdd} V")
+    return vdd
+
+
+def _along_diagonal(u, v, s_grid):
+    # u and v must move in opposite directions, so s is monotonic along the curve
+    s = (v - u) / ROOT2
+    t = (u + v) / ROOT2
+    if s[0] > s[-1]:
+        s, t = s[::-1], t[::-1]
+    if np.any(np.diff(s) <= 0):
+        raise ValueError("a curve folds back in the rotated frame")
+    return np.interp(s_grid, s, t)
+
+
+def _rotated_gap(curve_u, curve_v, vdd):
+    """Gap along the diagonal between the two curves, against the offset s.
+
+    curve_u gives u = f(v) and curve_v gives v = g(u), in the plane (u, v) of
+    the two storage nodes. Each curve is extended flat beyond the sweep, so
+    the stable points near the corners lie inside the grid.
+    """
+    vin_u, vout_u = curve_u
+    vin_v, vout_v = curve_v
+    reach = 2 * vdd
+
+    u1 = np.concatenate(([vout_u[0]], vout_u, [vout_u[-1]]))
+    v1 = np.concatenate(([vin_u[0] - reach], vin_u, [vin_u[-1] + reach]))
+    u2 = np.concatenate(([vin_v[0] - reach], vin_v, [vin_v[-1] + reach]))
+    v2 = np.concatenate(([vout_v[0]], vout_v, [vout_v[-1]]))
+
+    # the grid just covers the stable points, which may sit a little past the rails
+    pad = GRID_PAD * vdd
+    s_low = (min(vin_u[0], vout_v.min()) - max(vout_u.max(), vin_v[-1]) - pad) / ROOT2
+    s_high = (max(vin_u[-1], vout_v.max()) - min(vout_u.min(), vin_v[0]) + pad) / ROOT2
+    s_grid = np.linspace(s_low, s_high, GRID_POINTS)
+    gap = _along_diagonal(u1, v1, s_grid) - _along_diagonal(u2, v2, s_grid)
+    return s_grid, gap
+
+
+def _crossings(gap):
+    sign = np.sign(gap)
+    # a sample exactly on zero takes the sign of the one before it
+    for index in range(1, len(sign)):
+        if sign[index] == 0:
+            sign[index] = sign[index - 1]
+    return np.flatnonzero(sign[1:] * sign[:-1] < 0) + 1, sign
+
+
+def hold_margin(curve1, curve2, vdd=None):
+    """Side in volts of the largest square in the smaller butterfly lobe.
+
+    curve1 and curve2 are arrays of (vin, vout) over a sweep of 0 to vdd, one
+    for each half-cell. A cell with a single stable point gives minus the side
+    of the smallest square between the curves where its lost lobe was.
+    """
+    vdd = _supply(curve1, curve2, vdd)
+    first = _curve(curve1, vdd, "curve1")
+    second = _curve(curve2, vdd, "curve2")
+    s_grid, gap = _rotated_gap(first, second, vdd)
+    edges, sign = _crossings(gap)
+
+    lobes = {1.0: 0.0, -1.0: 0.0}
+    for start, stop in zip(edges[:-1], edges[1:]):
+        lobe_sign = sign[start]
+        lobes[lobe_sign] = max(lobes[lobe_sign], np.max(np.abs(gap[start:stop])))
+    if lobes[1.0] > 0 and lobes[-1.0] > 0:
+        return min(lobes.values()) / ROOT2
+
+    # monostable: the dip on the long side of the one remaining lobe
+    middle = len(gap) // 2
+    if len(edges) and edges[0] > middle:
+        return -_smallest_gap(gap[:edges[0]][::-1]) / ROOT2
+    start = edges[0] if len(edges) else 0
+    return -_smallest_gap(gap[start:]) / ROOT2
+
+
+def _smallest_gap(gap):
+    # gap runs away from a crossing: past the lobe's peak, the narrowest point
+    magnitude = np.abs(gap)
+    peak = int(np.argmax(magnitude))
+    return float(np.min(magnitude[peak:]))
+
+
+def write_margin(curve_low, curve_high, vdd=None):
+    """Signed write margin in volts from the write-mode curves.
+
+    curve_low is the half-cell whose bitline is driven low, so its output is
+    being written to 0. curve_high is the other half-cell. With one crossing
+    left, the result is the side of the smallest square between the curves
+    (positive). If the old state survives, it is minus the side of the
+    largest square in its lobe.
+    """
+    vdd = _supply(curve_low, curve_high, vdd)
+    low = _curve(curve_low, vdd, "curve_low")
+    high = _curve(curve_high, vdd, "curve_high")
+
+    # u is the written node, so the new state sits at u = 0, v = vdd (largest s)
+    s_grid, gap = _rotated_gap(low, high, vdd)
+    edges, sign = _crossings(gap)
+    if not len(edges):
+        raise ValueError("the write-mode curves never cross")
+
+    new_state = edges[-1]
+    new_sign = sign[new_state - 1]
+    old_side = gap[:new_state]
+    old_lobe = sign[:new_state] == -new_sign
+    if np.any(old_lobe):
+        return -float(np.max(np.abs(old_side[old_lobe]))) / ROOT2
+    return _smallest_gap(old_side[::-1]) / ROOT2
