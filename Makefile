@@ -1,5 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# five whole-macro runs of 3.4 GB each fit in 24 GB
+JOBS ?= 5
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all seq netlist tables sim unit test clean
@@ -8,9 +10,11 @@ all: seq
 
 seq: build/seq/seq.sp
 
+# the Yosys script reads the kit's Liberty through a link, because it cannot expand PDK_ROOT
 build/seq/seq.sp: rtl/seq.sv scripts/seq.ys scripts/seq_spice.py
 	mkdir -p build/seq
-	TMPDIR=/tmp yosys -q -s scripts/seq.ys -l build/seq/yosys.log
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/seq/hd.lib
+	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s scripts/seq.ys
 	$(PYTHON) scripts/seq_spice.py build/seq/seq.json $@
 
 netlist:
@@ -29,7 +33,7 @@ unit:
 test: seq unit
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit $$?; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit $$?; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 

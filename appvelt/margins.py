@@ -14,8 +14,9 @@ ROOT2 = np.sqrt(2.0)
 # a sweep must start and end within this share of vdd from the rails
 SPAN_TOLERANCE = 0.01
 
-# an output may rise this much between sweep points and still count as falling
-RISE_TOLERANCE = 1e-3
+# a written node below ground rises a little where the pull-down conducts backwards,
+# and any slope under 1 keeps the curve single-valued in the rotated frame
+MAXIMUM_RISE = 0.5
 
 MINIMUM_POINTS = 20
 
@@ -40,7 +41,7 @@ def _curve(curve, vdd, name):
         raise ValueError(f"{name}: the input voltage is not monotonic")
     if vin[0] > SPAN_TOLERANCE * vdd or vin[-1] < (1 - SPAN_TOLERANCE) * vdd:
         raise ValueError(f"{name}: the sweep runs from {vin[0]:.4g} to {vin[-1]:.4g} V, not 0 to {vdd:.4g} V")
-    if np.any(np.diff(vout) > RISE_TOLERANCE * vdd):
+    if np.any(np.diff(vout) > MAXIMUM_RISE * np.diff(vin)):
         raise ValueError(f"{name}: the output rises along the sweep, so it is no inverter curve")
     if vout.min() < -0.5 * vdd or vout.max() > 1.5 * vdd:
         raise ValueError(f"{name}: the output leaves the range -vdd/2 to 1.5 vdd")
@@ -84,10 +85,10 @@ def _rotated_gap(curve_u, curve_v, vdd):
     u2 = np.concatenate(([vin_v[0] - reach], vin_v, [vin_v[-1] + reach]))
     v2 = np.concatenate(([vout_v[0]], vout_v, [vout_v[-1]]))
 
-    # the grid just covers the stable points, which may sit a little past the rails
+    # the grid spans what either curve reaches, so a crossing on one curve's extension is kept
     pad = GRID_PAD * vdd
-    s_low = (min(vin_u[0], vout_v.min()) - max(vout_u.max(), vin_v[-1]) - pad) / ROOT2
-    s_high = (max(vin_u[-1], vout_v.max()) - min(vout_u.min(), vin_v[0]) + pad) / ROOT2
+    s_low = min(vin_u[0] - vout_u[0], vout_v[-1] - vin_v[-1]) / ROOT2 - pad
+    s_high = max(vin_u[-1] - vout_u[-1], vout_v[0] - vin_v[0]) / ROOT2 + pad
     s_grid = np.linspace(s_low, s_high, GRID_POINTS)
     gap = _along_diagonal(u1, v1, s_grid) - _along_diagonal(u2, v2, s_grid)
     return s_grid, gap
@@ -119,22 +120,8 @@ def hold_margin(curve1, curve2, vdd=None):
     for start, stop in zip(edges[:-1], edges[1:]):
         lobe_sign = sign[start]
         lobes[lobe_sign] = max(lobes[lobe_sign], np.max(np.abs(gap[start:stop])))
-    if lobes[1.0] > 0 and lobes[-1.0] > 0:
-        return min(lobes.values()) / ROOT2
-
-    # monostable: the dip on the long side of the one remaining lobe
-    middle = len(gap) // 2
-    if len(edges) and edges[0] > middle:
-        return -_smallest_gap(gap[:edges[0]][::-1]) / ROOT2
-    start = edges[0] if len(edges) else 0
-    return -_smallest_gap(gap[start:]) / ROOT2
-
-
-def _smallest_gap(gap):
-    # gap runs away from a crossing: past the lobe's peak, the narrowest point
-    magnitude = np.abs(gap)
-    peak = int(np.argmax(magnitude))
-    return float(np.min(magnitude[peak:]))
+    # a cell with one stable point has lost a lobe, and the lost lobe holds no square
+    return min(lobes.values()) / ROOT2
 
 
 def write_margin(curve_low, curve_high, vdd=None):
@@ -142,9 +129,9 @@ def write_margin(curve_low, curve_high, vdd=None):
 
     curve_low is the half-cell whose bitline is driven low, so its output is
     being written to 0. curve_high is the other half-cell. With one crossing
-    left, the result is the side of the smallest square between the curves
-    (positive). If the old state survives, it is minus the side of the
-    largest square in its lobe.
+    left, the result is the side of the smallest square between the curves on
+    the old state's side of the diagonal (positive). If the old state
+    survives, it is minus the side of the largest square in its lobe.
     """
     vdd = _supply(curve_low, curve_high, vdd)
     low = _curve(curve_low, vdd, "curve_low")
@@ -156,10 +143,17 @@ def write_margin(curve_low, curve_high, vdd=None):
     if not len(edges):
         raise ValueError("the write-mode curves never cross")
 
+    if s_grid[edges[-1]] < 0:
+        # only the old state is left, and its lobe lies toward the middle
+        return -float(np.max(np.abs(gap[edges[-1]:]))) / ROOT2
+
     new_state = edges[-1]
     new_sign = sign[new_state - 1]
     old_side = gap[:new_state]
     old_lobe = sign[:new_state] == -new_sign
     if np.any(old_lobe):
         return -float(np.max(np.abs(old_side[old_lobe]))) / ROOT2
-    return _smallest_gap(old_side[::-1]) / ROOT2
+
+    # the narrowest point of the channel on the old state's side of the diagonal u = v
+    channel = np.abs(old_side[s_grid[:new_state] <= 0])
+    return float(np.min(channel)) / ROOT2

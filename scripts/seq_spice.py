@@ -13,6 +13,7 @@ from pathlib import Path
 PORTS = ["CLK2", "PD", "RST_N", "READY", "RDYS", "STOP", "ISO", "SLEEP", "RDY"]
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 PREFIX = "sky130_fd_sc_hd__"
+OUTPUTS = ("X", "Y", "Q")
 
 
 def kit_spice():
@@ -70,7 +71,7 @@ def convert(netlist, kit):
         raise ValueError(f"unexpected ports {sorted(set(module['ports']) - set(PORTS))}")
 
     lines = [".subckt seq " + " ".join(PORTS) + " VDD VSS"]
-    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+    for name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if not kind.startswith(PREFIX):
             raise ValueError(f"cell {name} is {kind}, not an hd cell")
@@ -84,7 +85,12 @@ def convert(netlist, kit):
                 connections.append(node(cell["connections"][pin][0], names))
             else:
                 raise ValueError(f"{name} ({kind}) leaves pin {pin} unconnected")
-        lines.append(f"x{index} " + " ".join(connections) + f" {kind}")
+        # instances are named after the net they drive, so benches can reach a flip-flop's nodes
+        outputs = [pin for pin in OUTPUTS if pin in cell["connections"]]
+        if len(outputs) != 1:
+            raise ValueError(f"{name} ({kind}) has no single output pin")
+        driven = node(cell["connections"][outputs[0]][0], names)
+        lines.append(f"x_{driven} " + " ".join(connections) + f" {kind}")
     lines.append(".ends seq")
     return "\n".join(lines) + "\n"
 

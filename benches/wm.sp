@@ -1,0 +1,229 @@
+* appvelt write margin, probe cell written by the column
+.include spice/cell8t.sp
+.include spice/wdrv.sp
+.include spice/nbl.sp
+.include spice/ctrl.sp
+.include spice/rowdec.sp
+.include spice/header.sp
+.include spice/wires.sp
+
+* loop closed for the transient, opened for the sweeps
+.param rloop=1m rdrive=1T
+.param vbl_dc=0 vblb_dc={vdd} vwwl_dc={vdd}
+
+* supply and bench pins
+* two short cycles with CE low load the ready synchroniser, and 0 is written at the 55 ns rise
+* the run ends 65 ns after that rise, because the write at ss_cold ends past CLK fall
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vclk clk_s 0 pwl(0 0 5n 0 5.5n {vdd} 17.5n {vdd} 18n 0 30n 0 30.5n {vdd} 42.5n {vdd} 43n 0 55n 0 55.5n {vdd} 80n {vdd} 80.5n 0)
+rclk clk_s clk 1k
+cclk clk 0 10f
+vce ce_s 0 pwl(0 0 45n 0 45.5n {vdd})
+rce ce_s ce 1k
+cce ce 0 10f
+vwe we_s 0 {vdd}
+rwe we_s we 1k
+cwe we 0 10f
+vstop stop_s 0 0
+rstop stop_s stop 1k
+cstop stop 0 10f
+vsleep sleep_s 0 0
+rsleep sleep_s sleep 1k
+csleep sleep 0 10f
+viso iso_s 0 0
+riso iso_s iso 1k
+ciso iso 0 10f
+va0 a0_s 0 0
+ra0 a0_s a0 1k
+ca0 a0 0 10f
+va1 a1_s 0 0
+ra1 a1_s a1 1k
+ca1 a1 0 10f
+va2 a2_s 0 0
+ra2 a2_s a2 1k
+ca2 a2 0 10f
+va3 a3_s 0 0
+ra3 a3_s a3 1k
+ca3 a3 0 10f
+vd0 d0_s 0 0
+rd0 d0_s d0 1k
+cd0 d0 0 10f
+vd1 d1_s 0 {vdd}
+rd1 d1_s d1 1k
+cd1 d1 0 10f
+vd2 d2_s 0 {vdd}
+rd2 d2_s d2 1k
+cd2 d2 0 10f
+vd3 d3_s 0 {vdd}
+rd3 d3_s d3 1k
+cd3 d3 0 10f
+vd4 d4_s 0 {vdd}
+rd4 d4_s d4 1k
+cd4 d4 0 10f
+vd5 d5_s 0 {vdd}
+rd5 d5_s d5 1k
+cd5 d5 0 10f
+vd6 d6_s 0 {vdd}
+rd6 d6_s d6 1k
+cd6 d6 0 10f
+vd7 d7_s 0 {vdd}
+rd7 d7_s d7 1k
+cd7 d7 0 10f
+vd8 d8_s 0 {vdd}
+rd8 d8_s d8 1k
+cd8 d8 0 10f
+vd9 d9_s 0 {vdd}
+rd9 d9_s d9 1k
+cd9 d9 0 10f
+vd10 d10_s 0 {vdd}
+rd10 d10_s d10 1k
+cd10 d10 0 10f
+vd11 d11_s 0 {vdd}
+rd11 d11_s d11 1k
+cd11 d11 0 10f
+vd12 d12_s 0 {vdd}
+rd12 d12_s d12 1k
+cd12 d12 0 10f
+vd13 d13_s 0 {vdd}
+rd13 d13_s d13 1k
+cd13 d13 0 10f
+vd14 d14_s 0 {vdd}
+rd14 d14_s d14 1k
+cd14 d14 0 10f
+vd15 d15_s 0 {vdd}
+rd15 d15_s d15 1k
+cd15 d15 0 10f
+
+* periphery
+xheader sleep ready vdd vddp 0 header
+* ctrl timing with the one data flip-flop of this column, the address held at row 0
+xtiming clk ce we ready stop wwle rwle wen bst pre_n lat clk2 rdys vddp 0 ctrl_timing
+xfd0 d0 clk dq0 vddp 0 dff
+xrowdec 0 0 0 0 wwle rwle iso wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddp vdd 0 rowdec
+* the 15 other columns: write driver and generator gates on WEN and BST, cell gates on WWL0
+xwenbus wen 0 busload
+cwencols wen 0 90f
+xbstbus bst 0 busload
+cbstcols bst 0 75f
+cwwl0cols wwl0 0 25f
+xrowwires0 wwl0 rwl0 0 rowwires
+xrowwires1 wwl1 rwl1 0 rowwires
+xrowwires2 wwl2 rwl2 0 rowwires
+xrowwires3 wwl3 rwl3 0 rowwires
+xrowwires4 wwl4 rwl4 0 rowwires
+xrowwires5 wwl5 rwl5 0 rowwires
+xrowwires6 wwl6 rwl6 0 rowwires
+xrowwires7 wwl7 rwl7 0 rowwires
+xrowwires8 wwl8 rwl8 0 rowwires
+xrowwires9 wwl9 rwl9 0 rowwires
+xrowwires10 wwl10 rwl10 0 rowwires
+xrowwires11 wwl11 rwl11 0 rowwires
+xrowwires12 wwl12 rwl12 0 rowwires
+xrowwires13 wwl13 rwl13 0 rowwires
+xrowwires14 wwl14 rwl14 0 rowwires
+xrowwires15 wwl15 rwl15 0 rowwires
+
+* column under test, row 0 is the probe
+xdrv dq0 wen wbl wblb neg vddp 0 wdrv
+xnbl bst neg vddp 0 nbl
+xcolwires wbl wblb neg rbl 0 colwires
+* idle read port: rbl held at VDDP as the precharge would, a floating rbl stalls every DC point
+rrblhold rbl vddp 100k
+xr1 wbl wblb wwl1 rbl rwl1 vdd 0 cell8t
+xr2 wbl wblb wwl2 rbl rwl2 vdd 0 cell8t
+xr3 wbl wblb wwl3 rbl rwl3 vdd 0 cell8t
+xr4 wbl wblb wwl4 rbl rwl4 vdd 0 cell8t
+xr5 wbl wblb wwl5 rbl rwl5 vdd 0 cell8t
+xr6 wbl wblb wwl6 rbl rwl6 vdd 0 cell8t
+xr7 wbl wblb wwl7 rbl rwl7 vdd 0 cell8t
+xr8 wbl wblb wwl8 rbl rwl8 vdd 0 cell8t
+xr9 wbl wblb wwl9 rbl rwl9 vdd 0 cell8t
+xr10 wbl wblb wwl10 rbl rwl10 vdd 0 cell8t
+xr11 wbl wblb wwl11 rbl rwl11 vdd 0 cell8t
+xr12 wbl wblb wwl12 rbl rwl12 vdd 0 cell8t
+xr13 wbl wblb wwl13 rbl rwl13 vdd 0 cell8t
+xr14 wbl wblb wwl14 rbl rwl14 vdd 0 cell8t
+xr15 wbl wblb wwl15 rbl rwl15 vdd 0 cell8t
+
+* probe cell
+xp1 p_qbi p_q p_bl p_wwl vdd 0 halfcell
+xp2 p_qi p_qb p_blb p_wwl vdd 0 halfcell
+xpra rbl rwl0 p_rn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprd p_rn p_q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+rloopq p_q p_qi {rloop}
+rloopqb p_qb p_qbi {rloop}
+rcolbl p_bl wbl {rloop}
+rcolblb p_blb wblb {rloop}
+rcolwwl p_wwl wwl0 {rloop}
+
+* sweep sources, on the probe only while the loop is open
+* the curves are traced by a slow ramp, because dc sweeps of the whole bench each need gmin stepping
+* the ramp waits 200 ns for the .ic start to settle, and only the ramp is kept
+vsweep sweep 0 pwl(0 0 200n 0 10.2u {vdd})
+rsweepq sweep p_qi {rdrive}
+rsweepqb sweep p_qbi {rdrive}
+vbldc bldc 0 {vbl_dc}
+rbldc bldc p_bl {rdrive}
+vblbdc blbdc 0 {vblb_dc}
+rblbdc blbdc p_blb {rdrive}
+vwwldc wwldc 0 {vwwl_dc}
+rwwldc wwldc p_wwl {rdrive}
+
+* probe holds 1 before the write of 0
+.ic v(p_q)={vdd} v(p_qi)={vdd} v(p_qb)=0 v(p_qbi)=0
+
+.option klu
+.control
+save p_q p_qb wbl wwl0 vddp vdd neg supply wwle wen bst clk
+tran 0.1n 120n 50n
+
+* word line edges of the write
+let vmax = v(supply)[0]
+let half = 0.5 * vmax
+* a sample whose wordline never rises or never falls is scored at the end of the run
+let t_end = time[length(time) - 1]
+let t_wwl_rise = 0
+let t_wwl_fall = 0
+meas tran t_wwl_rise when v(wwl0)=$&half rise=1 td=54n
+meas tran t_wwl_fall when v(wwl0)=$&half fall=1 td=54n
+if t_wwl_rise eq 0
+  let t_wwl_rise = t_end
+end
+if t_wwl_fall le t_wwl_rise
+  let t_wwl_fall = t_end
+end
+
+* first crossing of the storage nodes, or the word line fall if they never cross
+let crossed = (v(p_q) lt v(p_qb)) and (time gt t_wwl_rise)
+let t_cross = vecmin(time * crossed + 1 * (1 - crossed))
+let t_use = t_cross
+if t_cross gt t_wwl_fall
+  let t_use = t_wwl_fall
+end
+meas tran vbl_use find v(wbl) at=$&t_use
+meas tran vddp_use find v(vddp) at=$&t_use
+let last = length(time) - 1
+let written = v(p_q)[last] lt v(p_qb)[last]
+let t_flip_ns = (t_use - t_wwl_rise) * 1e9
+let vbl_flip_mv = vbl_use * 1e3
+echo "written = $&written"
+echo "t_flip_ns = $&t_flip_ns"
+echo "vbl_flip_mv = $&vbl_flip_mv"
+echo "$&written $&t_flip_ns $&vbl_flip_mv $&vddp_use" > wm_transient.txt
+
+* write-mode curves of the same sample
+alterparam rloop=1T
+alterparam rdrive=1m
+alterparam vbl_dc=$&vbl_use
+alterparam vblb_dc=$&vddp_use
+alterparam vwwl_dc=$&vddp_use
+reset
+save p_q p_qb vdd sweep
+tran 20n 10.2u 200n
+let ramp = v(sweep)
+setscale ramp
+wrdata wm_curves.txt v(p_q) v(p_qb) v(vdd)
+quit
+.endc
+.end
