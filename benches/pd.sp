@@ -132,9 +132,11 @@ x1 CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 P
 .ic v(x1.xcore.xcol14.xr0.q)=0 v(x1.xcore.xcol14.xr0.qb)={vdd} v(x1.xcore.xcol14.xr1.q)={vdd} v(x1.xcore.xcol14.xr1.qb)=0 v(x1.xcore.xcol14.xr2.q)=0 v(x1.xcore.xcol14.xr2.qb)={vdd} v(x1.xcore.xcol14.xr3.q)={vdd} v(x1.xcore.xcol14.xr3.qb)=0 v(x1.xcore.xcol14.xr4.q)=0 v(x1.xcore.xcol14.xr4.qb)={vdd} v(x1.xcore.xcol14.xr5.q)={vdd} v(x1.xcore.xcol14.xr5.qb)=0 v(x1.xcore.xcol14.xr6.q)=0 v(x1.xcore.xcol14.xr6.qb)={vdd} v(x1.xcore.xcol14.xr7.q)={vdd} v(x1.xcore.xcol14.xr7.qb)=0 v(x1.xcore.xcol14.xr8.q)=0 v(x1.xcore.xcol14.xr8.qb)={vdd} v(x1.xcore.xcol14.xr9.q)={vdd} v(x1.xcore.xcol14.xr9.qb)=0 v(x1.xcore.xcol14.xr10.q)=0 v(x1.xcore.xcol14.xr10.qb)={vdd} v(x1.xcore.xcol14.xr11.q)={vdd} v(x1.xcore.xcol14.xr11.qb)=0 v(x1.xcore.xcol14.xr12.q)=0 v(x1.xcore.xcol14.xr12.qb)={vdd} v(x1.xcore.xcol14.xr13.q)={vdd} v(x1.xcore.xcol14.xr13.qb)=0 v(x1.xcore.xcol14.xr14.q)=0 v(x1.xcore.xcol14.xr14.qb)={vdd} v(x1.xcore.xcol14.xr15.q)={vdd} v(x1.xcore.xcol14.xr15.qb)=0
 .ic v(x1.xcore.xcol15.xr0.q)={vdd} v(x1.xcore.xcol15.xr0.qb)=0 v(x1.xcore.xcol15.xr1.q)=0 v(x1.xcore.xcol15.xr1.qb)={vdd} v(x1.xcore.xcol15.xr2.q)={vdd} v(x1.xcore.xcol15.xr2.qb)=0 v(x1.xcore.xcol15.xr3.q)=0 v(x1.xcore.xcol15.xr3.qb)={vdd} v(x1.xcore.xcol15.xr4.q)={vdd} v(x1.xcore.xcol15.xr4.qb)=0 v(x1.xcore.xcol15.xr5.q)=0 v(x1.xcore.xcol15.xr5.qb)={vdd} v(x1.xcore.xcol15.xr6.q)={vdd} v(x1.xcore.xcol15.xr6.qb)=0 v(x1.xcore.xcol15.xr7.q)=0 v(x1.xcore.xcol15.xr7.qb)={vdd} v(x1.xcore.xcol15.xr8.q)={vdd} v(x1.xcore.xcol15.xr8.qb)=0 v(x1.xcore.xcol15.xr9.q)=0 v(x1.xcore.xcol15.xr9.qb)={vdd} v(x1.xcore.xcol15.xr10.q)={vdd} v(x1.xcore.xcol15.xr10.qb)=0 v(x1.xcore.xcol15.xr11.q)=0 v(x1.xcore.xcol15.xr11.qb)={vdd} v(x1.xcore.xcol15.xr12.q)={vdd} v(x1.xcore.xcol15.xr12.qb)=0 v(x1.xcore.xcol15.xr13.q)=0 v(x1.xcore.xcol15.xr13.qb)={vdd} v(x1.xcore.xcol15.xr14.q)={vdd} v(x1.xcore.xcol15.xr14.qb)=0 v(x1.xcore.xcol15.xr15.q)=0 v(x1.xcore.xcol15.xr15.qb)={vdd}
 
+* klu and a 1 ns step ceiling, as in the other whole-macro benches
+.option klu
 .control
 save i(vsupply) v(x1.xcore.vddp)
-tran 0.5n 800n
+tran 1n 800n
 
 * CLK running, then held low after 400 ns
 meas tran idd_run avg i(vsupply) from=200n to=400n

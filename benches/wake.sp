@@ -138,9 +138,11 @@ x1 CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 P
 .csparam vh={vdd/2}
 .csparam tpd={tpd}
 
+* klu and a 1 ns step ceiling, as in the other whole-macro benches
+.option klu
 .control
 save v(pd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 0.1n 1260n
+tran 1n 1260n
 
 * first valid read of row 0, whose odd bits are 1
 meas tran t_pd when v(pd)=$&vh fall=1
@@ -158,16 +160,16 @@ let t_wake_ns = (vecmax(t_bits) - t_pd)*1e9
 * every row, sampled 5 ns before the next read starts
 let errors = 0
 let row = 0
-while row < 16
+while row lt 16
   let sample = 505e-9 + row*50e-9
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let level = -1
     meas tran level find v(q$bit) at=$&sample
-    if level < -0.5
+    if level lt -0.5
       let errors = errors + 1
     else
       let expect = row + $bit - 2*floor((row + $bit)/2)
-      let got = level > $&vh
+      let got = level gt $&vh
       let errors = errors + abs(got - expect)
     end
   end
