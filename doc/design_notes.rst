@@ -75,3 +75,88 @@ same run now takes about 10 minutes (6,941 time points). The whole-macro benches
 Two of the first parallel runs were ended by the kernel's out-of-memory killer when four whole-macro
 runs and three column runs shared the 24 GB machine. ``make test`` therefore runs signoff with a
 bounded number of cores, so that no more than five whole-macro runs can be resident at once.
+
+Design failures
+---------------
+
+Each failure met while the blocks were brought up, with its cause and fix. Figures are from the
+schematic, at the corner named.
+
+Column and margins
+~~~~~~~~~~~~~~~~~~
+
+**Bitline not settled when the clamp opened.** At ss_cold and 0.9 V, with minimum gate inverters in the driver and a 1 um clamp, the low bitline was still at 0.46 V when BST rose 2.5 ns after WEN, and NEG never went below ground. The gate inverter of the driver was given a 2 um pfet and the clamp was widened to 2 um. With BST 4.5 ns after WEN the bitline is then settled, and the level reaches -93 mV before the kick fix below and -168 mV after it (MIM high).
+
+**Slow kick at ss_cold.** With minimum inverters the plate fell 2.7 ns after BST at ss_cold and 0.9 V, after the word line had risen. The BSTN inverter was widened to 1.68 um (nfet) and the second stage to a 2.52 um pfet, which brings the deepest level to 1.75 ns after BST. The three stages are needed to order the clamp ahead of the kick, so BST to the deepest level stays above the 1 ns budget at ss_cold, and the wait from BST to WWLE must cover it.
+
+**Charge from the flipping cell.** When WWL rises, the node at 1 of the written cell shares its charge with NEG and raises it by about 100 mV at ss_cold within 0.5 ns. The level at which the probe's nodes cross is therefore well above the deepest level, and the wm bench uses the former.
+
+**Stable points outside the rotated grid.** Simulated outputs exceed the rails by microvolts, so a stable point could fall just outside a grid bounded by the rails and a lobe was lost. The curves are extended flat beyond the sweep and the grid spans what either curve reaches.
+
+**Write channel without a dip.** At ss_cold the pass gate holds the written node at the bitline level for every input, so the write-mode curves form a straight channel and the gap in the rotated frame has no local minimum after the new-state lobe. A search for the first minimum past the lobe's peak then returned the far end of the grid (968 mV at 0.9 V). The channel is now measured on the old state's side of the diagonal only, which gives 511 mV for the same curves.
+
+**Slow write-mode sweep.** Run through signoff with mismatch at ss_cold, most points of the write-mode dc sweep needed gmin stepping (about 6 s a point), so a wm sample took about 10 minutes. The sweep solved the whole bench (ctrl, rowdec, header and column) at every point. The curves are now traced in a second transient by a 10 us ramp of the probe inputs, with the probe isolated from the column through 1 TOhm, and the bench uses ctrl_timing with one data flip-flop in place of the whole ctrl. A sample now takes about 30 s of one thread. The ramp lags the static curve by well under 1 mV, because the slowest node constant of the half-cell is a few ns against a ramp of 0.09 mV/ns.
+
+**Wordline that never rises.** In some mismatch samples at ss_cold the self-timed write of ctrl never raised WWL, or WEN fell before WWL, and the bench stopped on a failed measure without a figure. Such a sample is now scored at the end of the run, so it prints written = 0 and a negative wm_mv, and counts against the row.
+
+Timing blocks
+~~~~~~~~~~~~~
+
+Long-channel delay stages (l = 0.25 and 0.5 um) were about ten times slower at
+ss_cold than at tt, because their threshold is higher, so the delay stages use
+minimum length and gate load.
+
+The first replica was a ``dffr`` with D high, cleared while CLK was low. Its
+master loop closes at the same edge at which the clear is released, so it
+captured the cleared value and never rose. The replica is now the slave stage
+with a reset pfet.
+
+With three inversions between the replica flip-flop and START, START was the
+complement of the replica. An inverter was added, one more than the decoder's
+worst path.
+
+The off edges of WEN, BST and WWLE took about 10 ns at ss_cold while the second
+inverter of each driver had a 1.26 um pfet into 30 um of gate. It was widened to
+10.08 um.
+
+An ngspice transient of the block testbench stopped with "timestep too small"
+at the third CLK edge when the clock pulse started at 9.75 ns. The same deck
+with the pulse at 10 ns runs, so the testbench keeps whole-nanosecond edges.
+
+Header and seq
+~~~~~~~~~~~~~~
+
+A first detector biased its replica gates from a self-biased inverter on VDD.
+Its trip stayed within 95 to 96 % over the corners, but the bias current was
+3 nA at ss_cold, so the sense node needed microseconds. With the replica
+gates at VSS the current was ample, but the trip moved from 83 % at fs_hot to
+96 % at sf_cold, because the devices change from moderate to strong
+inversion. The separate diode bias with a 2 uA sink keeps both properties.
+
+The first header cut took 74 ns from SLEEP fall to READY at ss_cold. The
+causes were 4 pF of decoupling, a sleep buffer too small for the weak stage
+gate, and a minimum latch set device that sense turned on only slowly. The
+decoupling was cut to 1 pF, the buffer pull-down widened to 6 um, the set
+device to 2 um, and the strong stage driver moved off the READY output.
+
+A weak stage at l=0.15 met inrush but leaked 0.44 uA at ff_hot, over the
+0.3 uA header budget. Lengthening it to l=0.16 cut the leakage fivefold.
+
+The droop at ss_cold is 38 % with 3 mA pulses, because the strong stage is
+61 ohm there. The periphery draws far less than 3 mA at ss_cold, but the
+droop there has not been measured with the real periphery.
+
+The wake bench first set only the Q outputs of seq's flip-flops. In the whole
+macro the operating point left the slave latches in the opposite state, so
+SLEEP fell within 1 ns of the start and the macro woke before PD fell. The
+slave nodes are now set as well. The same deck sampled its own read-back with a
+failed-measure sentinel of 0 V, which counted every low output as an error,
+and the sentinel is now -1 V.
+
+PD fall to SLEEP fall is 20 ns at ss_cold against a 15 ns budget, because the
+hd and2_1 output stage follows an hvt pull-up. The wake-up total still fits,
+since the header takes about 30 ns of its 40 ns.
+
+The first wake deck compared levels with ``>`` inside a ``let``, which ngspice read as output redirection.
+It wrote a stray file named after the threshold and left ``errors`` meaningless. The comparisons now use
+``gt`` and ``lt``.

@@ -150,37 +150,3 @@ With seq and the header together at ss_cold (CLK2 following VDDP), STOP, ISO
 and SLEEP rose 100 ns apart, VDDP discharged, a PD fall brought SLEEP down in
 20 ns and READY up 52 ns after PD fell, and a PD pulse of 210 ns removed STOP
 and left the macro running.
-
-Design failures
----------------
-
-A first detector biased its replica gates from a self-biased inverter on VDD.
-Its trip stayed within 95 to 96 % over the corners, but the bias current was
-3 nA at ss_cold, so the sense node needed microseconds. With the replica
-gates at VSS the current was ample, but the trip moved from 83 % at fs_hot to
-96 % at sf_cold, because the devices change from moderate to strong
-inversion. The separate diode bias with a 2 uA sink keeps both properties.
-
-The first header cut took 74 ns from SLEEP fall to READY at ss_cold. The
-causes were 4 pF of decoupling, a sleep buffer too small for the weak stage
-gate, and a minimum latch set device that sense turned on only slowly. The
-decoupling was cut to 1 pF, the buffer pull-down widened to 6 um, the set
-device to 2 um, and the strong stage driver moved off the READY output.
-
-A weak stage at l=0.15 met inrush but leaked 0.44 uA at ff_hot, over the
-0.3 uA header budget. Lengthening it to l=0.16 cut the leakage fivefold.
-
-The droop at ss_cold is 38 % with 3 mA pulses, because the strong stage is
-61 ohm there. The periphery draws far less than 3 mA at ss_cold, but the
-droop there has not been measured with the real periphery.
-
-The wake bench first set only the Q outputs of seq's flip-flops. In the whole
-macro the operating point left the slave latches in the opposite state, so
-SLEEP fell within 1 ns of the start and the macro woke before PD fell. The
-slave nodes are now set as well. The same deck sampled its own read-back with a
-failed-measure sentinel of 0 V, which counted every low output as an error,
-and the sentinel is now -1 V.
-
-PD fall to SLEEP fall is 20 ns at ss_cold against a 15 ns budget, because the
-hd and2_1 output stage follows an hvt pull-up. The wake-up total still fits,
-since the header takes about 30 ns of its 40 ns.

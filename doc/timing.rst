@@ -188,27 +188,3 @@ The gap from the last AQ edge to RWLE is 0.98 ns at tt, just short of 1 ns, and
 cannot reach 1 ns at ff_hot with delays that scale with the corner,
 because 1 ns at ff_hot is about 13 ns at ss_cold. It was not measured at
 ff_hot, sf_cold or fs_hot.
-
-Design failures met
--------------------
-
-Long-channel delay stages (l = 0.25 and 0.5 um) were about ten times slower at
-ss_cold than at tt, because their threshold is higher, so the delay stages use
-minimum length and gate load.
-
-The first replica was a ``dffr`` with D high, cleared while CLK was low. Its
-master loop closes at the same edge at which the clear is released, so it
-captured the cleared value and never rose. The replica is now the slave stage
-with a reset pfet.
-
-With three inversions between the replica flip-flop and START, START was the
-complement of the replica. An inverter was added, one more than the decoder's
-worst path.
-
-The off edges of WEN, BST and WWLE took about 10 ns at ss_cold while the second
-inverter of each driver had a 1.26 um pfet into 30 um of gate. It was widened to
-10.08 um.
-
-An ngspice transient of the block testbench stopped with "timestep too small"
-at the third CLK edge when the clock pulse started at 9.75 ns. The same deck
-with the pulse at 10 ns runs, so the testbench keeps whole-nanosecond edges.

@@ -121,14 +121,18 @@ Testbenches
 Bench             Circuit                                                            Figures
 ================  =================================================================  =======================================================
 hold              two open half-cells, WWL at 0, bitlines at VDD, DC sweep           hm_mv
-wm                probe cell in row 0 of a column with ctrl, rowdec and header       wm_mv, wm_static_mv, written, t_flip_ns, vbl_flip_mv
+wm                probe cell in row 0 of a column with ctrl_timing, rowdec, header   wm_mv, wm_static_mv, written, t_flip_ns, vbl_flip_mv
 assist            column with ctrl, rowdec and header, four writes of 0, 1, 0, 1     vnbl_mv, vbl_clamp_mv, vneg_bst1_mv, vneg_end_mv,
                                                                                      disturbed, row0_written
 ================  =================================================================  =======================================================
 
 The wm bench builds the probe from the same ``halfcell`` subcircuit, with its
 loop closed through 1 mOhm for the transient and opened through 1 TOhm for the
-DC sweeps, and ``alterparam`` with ``reset`` keeps the sample's mismatch. Two
+curves, and ``alterparam`` with ``reset`` keeps the sample's mismatch. The
+curves are traced by a second transient, a 10 us ramp of both half-cell inputs,
+because dc sweeps of the whole bench needed gmin stepping at nearly every point.
+The bench drives the column from ``ctrl_timing`` and one data flip-flop, with
+the address held at row 0, in place of the whole ctrl. Two
 short clock cycles with CE low load the ready synchroniser, and the write of 0
 is taken at the 55 ns rise. The run ends 65 ns after that rise, because at
 ss_cold the write sequence of ctrl ends after CLK fall. The
@@ -136,7 +140,9 @@ low bitline is read when the probe's storage nodes cross, or at the word-line
 fall if they never do, and the write-mode curves are then swept with that
 bitline level and WWL at the VDDP of the run. A probe that does not hold the
 new data at the end of the run scores ``wm_mv = -max(|wm_static_mv|, 1)``,
-because the DC sweep allows unlimited time and the word-line pulse does not.
+because the static curves allow unlimited time and the word-line pulse does not.
+A sample whose word line never rises or never falls is scored at the end of the
+run in the same way.
 
 The assist bench sets rows 1 to 7 to 1 and rows 8 to 15 to 0 by ``.ic``. Writes
 of 0 make WBL negative and stress the cells that hold 1, and writes of 1 make
@@ -158,7 +164,8 @@ sf_cold    311.1      15.0         273 to 336  251.1
 fs_hot     301.8      13.4         274 to 329  248.2
 =========  =========  ===========  ==========  ===============
 
-Write margin without mismatch, one run each (plain ngspice on the same deck):
+Write margin without mismatch, one run each (plain ngspice on an earlier form of
+the deck, with dc sweeps and the whole ctrl):
 
 =========  ======  ============  =========  ==============  =============
 Corner     VDD     wm_mv         written    t_flip_ns       vbl_flip_mv
@@ -169,51 +176,3 @@ ss_cold    0.9     487.4         1          1.11            -61.6
 
 Assist at tt and 1.0 V, four writes: vnbl_mv -152.5 to -152.6, vbl_clamp_mv
 -2.7 to -2.8, vneg_bst1_mv -117 to -121, vneg_end_mv 0.0, disturbed 0.
-
-Design notes
-------------
-
-Bitline not settled when the clamp opened.
-   At ss_cold and 0.9 V, with minimum gate inverters in the driver and a 1 um
-   clamp, the low bitline was still at 0.46 V when BST rose 2.5 ns after WEN,
-   and NEG never went below ground. The gate inverter of the driver was given
-   a 2 um pfet and the clamp was widened to 2 um. With BST 4.5 ns after WEN the
-   bitline is then settled, and the level reaches -93 mV before the kick fix
-   below and -168 mV after it (MIM high).
-
-Slow kick at ss_cold.
-   With minimum inverters the plate fell 2.7 ns after BST at ss_cold and 0.9 V,
-   after the word line had risen. The BSTN inverter was widened to 1.68 um
-   (nfet) and the second stage to a 2.52 um pfet, which brings the deepest
-   level to 1.75 ns after BST. The three stages are needed to order the clamp
-   ahead of the kick, so BST to the deepest level stays above the 1 ns budget
-   at ss_cold, and the wait from BST to WWLE must cover it.
-
-Charge from the flipping cell.
-   When WWL rises, the node at 1 of the written cell shares its charge with NEG
-   and raises it by about 100 mV at ss_cold within 0.5 ns. The level at which
-   the probe's nodes cross is therefore well above the deepest level, and the
-   wm bench uses the former.
-
-Stable points outside the rotated grid.
-   Simulated outputs exceed the rails by microvolts, so a stable point could
-   fall just outside a grid bounded by the rails and a lobe was lost. The curves
-   are extended flat beyond the sweep and the grid spans what either curve
-   reaches.
-
-Write channel without a dip.
-   At ss_cold the pass gate holds the written node at the bitline level for
-   every input, so the write-mode curves form a straight channel and the gap
-   in the rotated frame has no local minimum after the new-state lobe. A
-   search for the first minimum past the lobe's peak then returned the far end
-   of the grid (968 mV at 0.9 V). The channel is now measured on the old
-   state's side of the diagonal only, which gives 511 mV for the same curves.
-
-Slow write-mode sweep.
-   Run through ``signoff sim`` with mismatch at ss_cold, most points of the
-   write-mode sweep need gmin stepping (about 6 s a point), so a wm sample takes
-   about 10 minutes. The same deck and cells run directly with ngspice finish in
-   about 75 s. RBL, which had only junction leakage to fix it at DC, is now held
-   at VDDP through 100 kOhm in the wm and assist benches, as the precharge
-   would. The cause of the slow signoff runs is not found yet, and 200 samples
-   cannot run in CI until it is.
