@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# five whole-macro runs of 3.4 GB each fit in 24 GB
-JOBS ?= 5
+# six whole-macro runs of 3.4 GB each fit in 24 GB
+JOBS ?= 6
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all seq netlist tables sim unit test clean

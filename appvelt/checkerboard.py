@@ -63,6 +63,7 @@ def figures(time, values, accesses):
     wwl_in_reads = 0.0
     rwl_in_writes = 0.0
     gap_ns = np.inf
+    missed = 0
     for access in accesses:
         rise = patterns.rise_ns(access.cycle)
         window = (time >= rise) & (time < rise + patterns.PERIOD_NS)
@@ -91,9 +92,10 @@ def figures(time, values, accesses):
                 last_address = max(last_address, float(edges[-1]))
         enables, rising = crossings(time[window], enable[window], half)
         enables = enables[rising]
-        if enables.size == 0:
-            raise ValueError(f"no wordline enable in the access of cycle {access.cycle}")
-        gap_ns = min(gap_ns, float(enables[0] - last_address))
+        if enables.size:
+            gap_ns = min(gap_ns, float(enables[0] - last_address))
+        else:
+            missed += 1
 
     vddp = float(np.median(waves["vddp"][:, 0]))
     return {
@@ -103,7 +105,8 @@ def figures(time, values, accesses):
         "rwl_write_peak_mv": rwl_in_writes * 1e3,
         "wwl_read_peak_pct": 100 * wwl_in_reads / vddp,
         "rwl_write_peak_pct": 100 * rwl_in_writes / vddp,
-        "aq_gap_ns": gap_ns,
+        "aq_gap_ns": gap_ns if np.isfinite(gap_ns) else 0.0,
+        "missed_enables": missed,
     }
 
 

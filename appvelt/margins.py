@@ -157,3 +157,13 @@ def write_margin(curve_low, curve_high, vdd=None):
     # the narrowest point of the channel on the old state's side of the diagonal u = v
     channel = np.abs(old_side[s_grid[:new_state] <= 0])
     return float(np.min(channel)) / ROOT2
+
+
+def read_curves(path):
+    """The two curves and the supply that a bench wrote with wrdata (input, out1, input, out2, input, vdd)."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6:
+        raise ValueError(f"{path}: expected 6 columns from wrdata, found {data.shape[1]}")
+    vin = data[:, 0]
+    vdd = float(np.median(data[:, 5]))
+    return np.column_stack((vin, data[:, 1])), np.column_stack((vin, data[:, 3])), vdd

@@ -11,16 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from appvelt.margins import write_margin
-
-
-def read_curves(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 6:
-        raise ValueError(f"{path}: expected 6 columns from wrdata, found {data.shape[1]}")
-    vin = data[:, 0]
-    vdd = float(np.median(data[:, 5]))
-    return np.column_stack((vin, data[:, 1])), np.column_stack((vin, data[:, 3])), vdd
+from appvelt.margins import read_curves, write_margin
 
 
 def read_transient(path):

@@ -160,3 +160,32 @@ since the header takes about 30 ns of its 40 ns.
 The first wake deck compared levels with ``>`` inside a ``let``, which ngspice read as output redirection.
 It wrote a stray file named after the threshold and left ``errors`` meaningless. The comparisons now use
 ``gt`` and ``lt``.
+
+Whole macro at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off run of the whole macro met the checkerboard at tt, at ss_cold (0.9 and 1.1 V), at
+ff_hot and at sf_cold 1.1 V, and showed four failures that are open. Each is listed in signoff/pending.
+
+**Read wordline held through the next cycle at the cold corners.** At ss_cold and sf_cold, 0.9 V, RWLE
+falls 13 ns after CLK fall, but RWL stays high until the address changes at the next CLK rise, so the
+peak RWL in the following write is 105 % of VDDP. The row port of rowdec is skewed for its rising edge:
+its second inverter pulls up through a 1.26 um pfet into the 25 um gate of the wordline driver, which
+takes more than 10 ns at ss, 0 °C. The off path must be sized as well, with wider pfets in the NAND and
+in the second inverter. The late WWL fall at ss_cold, after WEN has already restored the bitline, has
+the same cause and leaves some mismatch samples of wm unwritten.
+
+**Reads of 1 everywhere at fs_hot.** At fs_hot every read returns 1 at 0.9 and 1.1 V. The read bitline
+is not held high between the precharge and the latch, so the skewed inverter trips without a selected
+cell. The leakage of the 16 read stacks against the keeper at the fast-nfet hot corner is the likely
+cause, and a bench of RBL alone at fs_hot must confirm it before the keeper and the inverter's trip
+point are resized.
+
+**Writes lost at sf_cold, 0.9 V.** At sf_cold and 0.9 V the checkerboard reads 240 bits wrong, and the
+assist bench's low bitline never leaves VDDP, so no write reaches the cells there. The fault is in the
+write sequence of ctrl or in wdrv at the slow-nfet corner and is not located yet.
+
+**Boost before the bitline has settled at the fast corners.** The delay from WEN to BST scales with
+the corner, but the bitline discharge through the driver does not scale the same way. At ff_hot and
+fs_hot, 0.9 V, the clamp opens with the low bitline still at 290 to 380 mV, and the level stays above
+ground, the failure of finding R6 in another corner.

@@ -98,3 +98,13 @@ def test_truncated_run_raises():
     keep = time < patterns.rise_ns(accesses[-1].cycle)
     with pytest.raises(ValueError):
         checkerboard.figures(time[keep], values[keep], accesses)
+
+
+def test_access_without_enable_is_counted():
+    accesses = patterns.checkerboard()
+    time, values = synthetic(accesses)
+    read = next(a for a in accesses if not a.write)
+    rise = patterns.rise_ns(read.cycle)
+    values[(time >= rise) & (time < rise + patterns.PERIOD_NS), 54] = 0.0
+    result = checkerboard.figures(time, values, accesses)
+    assert result["missed_enables"] == 1

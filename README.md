@@ -30,7 +30,57 @@ detector ends the wake-up. The macro runs from one supply of 0.9 to 1.1 V betwee
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 97547ef on 2026-12-25. Every figure comes from the schematic (transistors with estimated wire loads), because no block is drawn yet. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending. Rows whose limit names the extracted column (function, read_access, nbl_level, half_select) are judged on the schematic until the column is drawn.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| checkerboard and inverse, 20 MHz, whole macro, typical corner | at most 0 | 0 | bits | tt vdd=1.0 | 0 | 0 | met on the schematic |
+| checkerboard and inverse, 20 MHz, 0.9 to 1.1 V, every corner, with the extracted column | at most 0 | 256 | bits | fs_hot vdd=0.9 | 0 | 256 | missed on the schematic |
+| stretch: checkerboard and inverse at 0.8 V, slow, 0 C | at most 0 |  | bits |  |  |  | not measured (stretch) |
+| stretch: CLK rise to the last Q bit valid, worst read of the run, 0.9 V, slow, with the extracted column | at most 10 | 31.531 | ns | ss_cold vdd=0.9 | 31.531 | 31.531 | missed on the schematic (stretch) |
+| signed write margin of the cell that the column writes, with the bitline level it held, mean of 200 samples (the goal wm_mean_minus_4sigma_mv binds) | at least 50 | 264.27 | mV | ss_cold vdd=0.9, mean of 200 samples | 264.27 | 264.27 | met on the schematic |
+| write margin with the assist, sigma of the same 200 samples; measured for the goal wm_mean_minus_4sigma_mv | no limit | 329.35 | mV | ss_cold vdd=0.9, sigma of 200 samples | 329.35 | 329.35 | measured on the schematic (stretch) |
+| hold margin at 0.9 V, tt, mean of 200 samples (the goal hm_tt_mean_minus_4sigma_mv binds) | at least 60 | 384.15 | mV | tt vdd=0.9, mean of 200 samples | 384.15 | 384.15 | met |
+| hold margin at 0.9 V, tt, sigma of the same samples; measured for the goal | no limit | 8.4637 | mV | tt vdd=0.9, sigma of 200 samples | 8.4637 | 8.4637 | measured (stretch) |
+| hold margin at 0.9 V, ss_cold, mean of 200 samples (the goal hm_ss_cold_mean_minus_4sigma_mv binds) | at least 60 | 390.02 | mV | ss_cold vdd=0.9, mean of 200 samples | 390.02 | 390.02 | met |
+| hold margin at 0.9 V, ss_cold, sigma of the same samples; measured for the goal | no limit | 9.0237 | mV | ss_cold vdd=0.9, sigma of 200 samples | 9.0237 | 9.0237 | measured (stretch) |
+| hold margin at 0.9 V, ff_hot, mean of 200 samples (the goal hm_ff_hot_mean_minus_4sigma_mv binds) | at least 60 | 366.56 | mV | ff_hot vdd=0.9, mean of 200 samples | 366.56 | 366.56 | met |
+| hold margin at 0.9 V, ff_hot, sigma of the same samples; measured for the goal | no limit | 9.1277 | mV | ff_hot vdd=0.9, sigma of 200 samples | 9.1277 | 9.1277 | measured (stretch) |
+| hold margin at 0.9 V, sf_cold, mean of 200 samples (the goal hm_sf_cold_mean_minus_4sigma_mv binds) | at least 60 | 316.26 | mV | sf_cold vdd=0.9, mean of 200 samples | 316.26 | 316.26 | met |
+| hold margin at 0.9 V, sf_cold, sigma of the same samples; measured for the goal | no limit | 14.554 | mV | sf_cold vdd=0.9, sigma of 200 samples | 14.554 | 14.554 | measured (stretch) |
+| hold margin at 0.9 V, fs_hot, mean of 200 samples (the goal hm_fs_hot_mean_minus_4sigma_mv binds) | at least 60 | 300 | mV | fs_hot vdd=0.9, mean of 200 samples | 300 | 300 | met |
+| hold margin at 0.9 V, fs_hot, sigma of the same samples; measured for the goal | no limit | 13.851 | mV | fs_hot vdd=0.9, sigma of 200 samples | 13.851 | 13.851 | measured (stretch) |
+| deepest level of the low write bitline during the boost, with the timing and rail of the macro, every corner, 0.9 and 1.1 V, extracted column | at least -250, at most -80 |  | mV |  |  |  | not measured |
+| cells in unselected rows of the written column that lose their data under repeated boosted writes | at most 0 |  | cells |  |  |  | not measured |
+| PD release, pd_phase_ns after a CLK rise, to the first valid read, whole macro; worst of the phases | at most 200 | 94.793 | ns | ss_cold pd_phase_ns=0 | 85.692 | 94.793 | met on the schematic |
+| bits of the data held through power-down that read back wrong after wake-up, every corner | at most 0 | 120 | bits | sf_cold pd_phase_ns=0 | 0 | 120 | missed on the schematic |
+| supply current in power-down, whole macro, data held, bench clock running | at most 2 | 0.66328 | uA | ff_hot vdd=1.1 | 0.66328 | 0.66328 | met on the schematic |
+| average power at 20 MHz, alternating writes and reads, whole macro | at most 80 | 40.938 | uW | tt vdd=1.0 | 40.938 | 40.938 | met on the schematic |
+| model: mean write margin at tt; measured for the goal model_wm_error_tt_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| schematic: mean write margin at tt over 30 samples; measured for the goal model_wm_error_tt_mv | no limit | 370.48 | mV | tt, mean of 30 samples | 370.48 | 370.48 | measured on the schematic (stretch) |
+| model: mean write margin at ss_cold; measured for the goal model_wm_error_ss_cold_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| model: mean write margin at ff_hot; measured for the goal model_wm_error_ff_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| schematic: mean write margin at ff_hot over 30 samples; measured for the goal model_wm_error_ff_hot_mv | no limit | 308.02 | mV | ff_hot, mean of 30 samples | 308.02 | 308.02 | measured on the schematic (stretch) |
+| model: mean write margin at sf_cold; measured for the goal model_wm_error_sf_cold_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| schematic: mean write margin at sf_cold over 30 samples; measured for the goal model_wm_error_sf_cold_mv | no limit | -113.07 | mV | sf_cold, mean of 30 samples | -113.07 | -113.07 | measured on the schematic (stretch) |
+| model: mean write margin at fs_hot; measured for the goal model_wm_error_fs_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| schematic: mean write margin at fs_hot over 30 samples; measured for the goal model_wm_error_fs_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| self-checking bench of the sequencer around the macro's model: failed checks | at most 0 |  | checks |  |  |  | not measured |
+| reset test in Icarus: outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| stock OpenROAD flow, worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| stock OpenROAD flow, worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| stock OpenROAD flow, violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
+| last address edge from ctrl to the wordline enable, every access of the checkerboard | at least 1 | 0.47534 | ns | ff_hot vdd=1.1 | 0.47534 | 7.5441 | missed on the schematic |
+| highest write wordline of any row during reads | at most 10 | 0.055003 | % of VDDP | fs_hot vdd=0.9 | 0.017068 | 0.055003 | met on the schematic |
+| highest read wordline of any row during writes | at most 10 | 104.78 | % of VDDP | ss_cold vdd=0.9 | 0.025045 | 104.78 | missed on the schematic |
+| every probe holds the new word after its wordline falls, whatever its static curves give | at least 1 | 0 | samples | ss_cold vdd=0.9 sample 1 | 0 | 1 | missed on the schematic |
+| power-down current with CLK held low; measured for the goal pd_clock_share_ua | no limit | 0.66083 | uA | ff_hot vdd=1.1 | 0.66083 | 0.66083 | measured on the schematic (stretch) |
+| clock to Q of ctrl's flip-flop of project transistors | at most 2 | 1.4713 | ns | ss_cold vdd=0.9 | 1.2642 | 1.4713 | met on the schematic |
+| clock to Q of ctrl's flip-flop at 0.8 V | no limit | 5.4265 | ns | ss_cold vdd=0.8 | 5.0991 | 5.4265 | measured on the schematic (stretch) |
+| clock to Q of sky130_fd_sc_hd__dfxtp_1, for comparison | no limit | 264.01 | ns | ss_cold vdd=0.8 | 52.051 | 304.25 | measured on the schematic (stretch) |
+| clock to Q of sky130_fd_sc_hd__dfrtp_1, the flip-flop of seq | at most 100 | 52.898 | ns | sf_cold vdd=0.9 | 44.407 | 52.898 | met on the schematic |
+| rise time of sky130_fd_sc_hd__inv_1 at fan-out 4 | no limit | 56.826 | ns | ss_cold vdd=0.8 | 11.378 | 76.24 | measured on the schematic (stretch) |
+| rise time of an inverter of pfet_01v8 and nfet_01v8 at fan-out 4 | no limit | 4.5655 | ns | ss_cold vdd=0.8 | 1.2182 | 7.143 | measured on the schematic (stretch) |
 
 ## Ports
 
@@ -78,4 +128,6 @@ Yosys, the SKY130 PDK under `PDK_ROOT` and Python 3.11 with the packages in requ
 Figures that are not met yet, and parts that are not built yet, are listed in signoff/pending, which
 `make test` prints at the end.
 
-CI_TIMES
+## Run time
+
+The `.ci/run` of that commit took 52 minutes (3,122 s) on 8 cores, with signoff limited to six runs at once because each whole-macro ngspice process holds 3.4 GB. It made 23 whole-macro runs and about 1,400 short ones (1,000 hold samples, 320 write-margin samples, 10 assist runs and the clock-to-Q benches). One whole-macro checkerboard run at tt took 10 minutes of one thread (a single ngspice process, KLU, 6,941 time points), against the 10 minutes budgeted.
