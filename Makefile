@@ -25,7 +25,7 @@ tables:
 	$(PYTHON) -m appvelt.tables build/tables
 
 sim: seq
-	$(SIGNOFF) sim signoff/appvelt.toml checkerboard --corner tt
+	$(SIGNOFF) sim signoff/appvelt.toml checkerboard --corner tt --at vdd=1.0
 
 unit:
 	$(PYTHON) -m pytest -q tests

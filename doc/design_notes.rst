@@ -189,3 +189,9 @@ write sequence of ctrl or in wdrv at the slow-nfet corner and is not located yet
 the corner, but the bitline discharge through the driver does not scale the same way. At ff_hot and
 fs_hot, 0.9 V, the clamp opens with the low bitline still at 290 to 380 mV, and the level stays above
 ground, the failure of finding R6 in another corner.
+
+**Figures missing from two benches.** The assist bench at sf_cold, 0.9 V, gives no figure, because its
+measures start at the BST rise and no boost fires there. One of the 30 wm samples at fs_hot stops in
+the post script, because its traced high-side curve rises by more than the 0.5 slope that margins.py
+accepts, so the stretch row wm_mean_fs_hot has no figure. Both runs fail as they should, and neither
+has been reworked yet.

@@ -27,7 +27,7 @@ Findings
        stage) is made of nfet_01v8 and pfet_01v8 in ctrl and rsense; seq keeps only the power-down
        supervision at CLK/2
      - clk2q at ss_cold and sf_cold, 0.9 and 0.8 V (rows own_clk2q, seq_clk2q); checkerboard prints
-       aq_gap_ns at every corner (row aq_gap)
+       aq_gap_ns at every corner (row aq_gap); run, see below
    * - R2
      - hd flip-flops toggling on the running CLK draw 5 to 8 uA in power-down at ff_hot, 1.1 V
      - serious
@@ -68,7 +68,7 @@ Findings
      - serious
      - level and margin are sized for ss, 0 °C, 0.9 V with the MIM low
      - the crossings (ss, 0 °C, 0.9 V, MIM low; ff, 70 °C, 0.9 and 1.1 V, MIM high) run once outside CI
-       when the corners are closed; not run yet
+       when the corners are closed; not run yet, listed as corner-crossings
    * - R8
      - the read budget summed to 13 ns against 10 ns
      - minor
@@ -124,3 +124,48 @@ Findings
        timed from WWLE
      - checkerboard and wm at every corner of their rows; the model's use of the level at the flip waits
        for the model
+
+Runs of the serious findings
+----------------------------
+
+The figures below are from the sign-off run of commit 97547ef (``signoff run -j 6 signoff/appvelt.toml``
+through ``.ci/run`` in a fresh clone), all on the schematic. The crossings of R7 were not run and wait
+for the corner closure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Id
+     - Result
+   * - R1
+     - clk2q at 0.9 V: ctrl's flip-flop 1.47 ns at ss_cold and 1.26 ns at sf_cold (5.43 and 5.10 ns at
+       0.8 V), dfxtp_1 52.1 and 59.9 ns, dfrtp_1 44.4 and 52.9 ns, inv_1 rise at fan-out 4 11.4 and 14.5 ns,
+       the same inverter of pfet_01v8 1.22 and 1.61 ns. The gap from the last address edge to the enable is
+       7.5 ns at ss_cold and sf_cold, 0.9 V, but 0.48 ns at ff_hot and 0.53 ns at fs_hot, 1.1 V, so the row
+       aq_gap is missed at the fast corners and listed.
+   * - R2
+     - pd at ff_hot, 1.1 V: 0.663 uA with CLK running and 0.661 uA with CLK held low, 0.002 uA apart.
+   * - R3
+     - wake at ss_cold: 85.7 to 94.8 ns over the five PD phases. The data read back after wake-up is
+       correct at every corner except sf_cold (120 bits wrong), where the checkerboard also fails.
+   * - R4
+     - wm at ss_cold, 200 samples: mean 264 mV, sigma 329 mV. 52 samples were left unwritten, every one
+       with its low bitline back above 500 mV when WWL fell. No sample had a positive static margin with a
+       failed transient write, because each unwritten sample's curves were also bistable.
+   * - R5
+     - checkerboard: peak WWL in reads at most 0.06 % of VDDP at every corner (tt and fs_hot included).
+       Peak RWL in writes at most 0.16 % at tt, ff_hot and fs_hot, but 104.8 % at ss_cold and 104.4 % at
+       sf_cold, 0.9 V, because rowdec releases RWL only at the next address change there. The row
+       rwl_in_writes is listed.
+   * - R6
+     - assist, 0.9 V: at ss_cold the low bitline is at -10.7 mV when the clamp opens and the level reaches
+       -163.6 mV. At sf_cold no boost fires and the bench gives no figure, because no write reaches the
+       column there. At 1.1 V the sf_cold figures are -16.7 mV and -193.6 mV.
+   * - R8
+     - t_access_ns at ss_cold, 0.9 V: 31.5 ns, so the stretch row read_access is missed.
+   * - R9
+     - assist at ff_hot and fs_hot, 1.1 V: NEG 1 ns after BST is +40 and +137 mV, and just before WWL falls
+       about 0 mV. The boost does not take NEG below ground at the fast corners yet.
+   * - R11
+     - the CI run took 52 minutes on 8 cores for 23 whole-macro runs and about 1,400 short ones.

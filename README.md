@@ -30,7 +30,9 @@ detector ends the wake-up. The macro runs from one supply of 0.9 to 1.1 V betwee
 
 ## Results
 
-The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 97547ef on 2026-12-25. Every figure comes from the schematic (transistors with estimated wire loads), because no block is drawn yet. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending. Rows whose limit names the extracted column (function, read_access, nbl_level, half_select) are judged on the schematic until the column is drawn.
+The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 97547ef on 2026-12-25. Every figure comes from the schematic (transistors with estimated wire loads), because no block is drawn yet. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending. Rows whose limit names the extracted column (function, read_access, nbl_level, half_select) are judged on the schematic until the column is drawn. In that run the stretch row at 0.8 V has no figure, because the checkerboard measurement stopped at an access whose wordline enable never rose; it now counts such accesses as missed_enables and goes on.
+
+The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, the failures met and their causes in doc/design_notes.rst, and the review findings with their runs in doc/design_review.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -120,7 +122,7 @@ Yosys, the SKY130 PDK under `PDK_ROOT` and Python 3.11 with the packages in requ
 
 | Command | Does |
 |---|---|
-| `make sim` | maps seq and runs the checkerboard at the typical corner, printing its figures |
+| `make sim` | maps seq and runs the checkerboard at the typical corner and 1.0 V, printing its figures |
 | `make test` | unit tests, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make tables` | gm/ID and fan-out-of-4 tables of the kit's devices into build/tables |
 | `make netlist` | types out spice/core.sp, spice/appvelt.sp and the access benches again |
