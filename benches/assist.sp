@@ -150,11 +150,26 @@ let half = 0.5 * v(supply)[0]
 let high = 0.9 * v(supply)[0]
 
 * one set of figures per write
+* a write whose BST or WWL edge is missing is scored from the first write to the end of the run
+let t_write = 51n
+let t_stop = time[length(time) - 1]
 * writes 1 and 3 drive WBL low
 foreach k 1 3
+  let t_bst = 0
+  let t_open = 0
+  let t_end = 0
   meas tran t_bst when v(bst)=$&half rise=$k td=50n
   meas tran t_open when v(xcol.xnbl.bstn)=$&half fall=$k td=50n
   meas tran t_end when v(wwl0)=$&high fall=$k td=50n
+  if t_bst eq 0
+    let t_bst = t_write
+  end
+  if t_open eq 0
+    let t_open = t_bst
+  end
+  if t_end le t_bst
+    let t_end = t_stop
+  end
   let t_bst1 = t_bst + 1n
   meas tran vlow min v(wbl) from=$&t_bst to=$&t_end
   meas tran vclamp find v(wbl) at=$&t_open
@@ -172,9 +187,21 @@ end
 
 * writes 2 and 4 drive WBLB low
 foreach k 2 4
+  let t_bst = 0
+  let t_open = 0
+  let t_end = 0
   meas tran t_bst when v(bst)=$&half rise=$k td=50n
   meas tran t_open when v(xcol.xnbl.bstn)=$&half fall=$k td=50n
   meas tran t_end when v(wwl0)=$&high fall=$k td=50n
+  if t_bst eq 0
+    let t_bst = t_write
+  end
+  if t_open eq 0
+    let t_open = t_bst
+  end
+  if t_end le t_bst
+    let t_end = t_stop
+  end
   let t_bst1 = t_bst + 1n
   meas tran vlow min v(wblb) from=$&t_bst to=$&t_end
   meas tran vclamp find v(wblb) at=$&t_open

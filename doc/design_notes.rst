@@ -175,7 +175,7 @@ takes more than 10 ns at ss, 0 °C. The off path must be sized as well, with wid
 in the second inverter. The late WWL fall at ss_cold, after WEN has already restored the bitline, has
 the same cause and leaves some mismatch samples of wm unwritten.
 
-**Reads of 1 everywhere at fs_hot.** At fs_hot every read returns 1 at 0.9 and 1.1 V. The read bitline
+**Reads of 1 at fs_hot.** At fs_hot most reads return all ones at 0.9 and 1.1 V. The read bitline
 is not held high between the precharge and the latch, so the skewed inverter trips without a selected
 cell. The leakage of the 16 read stacks against the keeper at the fast-nfet hot corner is the likely
 cause, and a bench of RBL alone at fs_hot must confirm it before the keeper and the inverter's trip
@@ -190,8 +190,10 @@ the corner, but the bitline discharge through the driver does not scale the same
 fs_hot, 0.9 V, the clamp opens with the low bitline still at 290 to 380 mV, and the level stays above
 ground, the failure of finding R6 in another corner.
 
-**Figures missing from two benches.** The assist bench at sf_cold, 0.9 V, gives no figure, because its
-measures start at the BST rise and no boost fires there. One of the 30 wm samples at fs_hot stops in
-the post script, because its traced high-side curve rises by more than the 0.5 slope that margins.py
-accepts, so the stretch row wm_mean_fs_hot has no figure. Both runs fail as they should, and neither
-has been reworked yet.
+**Figures missing from two benches.** In the first sign-off run the assist bench at sf_cold, 0.9 V,
+gave no figure, because its measures start at the BST rise and the fourth boost never fires there. A
+write whose BST or WWL edge is missing is now scored from the first write to the end of the run, so the
+bench prints the level the bitline held (+898 mV there) and the half-select count. One of the 30 wm
+samples at fs_hot stops in the post script, because its traced high-side curve rises by more than the
+0.5 slope that margins.py accepts, so the stretch row wm_mean_fs_hot has no figure. That run fails as it
+should and has not been reworked yet.
