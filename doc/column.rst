@@ -152,6 +152,11 @@ of level figures, so every one of them is judged.
 Results
 -------
 
+Every figure in this section is from the schematic. The hold table is from ``signoff sim`` of
+benches/hold.sp with 30 samples; the sign-off run in README.md gives the 200-sample
+figures. The write-margin and assist figures come from earlier forms of the benches and are a record of
+the first cut; the sign-off run supersedes them.
+
 Hold margin at 0.9 V, 30 samples:
 
 =========  =========  ===========  ==========  ===============

@@ -160,8 +160,8 @@ for the corner closure.
        rwl_in_writes is listed.
    * - R6
      - assist, 0.9 V: at ss_cold the low bitline is at -10.7 mV when the clamp opens and the level reaches
-       -163.6 mV. At sf_cold no boost fires and the bench gives no figure, because no write reaches the
-       column there. At 1.1 V the sf_cold figures are -16.7 mV and -193.6 mV.
+       -163.6 mV. At sf_cold the fourth boost never fires and the low bitline stays at VDDP, so the bench
+       gave no figure in this run; in the run of bf77b1d it scores that write at +897.6 mV. At 1.1 V the sf_cold figures are -16.7 mV and -193.6 mV.
    * - R8
      - t_access_ns at ss_cold, 0.9 V: 31.5 ns, so the stretch row read_access is missed.
    * - R9

@@ -111,6 +111,10 @@ decoupling is kept at 1 pF.
 Results
 -------
 
+Every figure in this section is from the schematic. The header and seq figures come from working
+decks outside the project, which are not kept, so they are a record of the first cut; the pd and wake
+figures of the sign-off run in README.md supersede them where both exist.
+
 Header alone with a 1.5 pF periphery estimate on VDDP and two 3 mA, 1 ns
 load pulses for the droop:
 

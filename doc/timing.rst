@@ -115,6 +115,11 @@ dffr        D CLK CLRN Q VDDP VSS (Q low while CLRN is low)
 Results
 -------
 
+Every figure in this section is from the schematic. The clock-to-Q table is from ``signoff sim`` of
+benches/clk2q.sp and matches the sign-off run in README.md. The block testbench below was a
+working deck outside the project, which is not kept, so its figures are a record of the first cut; the
+whole-macro figures of the sign-off run in README.md supersede them.
+
 The clock-to-Q bench (``benches/clk2q.sp``) loads every flip-flop with 10 fF
 and takes the worse of the rising and falling Q. Fan-out 4 is one inverter
 driving four copies of itself, driven by a copy.

@@ -30,7 +30,7 @@ detector ends the wake-up. The macro runs from one supply of 0.9 to 1.1 V betwee
 
 ## Results
 
-The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 97547ef on 2026-12-25. Every figure comes from the schematic (transistors with estimated wire loads), because no block is drawn yet. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending. Rows whose limit names the extracted column (function, read_access, nbl_level, half_select) are judged on the schematic until the column is drawn. In that run the stretch row at 0.8 V has no figure, because the checkerboard measurement stopped at an access whose wordline enable never rose; it now counts such accesses as missed_enables and goes on.
+The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit bf77b1d on 2026-12-25. Every figure comes from the schematic (transistors with estimated wire loads), because no block is drawn yet. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending. Rows whose limit names the extracted column (function, read_access, nbl_level, half_select) are judged on the schematic until the column is drawn.
 
 The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, the failures met and their causes in doc/design_notes.rst, and the review findings with their runs in doc/design_review.rst.
 
@@ -38,7 +38,7 @@ The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, th
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse, 20 MHz, whole macro, typical corner | at most 0 | 0 | bits | tt vdd=1.0 | 0 | 0 | met on the schematic |
 | checkerboard and inverse, 20 MHz, 0.9 to 1.1 V, every corner, with the extracted column | at most 0 | 256 | bits | fs_hot vdd=0.9 | 0 | 256 | missed on the schematic |
-| stretch: checkerboard and inverse at 0.8 V, slow, 0 C | at most 0 |  | bits |  |  |  | not measured (stretch) |
+| stretch: checkerboard and inverse at 0.8 V, slow, 0 C | at most 0 | 256 | bits | ss_cold vdd=0.8 | 256 | 256 | missed on the schematic (stretch) |
 | stretch: CLK rise to the last Q bit valid, worst read of the run, 0.9 V, slow, with the extracted column | at most 10 | 31.531 | ns | ss_cold vdd=0.9 | 31.531 | 31.531 | missed on the schematic (stretch) |
 | signed write margin of the cell that the column writes, with the bitline level it held, mean of 200 samples (the goal wm_mean_minus_4sigma_mv binds) | at least 50 | 264.27 | mV | ss_cold vdd=0.9, mean of 200 samples | 264.27 | 264.27 | met on the schematic |
 | write margin with the assist, sigma of the same 200 samples; measured for the goal wm_mean_minus_4sigma_mv | no limit | 329.35 | mV | ss_cold vdd=0.9, sigma of 200 samples | 329.35 | 329.35 | measured on the schematic (stretch) |
@@ -52,8 +52,8 @@ The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, th
 | hold margin at 0.9 V, sf_cold, sigma of the same samples; measured for the goal | no limit | 14.554 | mV | sf_cold vdd=0.9, sigma of 200 samples | 14.554 | 14.554 | measured (stretch) |
 | hold margin at 0.9 V, fs_hot, mean of 200 samples (the goal hm_fs_hot_mean_minus_4sigma_mv binds) | at least 60 | 300 | mV | fs_hot vdd=0.9, mean of 200 samples | 300 | 300 | met |
 | hold margin at 0.9 V, fs_hot, sigma of the same samples; measured for the goal | no limit | 13.851 | mV | fs_hot vdd=0.9, sigma of 200 samples | 13.851 | 13.851 | measured (stretch) |
-| deepest level of the low write bitline during the boost, with the timing and rail of the macro, every corner, 0.9 and 1.1 V, extracted column | at least -250, at most -80 |  | mV |  |  |  | not measured |
-| cells in unselected rows of the written column that lose their data under repeated boosted writes | at most 0 |  | cells |  |  |  | not measured |
+| deepest level of the low write bitline during the boost, with the timing and rail of the macro, every corner, 0.9 and 1.1 V, extracted column | at least -250, at most -80 | 897.6 | mV | sf_cold vdd=0.9 | -202.57 | 897.6 | missed on the schematic |
+| cells in unselected rows of the written column that lose their data under repeated boosted writes | at most 0 | 0 | cells | tt vdd=0.9 | 0 | 0 | met on the schematic |
 | PD release, pd_phase_ns after a CLK rise, to the first valid read, whole macro; worst of the phases | at most 200 | 94.793 | ns | ss_cold pd_phase_ns=0 | 85.692 | 94.793 | met on the schematic |
 | bits of the data held through power-down that read back wrong after wake-up, every corner | at most 0 | 120 | bits | sf_cold pd_phase_ns=0 | 0 | 120 | missed on the schematic |
 | supply current in power-down, whole macro, data held, bench clock running | at most 2 | 0.66328 | uA | ff_hot vdd=1.1 | 0.66328 | 0.66328 | met on the schematic |
@@ -132,4 +132,4 @@ Figures that are not met yet, and parts that are not built yet, are listed in si
 
 ## Run time
 
-The `.ci/run` of that commit took 52 minutes (3,122 s) on 8 cores, with signoff limited to six runs at once because each whole-macro ngspice process holds 3.4 GB. It made 23 whole-macro runs and about 1,400 short ones (1,000 hold samples, 320 write-margin samples, 10 assist runs and the clock-to-Q benches). One whole-macro checkerboard run at tt took 10 minutes of one thread (a single ngspice process, KLU, 6,941 time points), against the 10 minutes budgeted.
+The `.ci/run` of that commit took 48 minutes (2,873 s) on 8 cores (an earlier run of 97547ef took 52 minutes), with signoff limited to six runs at once because each whole-macro ngspice process holds 3.4 GB. It made 23 whole-macro runs and about 1,400 short ones (1,000 hold samples, 320 write-margin samples, 10 assist runs and the clock-to-Q benches). One whole-macro checkerboard run at tt took 10 minutes of one thread (a single ngspice process, KLU, 6,941 time points), against the 10 minutes budgeted.
