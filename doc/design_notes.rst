@@ -65,16 +65,16 @@ Simulation cost
 ---------------
 
 A whole-macro run holds about 3,700 transistors. Each SKY130 device carries its own model card, so one
-ngspice process takes 3.4 GB. The first checkerboard at tt ran with the default sparse solver and a
+ngspice process takes 3.4 GB. The first checkerboard at tt (``signoff sim`` of benches/checkerboard.sp at 0.9 V, schematic) ran with the default sparse solver and a
 0.1 ns step ceiling and took 30 minutes of one thread, against the 10 minutes budgeted. A profile of
 the first 40 ns showed 75 ms a time point, spent mostly in loading and factoring the matrix. KLU
 halves the time a point, and a 1 ns ceiling lets the step grow between the edges of a cycle, so the
-same run now takes about 10 minutes (6,941 time points). The whole-macro benches carry
+same bench at 1.0 V now takes about 10 minutes (6,941 time points). The whole-macro benches carry
 ``.option klu`` for this reason.
 
-Two of the first parallel runs were ended by the kernel's out-of-memory killer when four whole-macro
-runs and three column runs shared the 24 GB machine. ``make test`` therefore runs signoff with a
-bounded number of cores, so that no more than five whole-macro runs can be resident at once.
+One of the first parallel runs was ended by the kernel's out-of-memory killer when four whole-macro
+runs and three column runs shared the 24 GB machine. ``make test`` therefore runs signoff on six cores
+(JOBS in the Makefile), so that no more than six whole-macro runs of 3.4 GB are resident at once.
 
 Design failures
 ---------------

@@ -5,7 +5,7 @@
 * precharge and keeper
 * precharge pfet, rbl recovers well within the clock-low phase
 XPC RBL PRE_N VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* long keeper, one cell beats it at fs_hot and it still holds against 16 leaking cells at ff_hot
+* long keeper, weak so that one cell beats it; it does not hold RBL at fs_hot yet, where reads return 1
 XKP RBL SO VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * skewed inverter

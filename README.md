@@ -132,4 +132,4 @@ Figures that are not met yet, and parts that are not built yet, are listed in si
 
 ## Run time
 
-The `.ci/run` of that commit took 48 minutes (2,873 s) on 8 cores (an earlier run of 97547ef took 52 minutes), with signoff limited to six runs at once because each whole-macro ngspice process holds 3.4 GB. It made 23 whole-macro runs and about 1,400 short ones (1,000 hold samples, 320 write-margin samples, 10 assist runs and the clock-to-Q benches). One whole-macro checkerboard run at tt took 10 minutes of one thread (a single ngspice process, KLU, 6,941 time points), against the 10 minutes budgeted.
+The `.ci/run` of that commit took 48 minutes (2,873 s) on 8 cores (an earlier run of 97547ef took 52 minutes), with signoff limited to six runs at once because each whole-macro ngspice process holds 3.4 GB. It made 23 whole-macro runs and about 1,400 short ones (1,000 hold samples, 320 write-margin samples, 10 assist runs and the clock-to-Q benches). One whole-macro checkerboard run at tt and 1.0 V (`signoff sim` of benches/checkerboard.sp during bring-up, schematic, a single ngspice process with KLU, 6,941 time points) took 10 minutes of one thread, against the 10 minutes budgeted.
