@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env seq netlist tables sim unit test clean
+.PHONY: all env seq netlist tables sim crossings unit test clean
 
 all: seq
 
@@ -37,6 +37,10 @@ tables: env
 
 sim: seq
 	$(SIGNOFF) sim signoff/appvelt.toml checkerboard --corner tt --at vdd=1.0
+
+# the crossings of the supply, temperature and MIM ranges, outside CI; results go into doc/
+crossings: seq
+	$(SIGNOFF) run -j $(JOBS) benches/crossings.toml
 
 unit: env
 	$(PYTHON) -m pytest -q tests
