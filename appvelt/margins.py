@@ -91,7 +91,13 @@ def _rotated_gap(curve_u, curve_v, vdd):
     s_high = max(vin_u[-1] - vout_u[-1], vout_v[0] - vin_v[0]) / ROOT2 + pad
     s_grid = np.linspace(s_low, s_high, GRID_POINTS)
     gap = _along_diagonal(u1, v1, s_grid) - _along_diagonal(u2, v2, s_grid)
-    return s_grid, gap
+
+    # offsets at which both curves lie on their swept parts, not on the extensions
+    s_first = (vin_u - vout_u) / ROOT2
+    s_second = (vout_v - vin_v) / ROOT2
+    swept = ((s_grid >= max(s_first.min(), s_second.min()))
+             & (s_grid <= min(s_first.max(), s_second.max())))
+    return s_grid, gap, swept
 
 
 def _crossings(gap):
@@ -107,13 +113,13 @@ def hold_margin(curve1, curve2, vdd=None):
     """Side in volts of the largest square in the smaller butterfly lobe.
 
     curve1 and curve2 are arrays of (vin, vout) over a sweep of 0 to vdd, one
-    for each half-cell. A cell with a single stable point gives minus the side
-    of the smallest square between the curves where its lost lobe was.
+    for each half-cell. A cell with a single stable point gives 0, because its
+    lost lobe holds no square.
     """
     vdd = _supply(curve1, curve2, vdd)
     first = _curve(curve1, vdd, "curve1")
     second = _curve(curve2, vdd, "curve2")
-    s_grid, gap = _rotated_gap(first, second, vdd)
+    s_grid, gap, _ = _rotated_gap(first, second, vdd)
     edges, sign = _crossings(gap)
 
     lobes = {1.0: 0.0, -1.0: 0.0}
@@ -138,14 +144,18 @@ def write_margin(curve_low, curve_high, vdd=None):
     high = _curve(curve_high, vdd, "curve_high")
 
     # u is the written node, so the new state sits at u = 0, v = vdd (largest s)
-    s_grid, gap = _rotated_gap(low, high, vdd)
+    s_grid, gap, swept = _rotated_gap(low, high, vdd)
     edges, sign = _crossings(gap)
     if not len(edges):
         raise ValueError("the write-mode curves never cross")
 
     if s_grid[edges[-1]] < 0:
-        # only the old state is left, and its lobe lies toward the middle
-        return -float(np.max(np.abs(gap[edges[-1]:]))) / ROOT2
+        # only the old state is left; its lobe is open toward the new state, so the
+        # square is bounded by the swept curves and never by the flat extensions
+        lobe = swept & (np.arange(len(s_grid)) >= edges[-1])
+        if not np.any(lobe):
+            raise ValueError("the old state's lobe lies outside the swept curves")
+        return -float(np.max(np.abs(gap[lobe]))) / ROOT2
 
     new_state = edges[-1]
     new_sign = sign[new_state - 1]

@@ -133,3 +133,24 @@ def test_written_node_pinned_below_ground():
     # a strong pass gate holds the written node at -50 mV whatever its input
     pinned = inverter(0.45, high=-0.05, low=-0.05)
     assert write_margin(pinned, inverter(0.45), VDD) == pytest.approx(0.5, abs=0.004)
+
+
+@pytest.mark.parametrize("trip_low, trip_high, floor, side", [
+    (0.45, 0.45, 0.5, 0.45),
+    (0.30, 0.45, 0.5, 0.30),
+    (0.45, 0.60, 0.7, 0.40),
+])
+def test_only_the_old_state_left(trip_low, trip_high, floor, side):
+    # the written node cannot fall below floor, so the new state is gone and the old
+    # lobe spans u from trip_high to vdd and v from 0 to trip_low
+    stuck = inverter(trip_low, low=floor)
+    margin = write_margin(stuck, inverter(trip_high), VDD)
+    assert margin == pytest.approx(-side, abs=0.004)
+
+
+def test_only_the_old_state_left_both_orders():
+    # a narrower lobe on either side gives the smaller square, never the grid's edge
+    wide = write_margin(inverter(0.45, low=0.5), inverter(0.30), VDD)
+    narrow = write_margin(inverter(0.30, low=0.5), inverter(0.45), VDD)
+    assert wide == pytest.approx(-0.45, abs=0.004)
+    assert narrow == pytest.approx(-0.30, abs=0.004)
