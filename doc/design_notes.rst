@@ -171,29 +171,41 @@ ff_hot and at sf_cold 1.1 V, and showed four failures that are open. Each is lis
 falls 13 ns after CLK fall, but RWL stays high until the address changes at the next CLK rise, so the
 peak RWL in the following write is 105 % of VDDP. The row port of rowdec is skewed for its rising edge:
 its second inverter pulls up through a 1.26 um pfet into the 25 um gate of the wordline driver, which
-takes more than 10 ns at ss, 0 °C. The off path must be sized as well, with wider pfets in the NAND and
-in the second inverter. The late WWL fall at ss_cold, after WEN has already restored the bitline, has
-the same cause and leaves some mismatch samples of wm unwritten.
+takes more than 10 ns at ss, 0 °C. The late WWL fall at ss_cold, 14.6 ns after WWLE and after BST and
+WEN have fallen, has the same cause. The bitline is then back at 0.51 V with the wordline open, and a
+cell that has not latched is restored, which leaves mismatch samples of wm unwritten.
 
-**Reads of 1 at fs_hot.** At fs_hot most reads return all ones at 0.9 and 1.1 V. The read bitline
-is not held high between the precharge and the latch, so the skewed inverter trips without a selected
-cell. The leakage of the 16 read stacks against the keeper at the fast-nfet hot corner is the likely
-cause, and a bench of RBL alone at fs_hot must confirm it before the keeper and the inverter's trip
-point are resized.
+**Corner names.** An earlier version of these notes read fs as a fast nfet and sf as a slow nfet. In the
+kit's naming fs is a slow nfet with a fast pfet and sf a fast nfet with a slow pfet, as the device table
+above shows (pfet 42.9 uA/um at fs, 1.4 uA/um at sf). The two failures below were first put down to the
+swapped reading and are restated with the causes found in runs with the internal nodes saved.
 
-**Writes lost at sf_cold, 0.9 V.** At sf_cold and 0.9 V the checkerboard reads 240 bits wrong, and the
-assist bench's low bitline never leaves VDDP, so no write reaches the cells there. The fault is in the
-write sequence of ctrl or in wdrv at the slow-nfet corner and is not located yet.
+**Lost writes at fs_hot.** At fs_hot most reads return all ones at 0.9 and 1.1 V, because no write
+flips a cell. BST came from a tap of a gate chain whose edges are pfet-driven and fast at fs, while the
+bitline discharge through the driver's nfet is slow there. The clamp let go 0.3 ns after the driver
+turned on with the low bitline at 0.3 to 0.5 V, so NEG never went below +50 mV, the written cell's
+pull-up lifted the floating bitline, and WEN fell before WWL so the cell was restored. Moving the tap
+fixed fs_hot at 1.1 V and removed the wordline pulse at ff_hot, 0.9 V, so no fixed tap serves both. The
+same cause kept the level above ground at ff_hot and fs_hot, 0.9 V (clamp opened with the low bitline at
+268 to 380 mV). The write is now sequenced from a replica discharge and a replica wordline.
 
-**Boost before the bitline has settled at the fast corners.** The delay from WEN to BST scales with
-the corner, but the bitline discharge through the driver does not scale the same way. At ff_hot and
-fs_hot, 0.9 V, the clamp opens with the low bitline still at 290 to 380 mV, and the level stays above
-ground, the failure of finding R6 in another corner.
+**Reads lost at sf_cold, 0.9 V.** At sf_cold and 0.9 V the checkerboard read 240 bits wrong, and the
+reads failed, not the writes. RWLE's off edge came through a 1.26 um pfet into 30 um of driver gate, so
+the previous row's RWL fell 7.8 ns after the next CLK rise and its read stacks held RBL at 40 mV against
+the precharge. Every later read then returned ones. Widening those pull-ups to 5.04 um gave 0 errors in
+a run at sf_cold. The off edges of ctrl and rowdec are now sized for sf_cold.
 
-**Figures missing from two benches.** In the first sign-off run the assist bench at sf_cold, 0.9 V,
-gave no figure, because its measures start at the BST rise and the fourth boost never fires there. A
-write whose BST or WWL edge is missing is now scored from the first write to the end of the run, so the
-bench prints the level the bitline held (+898 mV there) and the half-select count. One of the 30 wm
-samples at fs_hot stops in the post script, because its traced high-side curve rises by more than the
-0.5 slope that margins.py accepts, so the stretch row wm_mean_fs_hot has no figure. That run fails as it
-should and has not been reworked yet.
+**Access not taken in the column benches.** The assist bench's +898 mV at sf_cold, 0.9 V, and five of
+the first 24 wm samples at ss_cold came from the bench, not the column. CE rose 10 ns before CLK, and
+the master of ctrl's write flip-flop reached only 0.53 to 0.66 V by the edge at ss_cold and sf_cold, so
+the first write was not taken. assist paired boosts with data by count and could not see the lost
+write. The inputs are now set 20 ns ahead, and every bench checks that its access happened.
+
+**Figures missing from two benches.** One of the 30 wm samples at fs_hot stopped in the post script,
+because its traced high-side curve rose by more than the 0.5 slope that margins.py accepts, so the
+stretch row wm_mean_fs_hot had no figure. That run fails as it should.
+
+**Old-state lobe measured to the grid's edge.** When a write-mode sweep leaves only the old state, its
+lobe is open toward the new state, and write_margin took the largest gap out to the end of the rotated
+grid, where the flat extensions of the curves lie. Three different curve pairs gave the same -0.514 V.
+The lobe is now bounded by the swept parts of both curves, and tests with three known lobes cover it.

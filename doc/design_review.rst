@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who were given only the
-requirements and the plan. Each finding below is a failing case that they worked through by reading and
-arithmetic, with the fix that the design carries and the run that covers it. A second reading of the plan
-added the cases C1 to C4. Severity is serious where the case loses data, misses a binding limit or hangs
-the macro, and minor otherwise.
+The plan was reviewed before design work against the requirements alone, by concrete cases worked step
+by step with arithmetic and by short ngspice runs of the kit's devices. Each finding below is such a
+failing case, with the fix that the design carries and the run that covers it. A second reading of the
+plan added the cases C1 to C4. The first cut was then read block by block and run at the corners where
+it failed, with internal nodes saved, and its measurements were tried with deliberate mutations in a
+scratch copy (F1 to F17). The closed-loop write timing was checked by reading and short runs of the
+kit's devices (T1 to T5), and the power-down sequence by whole-macro runs (P1 and P2). Severity is
+serious where the case loses data, misses a binding limit or hangs the macro, and minor otherwise.
 
 Findings
 --------
@@ -124,6 +127,157 @@ Findings
        timed from WWLE
      - checkerboard and wm at every corner of their rows; the model's use of the level at the flip waits
        for the model
+
+Review of the first cut and of the timing change
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covering run
+   * - F1
+     - the design notes read fs as a fast nfet and sf as a slow nfet, the reverse of the kit's naming
+     - minor
+     - the notes are corrected and the two failures drawn from the swap restated with their measured causes
+     - none; doc/design_notes.rst
+   * - F2
+     - fs_hot, 256 bits wrong: BST from a pfet-edged delay tap opens the clamp with the low bitline at 0.3
+       to 0.5 V, NEG stays above +50 mV and WEN falls before WWL
+     - serious
+     - BST from a replica discharge (the driver's output nfet and the clamp into four bitline loads), the
+       tail from a replica wordline's fall
+     - checkerboard and assist at every corner
+   * - F3
+     - sf_cold, 240 bits wrong: RWLE's off edge through a 1.26 um pfet into 30 um of gate leaves the old
+       RWL high 7.8 ns into the next cycle, holding RBL low against the precharge
+     - serious
+     - every pfet off edge of ctrl and rowdec sized for sf_cold
+     - checkerboard at every corner (rows function, rwl_in_writes)
+   * - F4
+     - ss_cold: WWL0 falls 14.6 ns after WWLE, after BST and WEN, so the bitline is back at 0.51 V with the
+       wordline open
+     - serious
+     - rowdec's off path sized, and BST and WEN fall only after a replica wordline is seen low
+     - wm at ss_cold over 200 samples (row wm_written)
+   * - F5
+     - wm and assist raise CE 10 ns before CLK, the write flip-flop's master reaches only 0.53 to 0.66 V at
+       ss_cold and sf_cold, and the lost write was scored as a margin
+     - serious
+     - inputs set 20 ns ahead, every bench checks that its access happened and fails otherwise, assist
+       pairs by time, the ready latch starts defined, setup time of the input flip-flops at most 5 ns
+     - clk2q at ss_cold and sf_cold prints the setup time; wm and assist at ss_cold and sf_cold
+   * - F6
+     - mismatch reaches the write timing: BST with WBL at 0.90 V, flips with WBL at +90 to +161 mV, WWLEN
+       dips for 2.6 ns and no wordline fires
+     - serious
+     - the replica discharge, a wordline enable that holds once set, a project row on vbl_clamp_mv
+     - wm at ss_cold over 200 samples (vbl_clamp_mv at most 5 mV)
+   * - F7
+     - an unwritten sample scored minus its static margin, so sigma counted failures
+     - serious
+     - wm_mv is the signed static margin at the level held and written binds every sample
+     - wm at ss_cold (rows wm_mean, wm_sigma, wm_written)
+   * - F8
+     - wake set its data by .ic, never entered power-down, looked at the odd bits of row 0 and judged
+       phases 10 to 40 by no row
+     - serious
+     - rows written by real accesses, PD entry through seq, every bit of the first read compared, errors
+       judged at every phase
+     - wake at ss_cold at five phases and at phase 0 at every corner (rows wake_time, wake_data)
+   * - F9
+     - tests passed wrong answers: wm_post.py untested, the old-state branch of write_margin returned the
+       grid's edge, the checkerboard measurement took the last aq_gap, never measured RWL in writes,
+       accepted a mid-level Q
+     - serious
+     - known answers with unequal values in both orders for each measurement
+     - the unit tests, with one mutation of each kind seen to fail them
+   * - F10
+     - seq's hd cells carry no junction areas and ISO, SLEEP, READY and RDYS no wire load; PD to SLEEP
+       takes 20 ns against 15
+     - minor
+     - open, with the model, logic and datasheet
+     - wake at ss_cold, once built
+   * - F11
+     - the bit reaches the read latch 28 ns after CLK rise at ss_cold and is caught only because LAT closes
+       late
+     - serious
+     - read path sized so the bit reaches the latch before LAT falls, with a project row on the margin
+     - checkerboard at ss_cold and sf_cold
+   * - F12
+     - aq_gap of 0.48 ns at ff_hot, because its replica is a gate chain that scales with the corner
+     - serious
+     - a delay of the kit's poly resistor and MIM capacitor
+     - checkerboard at every corner (row aq_gap)
+   * - F13
+     - CI took 48 minutes; a wm sample took 42 s of one thread
+     - minor
+     - a wm sample of at most 15 s, whole-macro runs cut to the reads they need
+     - CI on 8 cores, timed in the README
+   * - F14
+     - this document said who worked the findings through
+     - minor
+     - it says what was done
+     - none
+   * - F15
+     - wake_time timed the release of ISO, not a read, because the rsense latches power up holding 1
+     - serious
+     - Q timed from the first read's RWL after PD falls, its data compared, the rsense latch cleared while
+       ISO is high
+     - wake at ss_cold at five phases and at phase 38 ns
+   * - F16
+     - ISO rises after SLEEP at ss_cold, from a nand2_1 into about 161 um of gate
+     - serious
+     - open, with the model, logic and datasheet
+     - a power-down entry at ss_cold printing the order of STOP, ISO and SLEEP, once built
+   * - F17
+     - inputs held high feed VDDP in power-down through each input flip-flop's pass-gate pfet, 48.2 uA at
+       ff_hot, 1.1 V
+     - serious
+     - open, with the model, logic and datasheet
+     - pd at ff_hot, 1.1 V with every input high, once built
+   * - T1
+     - a quarter-width replica trips 5.5 to 10.8 ns late at ss, 0 °C and 44 mV early at sf, 0 °C
+     - serious
+     - the replica is exactly the driver's output nfet and the clamp, into four copies of the bitline load
+     - wm and assist at every corner, vbl_clamp_mv over mismatch at ss_cold
+   * - T2
+     - a write-pulse timer sized at ss, 0 °C gives 0.7 of a flip time at fs, 0 °C
+     - serious
+     - the timer is sized at fs, 0 °C
+     - wm at fs, 0 °C, 0.9 V, 30 samples (crossings)
+   * - T3
+     - the closed-loop write adds at least 14 gate delays, 33 to 41 ns, and the replica must be restored
+       before the next WEN
+     - serious
+     - every gate counted in a 40 ns budget, a strong pfet restores the replica, the next WEN waits for it
+     - checkerboard at ss_cold and sf_cold, crossing at fs, 0 °C
+   * - T4
+     - a tail detector at 10 % of VDDP cannot be a static gate, and an unarmed reset ends the boost at ff,
+       70 °C before the wordline opens
+     - serious
+     - a skewed detector near 30 %, armed once the replica wordline was seen above 90 %
+     - assist at ff_hot and at fs, 0 °C
+   * - T5
+     - 20 mV left on the bitline at BST gives -93 mV at ss, 0 °C with the MIM low
+     - serious
+     - at most 5 mV at BST rise
+     - the crossing at ss, 0 °C, 0.9 V with the MIM low
+   * - P1
+     - RDY reports acceptance one CLK rise late
+     - serious
+     - open, with the model, logic and datasheet
+     - seqbench and the power-down cases, once built
+   * - P2
+     - during a supply ramp at ss_cold seq and the header are undefined below 0.77 V and RDY is falsely
+       high until 875 ns
+     - serious
+     - open, with the model, logic and datasheet (the rsense latch is cleared while ISO is high)
+     - a ramp bench at ss_cold and ff_hot, once built
 
 Runs of the serious findings
 ----------------------------
