@@ -117,8 +117,10 @@ The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, th
 ## Use
 
 The project needs the `signoff` command, which judges the benches against the specification's limits
-at every corner. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice,
-Yosys, the SKY130 PDK under `PDK_ROOT` and Python 3.11 with the packages in requirements.txt.
+at every corner and runs DRC, LVS and extraction on the drawn column. Only a run whose last line is
+SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Magic, Netgen, KLayout, the SKY130 PDK under
+`PDK_ROOT` and Python 3.11 with the venv module. Every make target that runs Python first installs the
+packages of requirements.txt into build/venv, so `make sim` and `make test` work in a fresh clone.
 
 | Command | Does |
 |---|---|
