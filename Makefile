@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env seq netlist tables sim crossings unit test clean
+.PHONY: all env seq gds picture netlist tables sim crossings unit test clean
 
 all: seq
 
@@ -28,6 +28,16 @@ build/seq/seq.sp: rtl/seq.sv scripts/seq.ys scripts/seq_spice.py $(VENV)/ready
 	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s scripts/seq.ys
 	$(PYTHON) scripts/seq_spice.py build/seq/seq.json $@
 
+gds: build/gds/column.gds
+
+build/gds/column.gds: scripts/column_layout.py $(VENV)/ready
+	$(PYTHON) scripts/column_layout.py $@
+
+picture: doc/column_layout.png
+
+doc/column_layout.png: scripts/column_picture.py build/gds/column.gds
+	$(PYTHON) scripts/column_picture.py build/gds/column.gds $@
+
 netlist: env
 	$(PYTHON) scripts/netlist.py
 	$(PYTHON) scripts/benches.py
@@ -45,7 +55,7 @@ crossings: seq
 unit: env
 	$(PYTHON) -m pytest -q tests
 
-test: seq unit
+test: seq gds unit
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run -j $(JOBS) $$config || exit $$?; \

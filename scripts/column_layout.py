@@ -246,18 +246,17 @@ def tap(cell, x, side, top):
     at(MCON, x - 0.085, rail - 0.085, x + 0.085, rail + 0.085)
 
 
-def capacitor(cell, x, y, top_via=True):
+def capacitor(cell, x, y):
     """MIM with its top plate taken to the NEG rail and its bottom plate up to the PLATE track."""
-    left, bottom = x - 1.56, y
-    right, upper = left + MIM_SIDE, bottom + MIM_SIDE
+    right, bottom = x - 0.36, y
+    left, upper = right - MIM_SIDE, bottom + MIM_SIDE
     rect(cell, CAPM, left, bottom, right, upper)
     rect(cell, MET3, left - 0.14, bottom - 0.14, right + 0.14, upper + 0.14)
     rect(cell, MET4, left, bottom, right, upper)
     centre_x, centre_y = (left + right) / 2, (bottom + upper) / 2
-    if top_via:
-        for dx in (-0.2, 0.2):
-            for dy in (-0.2, 0.2):
-                square(cell, VIA3, centre_x + dx, centre_y + dy, 0.2)
+    for dx in (-0.2, 0.2):
+        for dy in (-0.2, 0.2):
+            square(cell, VIA3, centre_x + dx, centre_y + dy, 0.2)
 
     # bottom plate tab and via2 well clear of the capm edge
     plate_x = x - 0.56
@@ -275,7 +274,7 @@ def capacitor(cell, x, y, top_via=True):
     return (plate_x, upper + 0.54), (neg_x, bottom + 0.1)
 
 
-def periphery(cell, array_lines, top_via=True):
+def periphery(cell, array_lines):
     """Draws the driver and generator; returns the array's centre x, the top of the rows and the track ys."""
     n_widths = [WIDTH[slot[0][0]] for slot in SLOTS if isinstance(slot, tuple)]
     p_widths = [WIDTH[slot[1][0]] for slot in SLOTS if isinstance(slot, tuple) and slot[1]]
@@ -333,7 +332,7 @@ def periphery(cell, array_lines, top_via=True):
         rect(cell, LI, min(ends) - 0.085, BRIDGE[0], max(ends) + 0.085, BRIDGE[1])
 
     # capacitor
-    plate, neg = capacitor(cell, centre, 0.3, top_via)
+    plate, neg = capacitor(cell, centre, 0.3)
     plate = (round(plate[0], 3), plate[1])
     rect(cell, MET2, neg[0] - 0.14, neg[1], neg[0] + 0.14, N_RAILS["NEG"] - 0.16)
     square(cell, VIA, neg[0], N_RAILS["NEG"], 0.15)
@@ -364,10 +363,10 @@ def periphery(cell, array_lines, top_via=True):
     return centre, top, track_y
 
 
-def column(top_via=True):
+def column():
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell("column")
-    centre, top, track_y = periphery(cell, {"WBL": -1.12, "WBLB": 1.12}, top_via)
+    centre, top, track_y = periphery(cell, {"WBL": -1.12, "WBLB": 1.12})
 
     # sixteen cells in one orientation, row 0 nearest the driver
     base = top + 3.0

@@ -32,7 +32,6 @@ def core():
     for bit in range(BITS):
         lines.append(f"xcol{bit} DQ{bit} WEN BST WBL{bit} WBLB{bit} NEG{bit} RBL{bit} {bus('WWL', ROWS)} "
                      f"{bus('RWL', ROWS)} VDD VDDP VSS column")
-        lines.append(f"xcolwires{bit} WBL{bit} WBLB{bit} NEG{bit} RBL{bit} VSS colwires")
     lines.append("")
     lines.append("* read outputs")
     for bit in range(BITS):

@@ -2,6 +2,7 @@
 * at roughly 0.15 fF/um for met1 and met2; a drawn block drops the ones on its own nets
 
 .subckt colwires WBL WBLB NEG RBL VSS
+* for benches of the schematic column; core.sp leaves it out because the drawn column is extracted
 * write bitlines, 48 um of met2
 cwbl WBL VSS 7f
 cwblb WBLB VSS 7f
