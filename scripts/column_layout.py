@@ -18,25 +18,27 @@ MIM_SIDE = 1.2
 
 # periphery slots left to right: nfet below the channel, pfet above, each (name, source, gate, drain)
 SLOTS = [
-    "array",
-    (("XLON", "NEG", "SL", "WBL"), ("XLOP", "VDDP", "SL", "WBL")),
-    (("XCL", "VSS", "BSTN", "NEG"), None),
-    (("XHON", "NEG", "SH", "WBLB"), ("XHOP", "VDDP", "SH", "WBLB")),
-    "tap",
-    (("XLIN", "VSS", "SLN", "SL"), ("XLIP", "VDDP", "SLN", "SL")),
-    (("XHIN", "VSS", "SHN", "SH"), ("XHIP", "VDDP", "SHN", "SH")),
-    (("XIAN", "VSS", "BST", "BSTN"), ("XIAP", "VDDP", "BST", "BSTN")),
-    (("XIBN", "VSS", "BSTN", "KICK"), ("XIBP", "VDDP", "BSTN", "KICK")),
-    (("XKN", "VSS", "KICK", "PLATE"), ("XKP", "VDDP", "KICK", "PLATE")),
     "tap",
     (("XDBN", "VSS", "D", "DB"), ("XDBP", "VDDP", "D", "DB")),
     (("XLBN", "VSS", "DB", "SLM"), ("XLBP", "VDDP", "DB", "SLN")),
     (("XLAN", "SLM", "WEN", "SLN"), ("XLAP", "VDDP", "WEN", "SLN")),
+    (("XLIN", "VSS", "SLN", "SL"), ("XLIP", "VDDP", "SLN", "SL")),
+    (("XLON", "NEG", "SL", "WBL"), ("XLOP", "VDDP", "SL", "WBL")),
+    "array",
+    (("XHON", "NEG", "SH", "WBLB"), ("XHOP", "VDDP", "SH", "WBLB")),
+    (("XCL", "VSS", "BSTN", "NEG"), None),
+    (("XHIN", "VSS", "SHN", "SH"), ("XHIP", "VDDP", "SHN", "SH")),
     (("XHBN", "VSS", "D", "SHM"), ("XHBP", "VDDP", "D", "SHN")),
     (("XHAN", "SHM", "WEN", "SHN"), ("XHAP", "VDDP", "WEN", "SHN")),
     "tap",
+    (("XIAN", "VSS", "BST", "BSTN"), ("XIAP", "VDDP", "BST", "BSTN")),
+    (("XIBN", "VSS", "BSTN", "KICK"), ("XIBP", "VDDP", "BSTN", "KICK")),
+    (("XKN", "VSS", "KICK", "PLATE"), ("XKP", "VDDP", "KICK", "PLATE")),
+    "tap",
 ]
-TRACKS = ["WBL", "WBLB", "PLATE", "SL", "SH", "BSTN", "BST", "KICK", "SLN", "SHN", "DB", "D", "WEN"]
+
+# channel tracks from the nfets up; nets on one track lie side by side
+TRACKS = [("WBL", "WBLB", "KICK"), ("SL", "SH"), ("SLN", "SHN"), ("DB", "BSTN"), ("PLATE",), ("D",), ("WEN",), ("BST",)]
 INPUTS = ["D", "WEN", "BST"]
 
 # gds layers
@@ -279,12 +281,12 @@ def periphery(cell, array_lines):
     n_widths = [WIDTH[slot[0][0]] for slot in SLOTS if isinstance(slot, tuple)]
     p_widths = [WIDTH[slot[1][0]] for slot in SLOTS if isinstance(slot, tuple) and slot[1]]
     channel = max(n_widths) + 0.33 + 0.46
-    track_y = {net: channel + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
-    top = track_y[TRACKS[-1]] + 0.46 + 0.33 + max(p_widths)
+    track_y = {net: channel + index * TRACK_PITCH for index, nets in enumerate(TRACKS) for net in nets}
+    top = channel + len(TRACKS) * TRACK_PITCH + 0.33 + max(p_widths)
     n_height, p_height = max(n_widths), max(p_widths)
 
     pins, bridges = [], {}
-    x, n_runs, p_runs, neg_right = 0.0, [], [], 0.0
+    x, n_runs, p_runs, neg_span = 0.0, [], [], []
     for slot in SLOTS:
         if slot == "array":
             centre = x + ARRAY_SLOT / 2
@@ -300,7 +302,7 @@ def periphery(cell, array_lines):
             nfet, pfet = slot
             device(cell, x0, "n", top, WIDTH[nfet[0]], *nfet[1:], pins, bridges)
             if "NEG" in nfet:
-                neg_right = x + SLOT_PITCH
+                neg_span += [x, x + SLOT_PITCH]
             if pfet:
                 device(cell, x0, "p", top, WIDTH[pfet[0]], *pfet[1:], pins, bridges)
             for runs in (n_runs, p_runs):
@@ -319,13 +321,14 @@ def periphery(cell, array_lines):
     rect(cell, NWELL, 0, top + 0.6, width, top - p_height - 0.18)
 
     # rails
-    for net, centre_y in N_RAILS.items():
-        rect(cell, MET1, 0, centre_y - 0.2, width if net == "VSS" else neg_right, centre_y + 0.2)
+    vss_y, neg_y = N_RAILS["VSS"], N_RAILS["NEG"]
+    rect(cell, MET1, 0, vss_y - 0.2, width, vss_y + 0.2)
+    rect(cell, MET1, min(neg_span), neg_y - 0.2, max(neg_span), neg_y + 0.2)
     rail = top - P_RAILS["VDDP"]
     rect(cell, MET1, 0, rail - 0.2, width, rail + 0.2)
     label(cell, MET1, "VDDP", 0, rail - 0.2, 0.4, rail + 0.2)
-    label(cell, MET1, "VSS", 0, N_RAILS["VSS"] - 0.2, 0.4, N_RAILS["VSS"] + 0.2)
-    label(cell, MET1, "NEG", 0, N_RAILS["NEG"] - 0.2, 0.4, N_RAILS["NEG"] + 0.2)
+    label(cell, MET1, "VSS", 0, vss_y - 0.2, 0.4, vss_y + 0.2)
+    label(cell, MET1, "NEG", min(neg_span), neg_y - 0.2, min(neg_span) + 0.4, neg_y + 0.2)
 
     # the series node of each nand, in li under the nfets
     for net, ends in bridges.items():
@@ -354,12 +357,15 @@ def periphery(cell, array_lines):
                 via_stack(cell, px, py)
         square(cell, VIA, px, track_y[net], 0.15)
         spans.setdefault(net, []).append(px)
-    for net, xs in spans.items():
-        ty = track_y[net]
-        left = 0 if net in INPUTS else min(xs) - 0.16
-        rect(cell, MET1, left, ty - 0.16, max(xs) + 0.16, ty + 0.16)
-        if net in INPUTS:
-            label(cell, MET1, net, 0, ty - 0.16, 0.4, ty + 0.16)
+    for nets in TRACKS:
+        ends = sorted((0 if net in INPUTS else min(spans[net]) - 0.16, max(spans[net]) + 0.16) for net in nets)
+        assert all(left[1] + 0.14 <= right[0] for left, right in zip(ends, ends[1:])), f"{nets} overlap"
+        for net in nets:
+            ty = track_y[net]
+            left = 0 if net in INPUTS else min(spans[net]) - 0.16
+            rect(cell, MET1, left, ty - 0.16, max(spans[net]) + 0.16, ty + 0.16)
+            if net in INPUTS:
+                label(cell, MET1, net, 0, ty - 0.16, 0.4, ty + 0.16)
     return centre, top, track_y
 
 
