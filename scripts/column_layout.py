@@ -4,7 +4,8 @@ from pathlib import Path
 
 import gdstk
 
-# write driver and generator sizes in um (spice/wdrv.sp, spice/nbl.sp); every length is 0.15
+# write driver and generator widths in um (spice/wdrv.sp, spice/nbl.sp), every length 0.15
+# the cell is drawn in bitcell() for its own sizes (spice/cell8t.sp): every device 0.42 wide, pull-down 0.3 long
 WIDTH = {
     "XDBP": 0.84, "XDBN": 0.42,
     "XLAP": 0.84, "XLBP": 0.84, "XLAN": 0.84, "XLBN": 0.84,
@@ -151,10 +152,12 @@ def bitcell(cell, x, y, row):
     at(MET1, -2.16, 2.2, 0.16, 2.52)
     at(VIA, -2.075, 2.285, -1.925, 2.435)
 
-    # the two inverters' gates, mirrored; Q also drives the read device below
+    # inverter gates, mirrored
     for side in (-1, 1):
         at(POLY, side * 0.145, -0.13, side * 0.445, 1.36)
         at(POLY, side * 0.22, 1.36, side * 0.37, 2.01)
+
+    # the Q gate continues down to the read driver
     at(POLY, 0.145, -0.2, 0.445, -0.13)
     at(POLY, 0.22, -1.38, 0.37, -0.2)
 
@@ -286,7 +289,7 @@ def periphery(cell, array_lines):
     n_height, p_height = max(n_widths), max(p_widths)
 
     pins, bridges = [], {}
-    x, n_runs, p_runs, neg_span = 0.0, [], [], []
+    x, runs, neg_span = 0.0, [], []
     for slot in SLOTS:
         if slot == "array":
             centre = x + ARRAY_SLOT / 2
@@ -305,18 +308,16 @@ def periphery(cell, array_lines):
                 neg_span += [x, x + SLOT_PITCH]
             if pfet:
                 device(cell, x0, "p", top, WIDTH[pfet[0]], *pfet[1:], pins, bridges)
-            for runs in (n_runs, p_runs):
-                if runs and abs(runs[-1][1] - x) < 1e-6:
-                    runs[-1][1] = x + SLOT_PITCH
-                else:
-                    runs.append([x, x + SLOT_PITCH])
+            if runs and abs(runs[-1][1] - x) < 1e-6:
+                runs[-1][1] = x + SLOT_PITCH
+            else:
+                runs.append([x, x + SLOT_PITCH])
             x += SLOT_PITCH
     width = x
 
     # implants and well
-    for start, end in n_runs:
+    for start, end in runs:
         rect(cell, NSDM, start, -0.125, end, n_height + 0.125)
-    for start, end in p_runs:
         rect(cell, PSDM, start, top + 0.125, end, top - p_height - 0.125)
     rect(cell, NWELL, 0, top + 0.6, width, top - p_height - 0.18)
 
