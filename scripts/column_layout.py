@@ -38,8 +38,8 @@ SLOTS = [
     "tap",
 ]
 
-# channel tracks from the nfets up; nets on one track lie side by side
-TRACKS = [("WBL", "WBLB", "KICK"), ("SL", "SH"), ("SLN", "SHN"), ("DB", "BSTN"), ("PLATE",), ("D",), ("WEN",), ("BST",)]
+# channel tracks from the nfets up, nets on one track side by side; the bitlines take the top one to stay short
+TRACKS = [("BST",), ("WEN",), ("D",), ("PLATE",), ("DB", "BSTN"), ("SLN", "SHN"), ("SL", "SH"), ("WBL", "WBLB", "KICK")]
 INPUTS = ["D", "WEN", "BST"]
 
 # gds layers
