@@ -136,6 +136,8 @@ def bitcell(cell, x, y, row):
         contact(cx, 0.21)
     for cx in (-1.12, 0, 1.12):
         stack(cx, 0.21)
+    for cx in (-1.12, 1.12):
+        at(MET2, cx - 0.13, 0.05, cx + 0.13, 0.37)
 
     # pull-up row and the well tap above it
     at(DIFF, -0.78, 1.46, 0.78, 1.88)
@@ -386,10 +388,13 @@ def column():
     lines = {"VDD": (-2.0, low), "WBL": (-1.12, track_y["WBL"] - 0.16), "VSS": (0, N_RAILS["VSS"] - 0.16),
              "WBLB": (1.12, track_y["WBLB"] - 0.16), "RBL": (2.0, low)}
     for net, (dx, bottom) in lines.items():
-        rect(cell, MET2, centre + dx - 0.14, bottom, centre + dx + 0.14, high)
+        half = 0.07 if net in ("WBL", "WBLB") else 0.14
+        rect(cell, MET2, centre + dx - half, bottom, centre + dx + half, high)
         label(cell, MET2, net, centre + dx - 0.14, high - 0.4, centre + dx + 0.14, high)
     for net in ("WBL", "WBLB"):
         square(cell, VIA, centre + lines[net][0], track_y[net], 0.15)
+        rect(cell, MET2, centre + lines[net][0] - 0.13, track_y[net] - 0.16, centre + lines[net][0] + 0.13,
+             track_y[net] + 0.16)
     square(cell, VIA, centre, N_RAILS["VSS"], 0.15)
     return lib
 
