@@ -151,8 +151,8 @@ def bitcell(cell, x, y, row):
     at(LICON, -0.085, 2.275, 0.085, 2.445)
     at(LI, -0.085, 1.495, 0.085, 2.535)
     at(MCON, -0.085, 2.275, 0.085, 2.445)
-    at(MET1, -2.16, 2.2, 0.16, 2.52)
-    at(VIA, -2.075, 2.285, -1.925, 2.435)
+    at(MET1, -2.76, 2.2, 0.16, 2.52)
+    at(VIA, -2.675, 2.285, -2.525, 2.435)
 
     # inverter gates, mirrored
     for side in (-1, 1):
@@ -179,8 +179,8 @@ def bitcell(cell, x, y, row):
         at(POLY, side * 0.825, -0.31, side * 0.975, 0.55)
         poly_contact(side * 0.9, -0.31)
         square(cell, MCON, x + side * 0.9, y - 0.31, 0.17)
-    at(MET1, -2.2, -0.44, 2.2, -0.18)
-    label(cell, MET1, f"WWL{row}", x - 2.2, y - 0.44, x - 1.9, y - 0.18)
+    at(MET1, -2.8, -0.44, 2.8, -0.18)
+    label(cell, MET1, f"WWL{row}", x - 2.8, y - 0.44, x - 2.5, y - 0.18)
 
     # read port: VSS, read driver on Q, RN, read access, RBL, with the substrate tap on the left
     at(DIFF, -0.145, -1.25, 1.1, -0.83)
@@ -193,13 +193,13 @@ def bitcell(cell, x, y, row):
     at(LI, -0.785, -1.125, 0.085, -0.955)
     stack(0, -1.04)
     at(MCON, 0.87, -1.125, 1.04, -0.955)
-    at(MET1, 0.795, -1.2, 2.16, -0.88)
-    at(VIA, 1.925, -1.115, 2.075, -0.965)
+    at(MET1, 0.795, -1.2, 2.76, -0.88)
+    at(VIA, 2.525, -1.115, 2.675, -0.965)
     at(POLY, 0.66, -1.565, 0.81, -0.7)
     poly_contact(0.735, -1.565)
     square(cell, MCON, x + 0.735, y - 1.565, 0.17)
-    at(MET1, -2.2, -1.695, 2.2, -1.435)
-    label(cell, MET1, f"RWL{row}", x - 2.2, y - 1.695, x - 1.9, y - 1.435)
+    at(MET1, -2.8, -1.695, 2.8, -1.435)
+    label(cell, MET1, f"RWL{row}", x - 2.8, y - 1.695, x - 2.5, y - 1.435)
 
 
 # write driver and generator
@@ -385,8 +385,8 @@ def column():
     low = base - 1.75
 
     # bitlines and supplies in met2 over the array
-    lines = {"VDD": (-2.0, low), "WBL": (-1.12, track_y["WBL"] - 0.16), "VSS": (0, N_RAILS["VSS"] - 0.16),
-             "WBLB": (1.12, track_y["WBLB"] - 0.16), "RBL": (2.0, low)}
+    lines = {"VDD": (-2.6, low), "WBL": (-1.12, track_y["WBL"] - 0.16), "VSS": (0, N_RAILS["VSS"] - 0.16),
+             "WBLB": (1.12, track_y["WBLB"] - 0.16), "RBL": (2.6, low)}
     for net, (dx, bottom) in lines.items():
         half = 0.07 if net in ("WBL", "WBLB") else 0.14
         rect(cell, MET2, centre + dx - half, bottom, centre + dx + half, high)
