@@ -15,7 +15,7 @@ WIDTH = {
     "XIAP": 1.26, "XIAN": 1.68, "XCL": 2.0,
     "XIBP": 2.52, "XIBN": 0.42, "XKP": 1.0, "XKN": 1.0,
 }
-MIM_SIDE = 1.2
+MIM_SIDE = 1.4
 
 # periphery slots left to right: nfet below the channel, pfet above, each (name, source, gate, drain)
 SLOTS = [
