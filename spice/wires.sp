@@ -2,14 +2,13 @@
 * at roughly 0.15 fF/um for met1 and met2; a drawn block drops the ones on its own nets
 
 .subckt colwires WBL WBLB NEG RBL VSS
-* for benches of the schematic column; core.sp leaves it out because the drawn column is extracted
-* write bitlines, 48 um of met2
-cwbl WBL VSS 7f
-cwblb WBLB VSS 7f
-* NEG runs from the driver to the clamp only
-cneg NEG VSS 3f
-* read bitline, 48 um of met2
-crbl RBL VSS 7f
+* wiring of the drawn column, from its capacitance-only extraction (signoff extract of signoff/column.toml)
+* for benches built from the schematic cells; core.sp and the benches that take the column subcircuit
+* leave it out, because the drawn column is simulated from its extraction
+cwbl WBL VSS 13f
+cwblb WBLB VSS 13.4f
+cneg NEG VSS 2.9f
+crbl RBL VSS 14.9f
 .ends
 
 .subckt rowwires WWL RWL VSS
