@@ -160,15 +160,13 @@ def figures(time, values, accesses):
             if edges.size and rising[-1] == bool(expected):
                 access_ns = max(access_ns, float(edges[-1]) - rise)
 
-            # a 1 must be in the latch before LAT falls; one that never arrives counts from the cycle end
-            if expected and closed is not None:
+            # a stored 1 must be in the latch before LAT falls; one that never arrives counts from the cycle end
+            if expected and stored and closed is not None:
                 arrived = first_rise(time, waves["latch"][:, bit], half, opened or rise, end)
                 margin_ns = min(margin_ns, closed - (arrived if arrived is not None else end))
         if closed is None:
             missed += 1
 
-    if not np.isfinite(margin_ns):
-        raise BenchFault("no read of a 1 in the pattern, so the latch margin has no figure")
     if not np.isfinite(gap_ns):
         raise BenchFault("no enable rose in any access, so the address gap has no figure")
     return {
@@ -176,7 +174,7 @@ def figures(time, values, accesses):
         "read_errors": read_errors,
         "write_errors": write_errors,
         "t_access_ns": access_ns,
-        "latch_margin_ns": margin_ns,
+        "latch_margin_ns": margin_ns if np.isfinite(margin_ns) else None,
         "wwl_read_peak_mv": wwl_in_reads * 1e3,
         "rwl_write_peak_mv": rwl_in_writes * 1e3,
         "wwl_read_peak_pct": 100 * wwl_in_reads / vddp,
@@ -190,7 +188,10 @@ def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"])
     time, values = load(folder / "checkerboard.dat")
     for name, value in figures(time, values, patterns.checkerboard()).items():
-        print(f"{name} = {value:.6g}")
+        if value is None:
+            print(f"{name}: no read of a stored 1, so no figure", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

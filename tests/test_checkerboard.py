@@ -232,3 +232,21 @@ def test_macro_that_never_came_up_fails_the_run():
     values[:, columns()["vddp"]] = 0.3
     with pytest.raises(checkerboard.BenchFault):
         checkerboard.figures(time, values, accesses)
+
+
+def test_latch_margin_skips_cells_that_hold_the_wrong_value():
+    accesses = patterns.checkerboard()
+    first = reads()[0]
+    read = next(a for a in accesses if a.cycle == first)
+    bit = next(b for b in range(BITS) if (read.word >> b) & 1)
+    write = next(a for a in accesses if a.write and a.row == read.row and a.cycle < first)
+    result = run(lost=(write.cycle, bit), wrong=(first, bit))
+    assert (result["write_errors"], result["read_errors"]) == (1, 0)
+    assert result["latch_margin_ns"] == pytest.approx(28.25 - 10.25, abs=0.05)
+
+
+def test_no_stored_one_gives_no_latch_margin():
+    accesses = [patterns.Access(a.cycle, a.write, a.row, 0) for a in patterns.checkerboard()]
+    result = run(accesses)
+    assert result["errors"] == 0
+    assert result["latch_margin_ns"] is None
