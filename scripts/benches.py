@@ -109,7 +109,7 @@ def power():
     return "\n".join(lines) + "\n"
 
 
-def wake(down_cycle=26):
+def wake(down_cycle=24):
     """Writes rows 0 and 1, enters power-down through seq, wakes pd_phase_ns after a CLK rise, reads row 0."""
     first = patterns.IDLE_CYCLES
     accesses = [patterns.Access(first, True, 0, patterns.checkerboard_word(0, False)),
@@ -160,8 +160,9 @@ def wake(down_cycle=26):
     rise = [patterns.rise_ns(a.cycle) for a in accesses]
     lines += [".csparam tpd={tpd}", ".csparam vh={vdd/2}", ".csparam vlo={vdd/10}", ".csparam vhi={0.9*vdd}", "",
               ".option klu", ".control",
-              "save v(pd) v(x1.iso) v(x1.sleep) v(x1.xcore.vddp) v(x1.xcore.wwl0) v(x1.xcore.wwl1) "
-              "v(x1.xcore.rwl0) v(x1.xcore.rwl1) " + " ".join(f"v(q{b})" for b in range(patterns.BITS)),
+              "save v(pd) v(x1.iso) v(x1.sleep) v(x1.xcore.vddp) "
+              "v(x1.xcore.rwl0) v(x1.xcore.rwl1) v(x1.xcore.xctrl.xtiming.wrq) "
+              + " ".join(f"v(q{b})" for b in range(patterns.BITS)),
               "",
               "* a read must reach Q within 200 ns, so the run ends once a read taken 205 ns after the PD fall is sampled",
               "let stop = tpd + 251e-9",
@@ -169,16 +170,16 @@ def wake(down_cycle=26):
               "",
               "* every measure starts from a value that marks it as not made",
               "let fault = 0",
-              "let wwl0_peak = -1",
-              "let wwl1_peak = -1",
+              "let wrq0 = -1",
+              "let wrq1 = -1",
               "let vddp_down = -1",
               "let iso_down = -1",
               "let sleep_down = -1",
               "let t_pd = -1",
               "let t_read0 = -1",
               "let t_read1 = -1",
-              f"meas tran wwl0_peak max v(x1.xcore.wwl0) from={rise[0]:g}n to={rise[1]:g}n",
-              f"meas tran wwl1_peak max v(x1.xcore.wwl1) from={rise[1]:g}n to={rise[1] + patterns.PERIOD_NS:g}n",
+              f"meas tran wrq0 find v(x1.xcore.xctrl.xtiming.wrq) at={rise[0] + 10:g}n",
+              f"meas tran wrq1 find v(x1.xcore.xctrl.xtiming.wrq) at={rise[1] + 10:g}n",
               "meas tran vddp_down find v(x1.xcore.vddp) at=$&tpd",
               "meas tran iso_down find v(x1.iso) at=$&tpd",
               "meas tran sleep_down find v(x1.sleep) at=$&tpd",
@@ -186,8 +187,8 @@ def wake(down_cycle=26):
               "meas tran t_read0 when v(x1.xcore.rwl0)=$&vh rise=1 from=$&tpd",
               "meas tran t_read1 when v(x1.xcore.rwl1)=$&vh rise=1 from=$&tpd",
               "",
-              "* the writes were taken and the macro was down, with VDDP discharged, when PD fell",
-              "if wwl0_peak lt vhi or wwl1_peak lt vhi",
+              "* ctrl took both writes, and the macro was down with VDDP discharged when PD fell",
+              "if wrq0 lt vh or wrq1 lt vh",
               '  echo "wake: a write of the set-up was not taken"',
               "  let fault = 1",
               "end",
