@@ -121,8 +121,8 @@ XD2 D1 MB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 X0 CLK CKB VDDP VSS ctrl_inv wp=1.26 wn=0.42
 XS1 X CLK S1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XS2 S1 VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* reset pfet, wide enough to clear START well within the clock-low phase at sf_cold
-XRS X CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* reset pfet, no keeper to fight so it can be small
+XRS X CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * keeper inverter kept as load on x
 X3 X XB VDDP VSS ctrl_inv wp=1.68 wn=0.42
 X5 X Q VDDP VSS ctrl_inv wp=7.56 wn=1.68
@@ -175,28 +175,36 @@ XDE2 CE WE SYNC1 WRDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
 XDE3 RDDN RDD VDDP VSS ctrl_inv wp=0.84 wn=0.42
 XDE4 WRDN WRD VDDP VSS ctrl_inv wp=0.84 wn=0.42
 
-* replica of the input flip-flop, then an rc delay for the predecoder
+* replica of flip-flop and predecoder, START for the write sequence
 XRP0 CLK REPQ VDDP VSS ctrl_replica
-* a wide nfet drives the rc delay, so the gate's share of the delay stays small at ss_cold
-XRP1 REPQ REPN VDDP VSS ctrl_inv wp=6.3 wn=4.2
+* rowdec address inverter, predecode nand and line driver
+XRP1 REPQ REPN VDDP VSS ctrl_inv wp=3.36 wn=0.84
+* one inverter more than the decoder, to bring the edge back to rising
+XRP4 REPN REPP VDDP VSS ctrl_inv wp=3.36 wn=0.84
+XRP2 REPP VDDP REPL VDDP VSS ctrl_nand2 wp=1.26 wn=1.68
+XRP3 REPL START VDDP VSS ctrl_inv wp=10.08 wn=1.68
+* eight row nand inputs of a predecode line
+XRPL1 VSS START VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XRPL2 VDDP START VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 
-* rc delay of poly and mim, which holds the enables 1 ns behind the address at ff_hot
+* read start, the flip-flop replica and an rc delay of poly and mim, which holds RWLE 1 ns behind the address at ff_hot
 * 15 kohm and 50 fF vary by about +27 and -24 % over the corners, against 13 times for a gate chain
-XRPR REPN REPR VSS sky130_fd_pr__res_high_po w=0.35 l=15
-XRPC REPR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* START is the detector of the rc node itself, so no gate of the chain follows the delay
-XRP4 REPR START VDDP VSS ctrl_inv wp=10.08 wn=0.84
+* a wide nfet drives the rc, so the gate's share of the delay stays small at ss_cold
+XRS1 REPQ RSN VDDP VSS ctrl_inv wp=6.3 wn=4.2
+XRSR RSN RSR VSS sky130_fd_pr__res_high_po w=0.35 l=15
+XRSC RSR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* RSTART is the detector of the rc node itself, so no gate follows the delay
+XRS2 RSR RSTART VDDP VSS ctrl_inv wp=10.08 wn=0.84
 
 * read enables, cut at CLK fall
 * the clock pfet of each nand is the off edge into the drivers' gates, 2.5 ns at sf_cold
-XRE0 RDQ START CK RWLEN VDDP VSS ctrl_nand3c wp=0.84 wpc=8.4 wn=3.78
+XRE0 RDQ RSTART CK RWLEN VDDP VSS ctrl_nand3c wp=0.84 wpc=8.4 wn=3.78
 * four parallel drivers into 16 row nands
 XRE1 RWLEN RWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
 XRE2 RWLEN RWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
 XRE3 RWLEN RWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
 XRE4 RWLEN RWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XLA0 RDQ START CK LATN VDDP VSS ctrl_nand3c wp=0.84 wpc=6.3 wn=3.78
+XLA0 RDQ RSTART CK LATN VDDP VSS ctrl_nand3c wp=0.84 wpc=6.3 wn=3.78
 XLA1 LATN LAT VDDP VSS ctrl_inv wp=6.3 wn=1.26
 XLA2 LATN LAT VDDP VSS ctrl_inv wp=6.3 wn=1.26
 XLA3 LATN LAT VDDP VSS ctrl_inv wp=6.3 wn=1.26
