@@ -12,14 +12,16 @@
 .param vbl_dc=0 vblb_dc={vdd} vwwl_dc={vdd}
 
 * supply and bench pins
-* two short cycles with CE low load the ready synchroniser, and 0 is written at the 55 ns rise
-* the run ends 65 ns after that rise, because the write at ss_cold ends past CLK fall
+* one CLK rise with CE low loads the ready synchroniser, and 0 is written at the 42 ns rise with CE set 20 ns ahead
+* the first rise waits for the synchroniser's master, which takes about 11 ns after READY at ss_cold
+* vclkhi drops to 0 for the sweeps, so the rest of the bench stays idle while the curves are traced
+.param vclkhi={vdd}
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-vclk clk_s 0 pwl(0 0 5n 0 5.5n {vdd} 17.5n {vdd} 18n 0 30n 0 30.5n {vdd} 42.5n {vdd} 43n 0 55n 0 55.5n {vdd} 80n {vdd} 80.5n 0)
+vclk clk_s 0 pwl(0 0 18n 0 18.5n {vclkhi} 21.5n {vclkhi} 22n 0 42n 0 42.5n {vclkhi} 67n {vclkhi} 67.5n 0)
 rclk clk_s clk 1k
 cclk clk 0 10f
-vce ce_s 0 pwl(0 0 45n 0 45.5n {vdd})
+vce ce_s 0 pwl(0 0 22n 0 22.5n {vdd})
 rce ce_s ce 1k
 cce ce 0 10f
 vwe we_s 0 {vdd}
@@ -34,66 +36,9 @@ csleep sleep 0 10f
 viso iso_s 0 0
 riso iso_s iso 1k
 ciso iso 0 10f
-va0 a0_s 0 0
-ra0 a0_s a0 1k
-ca0 a0 0 10f
-va1 a1_s 0 0
-ra1 a1_s a1 1k
-ca1 a1 0 10f
-va2 a2_s 0 0
-ra2 a2_s a2 1k
-ca2 a2 0 10f
-va3 a3_s 0 0
-ra3 a3_s a3 1k
-ca3 a3 0 10f
 vd0 d0_s 0 0
 rd0 d0_s d0 1k
 cd0 d0 0 10f
-vd1 d1_s 0 {vdd}
-rd1 d1_s d1 1k
-cd1 d1 0 10f
-vd2 d2_s 0 {vdd}
-rd2 d2_s d2 1k
-cd2 d2 0 10f
-vd3 d3_s 0 {vdd}
-rd3 d3_s d3 1k
-cd3 d3 0 10f
-vd4 d4_s 0 {vdd}
-rd4 d4_s d4 1k
-cd4 d4 0 10f
-vd5 d5_s 0 {vdd}
-rd5 d5_s d5 1k
-cd5 d5 0 10f
-vd6 d6_s 0 {vdd}
-rd6 d6_s d6 1k
-cd6 d6 0 10f
-vd7 d7_s 0 {vdd}
-rd7 d7_s d7 1k
-cd7 d7 0 10f
-vd8 d8_s 0 {vdd}
-rd8 d8_s d8 1k
-cd8 d8 0 10f
-vd9 d9_s 0 {vdd}
-rd9 d9_s d9 1k
-cd9 d9 0 10f
-vd10 d10_s 0 {vdd}
-rd10 d10_s d10 1k
-cd10 d10 0 10f
-vd11 d11_s 0 {vdd}
-rd11 d11_s d11 1k
-cd11 d11 0 10f
-vd12 d12_s 0 {vdd}
-rd12 d12_s d12 1k
-cd12 d12 0 10f
-vd13 d13_s 0 {vdd}
-rd13 d13_s d13 1k
-cd13 d13 0 10f
-vd14 d14_s 0 {vdd}
-rd14 d14_s d14 1k
-cd14 d14 0 10f
-vd15 d15_s 0 {vdd}
-rd15 d15_s d15 1k
-cd15 d15 0 10f
 
 * periphery
 xheader sleep ready vdd vddp 0 header
@@ -159,8 +104,7 @@ rcolwwl p_wwl wwl0 {rloop}
 
 * sweep sources, on the probe only while the loop is open
 * the curves are traced by a slow ramp, because dc sweeps of the whole bench each need gmin stepping
-* the ramp waits 200 ns for the .ic start to settle, and only the ramp is kept
-vsweep sweep 0 pwl(0 0 200n 0 10.2u {vdd})
+vsweep sweep 0 pwl(0 0 50n 0 1.05u {vdd})
 rsweepq sweep p_qi {rdrive}
 rsweepqb sweep p_qbi {rdrive}
 vbldc bldc 0 {vbl_dc}
@@ -170,29 +114,51 @@ rblbdc blbdc p_blb {rdrive}
 vwwldc wwldc 0 {vwwl_dc}
 rwwldc wwldc p_wwl {rdrive}
 
-* probe holds 1 before the write of 0
+* probe holds 1 before the write of 0, and the ready latch starts cleared as after a wake-up
 .ic v(p_q)={vdd} v(p_qi)={vdd} v(p_qb)=0 v(p_qbi)=0
+.ic v(xheader.ready_latch)=0 v(xheader.ready_latch_b)={vdd}
 
 .option klu
 .control
-save p_q p_qb wbl wwl0 vddp vdd neg supply wwle wen bst clk
-tran 0.1n 120n 50n
-
-* word line edges of the write
+save p_q p_qb wbl wwl0 vddp supply wen bst clk xtiming.wrq
+tran 0.1n 125n 40n 0.1n
 let vmax = v(supply)[0]
 let half = 0.5 * vmax
-* a sample whose wordline never rises or never falls is scored at the end of the run
+let high = 0.9 * vmax
+let low = 0.1 * vmax
 let t_end = time[length(time) - 1]
-let t_wwl_rise = 0
-let t_wwl_fall = 0
-meas tran t_wwl_rise when v(wwl0)=$&half rise=1 td=54n
-meas tran t_wwl_fall when v(wwl0)=$&half fall=1 td=54n
-if t_wwl_rise eq 0
-  let t_wwl_rise = t_end
+
+* the access must have been taken: wrq, bst after the discharge, the probe row's wordline up
+meas tran t_clk when v(clk)=$&half rise=1 td=41n
+meas tran t_wrq when v(xtiming.wrq)=$&half rise=1 td=41n
+meas tran t_dis when v(wbl)=$&half fall=1 td=41n
+meas tran t_bst when v(bst)=$&half rise=1 td=41n
+meas tran t_wwl_rise when v(wwl0)=$&high rise=1 td=41n
+if t_bst le t_dis
+  echo "Error: bst rose before the low bitline was discharged"
 end
+
+* the end of the write
+let t_wwl_fall = 0
+let t_wen_fall = 0
+meas tran t_wwl_fall when v(wwl0)=$&high fall=1 td=41n
+meas tran t_wen_fall when v(wen)=$&half fall=1 td=41n
 if t_wwl_fall le t_wwl_rise
   let t_wwl_fall = t_end
 end
+meas tran vwwl_end find v(wwl0) at=$&t_end
+if t_wen_fall le t_bst
+  let t_wen_fall = t_end
+end
+
+* low bitline when the boost starts
+meas tran vbl_bst find v(wbl) at=$&t_bst
+let vbl_clamp_mv = vbl_bst * 1e3
+let t_write_ns = (t_wen_fall - t_clk) * 1e9
+let wwl_pulse_ns = (t_wwl_fall - t_wwl_rise) * 1e9
+echo "vbl_clamp_mv = $&vbl_clamp_mv"
+echo "t_write_ns = $&t_write_ns"
+echo "wwl_pulse_ns = $&wwl_pulse_ns"
 
 * first crossing of the storage nodes, or the word line fall if they never cross
 let crossed = (v(p_q) lt v(p_qb)) and (time gt t_wwl_rise)
@@ -203,8 +169,10 @@ if t_cross gt t_wwl_fall
 end
 meas tran vbl_use find v(wbl) at=$&t_use
 meas tran vddp_use find v(vddp) at=$&t_use
+
+* written only with the new data held after the wordline is down
 let last = length(time) - 1
-let written = v(p_q)[last] lt v(p_qb)[last]
+let written = (v(p_q)[last] lt v(p_qb)[last]) and (vwwl_end lt low)
 let t_flip_ns = (t_use - t_wwl_rise) * 1e9
 let vbl_flip_mv = vbl_use * 1e3
 echo "written = $&written"
@@ -215,12 +183,13 @@ echo "$&written $&t_flip_ns $&vbl_flip_mv $&vddp_use" > wm_transient.txt
 * write-mode curves of the same sample
 alterparam rloop=1T
 alterparam rdrive=1m
+alterparam vclkhi=0
 alterparam vbl_dc=$&vbl_use
 alterparam vblb_dc=$&vddp_use
 alterparam vwwl_dc=$&vddp_use
 reset
 save p_q p_qb vdd sweep
-tran 20n 10.2u 200n
+tran 4n 1.05u 50n
 let ramp = v(sweep)
 setscale ramp
 wrdata wm_curves.txt v(p_q) v(p_qb) v(vdd)

@@ -113,8 +113,9 @@ X5 X Q VDDP VSS ctrl_inv wp=7.56 wn=1.68
 * flip-flop whose q returns low while CLK is low, so each cycle starts from a rising edge
 .subckt ctrl_pulse D CLK Q VDDP VSS
 X0 CLK CKB VDDP VSS ctrl_inv wp=1.26 wn=0.42
-XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wide master pass gate, a rising d through 0.42 um took 8 ns to reach the slave stack at ss_cold
+XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 X1 M MB VDDP VSS ctrl_inv wp=1.26 wn=0.84
 X2 MB MF VDDP VSS ctrl_inv wp=0.42 wn=0.42
 XN2 MF CLK M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -127,6 +128,55 @@ XRS X CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XKP X Q VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X5 X Q VDDP VSS ctrl_inv wp=7.56 wn=1.68
 .ends ctrl_pulse
+
+* replica of one column's low side with its data at 0, discharging four bitlines' load
+.subckt ctrl_wrep WEN REP DET RRDY VDDP VSS
+* wdrv's gate path and output nfet, same sizes
+XLAP SLN WEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLBP SLN VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLAN SLN WEN SLM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLBN SLM VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLIP SL SLN VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLIN SL SLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLON REP SL RNEG VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nbl's clamp, gate at VDDP as before the boost
+XCL RNEG VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* four bitlines: 64 pass-gate drains and 4 x 7 fF of met2
+XPG REP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=90.88 ps=90.88
+XWIRE REP VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+
+* restore between writes, off while WEN is high so it never fights the discharge
+XRS REP WEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+
+* detector, 5:1 for a trip at 38 to 57 % of VDDP over the corners, then two light stages into bst's gate
+* a long pfet brings the trip near 30 % but then takes over 10 ns to rise at ss_cold
+XDP DA REP VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDN DA REP VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XD2 DA DB VDDP VSS ctrl_inv wp=0.42 wn=1.68
+XD3 DB DET VDDP VSS ctrl_inv wp=5.04 wn=0.84
+
+* replica charged, trips well above mid-rail
+XRP RRDYN REP VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XRN RRDYN REP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRI RRDYN RRDY VDDP VSS ctrl_inv wp=0.84 wn=0.42
+.ends ctrl_wrep
+
+* replica write wordline with the load of a whole row
+.subckt ctrl_wlrep WWLE WLR WLHN WLLOW VDDP VSS
+XPORT VDDP VDDP WWLE WLR VDDP VSS rowdec_port wc=25.2
+* 32 pass-gate gates and 12 fF of met1
+XPG VSS WLR VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XWIRE WLR VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+
+* wordline up, the pulse timer starts here
+XHP WLHN WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XHN WLHN WLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wordline down, the same 10:1 detector
+XLP WLLOW WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLN WLLOW WLR VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+.ends ctrl_wlrep
 
 * access timing without the address and data flip-flops, also used alone by the column benches
 .subckt ctrl_timing CLK CE WE READY STOP WWLE RWLE WEN BST PRE_N LAT CLK2 RDYS VDDP VSS
@@ -152,9 +202,9 @@ XSY4 SYNC1 CLK READY RDYS VDDP VSS dffr
 * access decode
 XDE0 WE WEB VDDP VSS ctrl_inv wp=0.84 wn=0.42
 XDE1 CE WEB SYNC1 RDDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
-XDE2 CE WE SYNC1 WRDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
+XDE2 CE WE SYNC1 WRDN VDDP VSS ctrl_nand3 wp=0.84 wn=1.26
 XDE3 RDDN RDD VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XDE4 WRDN WRD VDDP VSS ctrl_inv wp=0.84 wn=0.42
+XDE4 WRDN WRD VDDP VSS ctrl_inv wp=2.52 wn=0.42
 
 * replica of flip-flop and predecoder
 XRP0 CLK REPQ VDDP VSS ctrl_replica
@@ -189,50 +239,60 @@ XPR3 PREN PRE_N VDDP VSS ctrl_inv wp=6.3 wn=1.26
 XPR4 PREN PRE_N VDDP VSS ctrl_inv wp=6.3 wn=1.26
 
 * write sequence
-XWS1 WRQ WSN VDDP VSS ctrl_inv wp=0.84 wn=0.84
-XWS2 WSN WS VDDP VSS ctrl_inv wp=1.68 wn=0.42
-XWD1 WS T1N T1 VDDP VSS ctrl_delay
-XWD2 T1 T2N T2 VDDP VSS ctrl_delay
-XWD3 T2 T3N T3 VDDP VSS ctrl_delay
-XWD4 T3 T4N T4 VDDP VSS ctrl_delay
-XWD5 T4 T5N T5 VDDP VSS ctrl_delay
+* every step starts from the completion of the one before, seen on a replica or on the net itself
 
-* boost one delay after wen, the bitline discharge, and the wordline two gates later
-XWR1 T1 WR1 VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XWR2 WR1 WWR VDDP VSS ctrl_inv wp=0.84 wn=0.42
-* the tail is spaced by gate pairs, so wordline, clamp and driver turn off in that order
-XBX1 T5N BX1 VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XBX2 BX1 BSTX VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XEX1 BSTX EX1 VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XEX2 EX1 WENX VDDP VSS ctrl_inv wp=0.84 wn=0.42
+* write active, set by a taken write once the replica is charged, cleared at the end
+* wactn drives wen's output stage itself, to keep the path from WRQ to WEN at four gates
+XWA0 WRQ RRDY DONEN WSETN VDDP VSS ctrl_nand3 wp=1.26 wn=3.78
+XWA1 WSETN WACTN WACT VDDP VSS ctrl_nand2 wp=5.04 wn=2.52
+XWA2 WENDN WACT READY WACTN VDDP VSS ctrl_nand3 wp=6.3 wn=5.04
+XWA3 WACTN WACTD VDDP VSS ctrl_inv wp=2.52 wn=0.84
+* done holds the set off until WRQ falls, because a fast write ends with CLK still high
+XDO1 WENDN DONEN DONE VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
+XDO2 WRQ DONE DONEN VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
 
-* wen from ws to the end of the tail
-* every output is a small nand and three inverters, so the taps see equal loads
-XWE0 WS WENX WENN VDDP VSS ctrl_nand2 wp=2.52 wn=0.84
-XWE1 WENN WENA VDDP VSS ctrl_inv wp=5.04 wn=0.84
-XWE2 WENA WENB VDDP VSS ctrl_inv wp=10.08 wn=2.52
-* four parallel drivers into 16 write drivers and 60 fF of wire
-XWE3 WENB WEN VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWE4 WENB WEN VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWE5 WENB WEN VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWE6 WENB WEN VDDP VSS ctrl_inv wp=6.3 wn=1.26
+* wen, four parallel drivers into 16 write drivers and 60 fF of wire
+XWE1 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWE2 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWE3 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWE4 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
 
-XBS0 T1 BSTX BSTN VDDP VSS ctrl_nand2 wp=2.52 wn=0.84
-XBS1 BSTN BSTA VDDP VSS ctrl_inv wp=5.04 wn=0.84
-XBS2 BSTA BSTB VDDP VSS ctrl_inv wp=10.08 wn=2.52
-XBS3 BSTB BST VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XBS4 BSTB BST VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XBS5 BSTB BST VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XBS6 BSTB BST VDDP VSS ctrl_inv wp=6.3 wn=1.26
+* bitline replica
+XWR WEN WREP WDET RRDY VDDP VSS ctrl_wrep
 
-* the wordline enable never rises before the replica
-XWW0 WWR T5N START WWLEN VDDP VSS ctrl_nand3 wp=2.52 wn=1.26
-XWW1 WWLEN WWLEA VDDP VSS ctrl_inv wp=5.04 wn=0.84
-XWW2 WWLEA WWLEB VDDP VSS ctrl_inv wp=10.08 wn=2.52
-XWW3 WWLEB WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWW4 WWLEB WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWW5 WWLEB WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWW6 WWLEB WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
+* bst once the replica has tripped, until the replica wordline is down
+XBS0 WDET WACTD ENDN BSTN VDDP VSS ctrl_nand3 wp=6.3 wn=5.04
+XBS1 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XBS2 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XBS3 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XBS4 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XBS5 BST BSTLO VDDP VSS ctrl_inv wp=1.68 wn=0.42
+
+* wwle latch, set on the boosted bitline once the address is decoded, cleared by the pulse timer
+* a latch, because a gate here let a short overlap of its inputs pass without a wordline
+XWL0 BST START TDN WLSN VDDP VSS ctrl_nand3 wp=0.84 wn=1.26
+XWL1 WLSN WLQN WLQ VDDP VSS ctrl_nand2 wp=3.36 wn=1.68
+XWL2 TDN WLQ WACTD WLQN VDDP VSS ctrl_nand3 wp=6.3 wn=5.04
+XWW1 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWW2 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWW3 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWW4 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
+
+* wordline replica
+XWLR WWLE WLR WLHN WLLOW VDDP VSS ctrl_wlrep
+
+* pulse timer from the replica wordline up, sized at fs, 0 C where the cell is slowest against the gates
+* the latches and the wordline's fall already hold the wordline about 12 ns at fs_cold, so one delay is enough
+XTI WLHN WLH VDDP VSS ctrl_inv wp=0.84 wn=0.42
+XTD1 WLH TM1N TM1 VDDP VSS ctrl_delay
+XTL0 TM1 WACTD TSN VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
+XTL1 TSN TDN TD VDDP VSS ctrl_nand2 wp=3.36 wn=0.84
+XTL2 WACTD TD TDN VDDP VSS ctrl_nand2 wp=1.26 wn=2.52
+
+* end, armed by the timer, which starts only once the replica wordline is up
+XEN0 TD WLLOW ENDN VDDP VSS ctrl_nand2 wp=0.84 wn=2.52
+* wen falls once bst is seen low
+XEN1 TD WLLOW BSTLO WENDN VDDP VSS ctrl_nand3 wp=0.84 wn=3.78
 
 * clk/2 for seq
 XC20 C2N CLK C2Q VDDP VSS dff
