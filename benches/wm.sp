@@ -14,11 +14,9 @@
 * supply and bench pins
 * one CLK rise with CE low loads the ready synchroniser, and 0 is written at the 42 ns rise with CE set 20 ns ahead
 * the first rise waits for the synchroniser's master, which takes about 11 ns after READY at ss_cold
-* vclkhi drops to 0 for the sweeps, so the rest of the bench stays idle while the curves are traced
-.param vclkhi={vdd}
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-vclk clk_s 0 pwl(0 0 18n 0 18.5n {vclkhi} 21.5n {vclkhi} 22n 0 42n 0 42.5n {vclkhi} 67n {vclkhi} 67.5n 0)
+vclk clk_s 0 pwl(0 0 18n 0 18.5n {vdd} 21.5n {vdd} 22n 0 42n 0 42.5n {vdd} 67n {vdd} 67.5n 0)
 rclk clk_s clk 1k
 cclk clk 0 10f
 vce ce_s 0 pwl(0 0 22n 0 22.5n {vdd})
@@ -45,29 +43,20 @@ xheader sleep ready vdd vddp 0 header
 * ctrl timing with the one data flip-flop of this column, the address held at row 0
 xtiming clk ce we ready stop wwle rwle wen bst pre_n lat clk2 rdys vddp 0 ctrl_timing
 xfd0 d0 clk dq0 vddp 0 dff
-xrowdec 0 0 0 0 wwle rwle iso wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddp vdd 0 rowdec
+* row 0 of rowdec, its predecode lines held high by the fixed address
+xrow0 vddp vddp wwle rwle iso wwl0 rwl0 vddp 0 rowdec_row
+xrowwires0 wwl0 rwl0 0 rowwires
+* the enable inputs of the 15 other rows (1.68 um nfet and 0.84 um pfet each), whose wordlines stay at VSS
+xwwlen 0 wwle 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=51.58 ps=51.58
+xwwlep vddp wwle vddp vddp sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+xrwlen 0 rwle 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=51.58 ps=51.58
+xrwlep vddp rwle vddp vddp sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
 * the 15 other columns: write driver and generator gates on WEN and BST, cell gates on WWL0
 xwenbus wen 0 busload
 cwencols wen 0 90f
 xbstbus bst 0 busload
 cbstcols bst 0 75f
 cwwl0cols wwl0 0 25f
-xrowwires0 wwl0 rwl0 0 rowwires
-xrowwires1 wwl1 rwl1 0 rowwires
-xrowwires2 wwl2 rwl2 0 rowwires
-xrowwires3 wwl3 rwl3 0 rowwires
-xrowwires4 wwl4 rwl4 0 rowwires
-xrowwires5 wwl5 rwl5 0 rowwires
-xrowwires6 wwl6 rwl6 0 rowwires
-xrowwires7 wwl7 rwl7 0 rowwires
-xrowwires8 wwl8 rwl8 0 rowwires
-xrowwires9 wwl9 rwl9 0 rowwires
-xrowwires10 wwl10 rwl10 0 rowwires
-xrowwires11 wwl11 rwl11 0 rowwires
-xrowwires12 wwl12 rwl12 0 rowwires
-xrowwires13 wwl13 rwl13 0 rowwires
-xrowwires14 wwl14 rwl14 0 rowwires
-xrowwires15 wwl15 rwl15 0 rowwires
 
 * column under test, row 0 is the probe
 xdrv dq0 wen wbl wblb neg vddp 0 wdrv
@@ -75,21 +64,21 @@ xnbl bst neg vddp 0 nbl
 xcolwires wbl wblb neg rbl 0 colwires
 * idle read port: rbl held at VDDP as the precharge would, a floating rbl stalls every DC point
 rrblhold rbl vddp 100k
-xr1 wbl wblb wwl1 rbl rwl1 vdd 0 cell8t
-xr2 wbl wblb wwl2 rbl rwl2 vdd 0 cell8t
-xr3 wbl wblb wwl3 rbl rwl3 vdd 0 cell8t
-xr4 wbl wblb wwl4 rbl rwl4 vdd 0 cell8t
-xr5 wbl wblb wwl5 rbl rwl5 vdd 0 cell8t
-xr6 wbl wblb wwl6 rbl rwl6 vdd 0 cell8t
-xr7 wbl wblb wwl7 rbl rwl7 vdd 0 cell8t
-xr8 wbl wblb wwl8 rbl rwl8 vdd 0 cell8t
-xr9 wbl wblb wwl9 rbl rwl9 vdd 0 cell8t
-xr10 wbl wblb wwl10 rbl rwl10 vdd 0 cell8t
-xr11 wbl wblb wwl11 rbl rwl11 vdd 0 cell8t
-xr12 wbl wblb wwl12 rbl rwl12 vdd 0 cell8t
-xr13 wbl wblb wwl13 rbl rwl13 vdd 0 cell8t
-xr14 wbl wblb wwl14 rbl rwl14 vdd 0 cell8t
-xr15 wbl wblb wwl15 rbl rwl15 vdd 0 cell8t
+xr1 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr2 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr3 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr4 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr5 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr6 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr7 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr8 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr9 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr10 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr11 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr12 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr13 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr14 wbl wblb 0 rbl 0 vdd 0 cell8t
+xr15 wbl wblb 0 rbl 0 vdd 0 cell8t
 
 * probe cell
 xp1 p_qbi p_q p_bl p_wwl vdd 0 halfcell
@@ -170,24 +159,33 @@ end
 meas tran vbl_use find v(wbl) at=$&t_use
 meas tran vddp_use find v(vddp) at=$&t_use
 
-* written only with the new data held after the wordline is down
+* written only with the new data held after the wordline is down, checked again by the post script
 let last = length(time) - 1
-let written = (v(p_q)[last] lt v(p_qb)[last]) and (vwwl_end lt low)
+let q_end = v(p_q)[last]
+let qb_end = v(p_qb)[last]
+let written = (q_end lt qb_end) and (vwwl_end lt 0.1 * vddp_use)
 let t_flip_ns = (t_use - t_wwl_rise) * 1e9
 let vbl_flip_mv = vbl_use * 1e3
-echo "written = $&written"
 echo "t_flip_ns = $&t_flip_ns"
 echo "vbl_flip_mv = $&vbl_flip_mv"
-echo "$&written $&t_flip_ns $&vbl_flip_mv $&vddp_use" > wm_transient.txt
+echo "$&written $&t_flip_ns $&vbl_flip_mv $&vddp_use $&q_end $&qb_end $&vwwl_end" > wm_transient.txt
 
-* write-mode curves of the same sample
-alterparam rloop=1T
-alterparam rdrive=1m
-alterparam vclkhi=0
-alterparam vbl_dc=$&vbl_use
-alterparam vblb_dc=$&vddp_use
-alterparam vwwl_dc=$&vddp_use
-reset
+* write-mode curves of the same sample, from the same instances so that the mismatch draw is kept
+* CE is held low, so the rest of the bench stays idle while the ramp runs
+alter rloopq = 1e12
+alter rloopqb = 1e12
+alter rcolbl = 1e12
+alter rcolblb = 1e12
+alter rcolwwl = 1e12
+alter rsweepq = 1e-3
+alter rsweepqb = 1e-3
+alter rbldc = 1e-3
+alter rblbdc = 1e-3
+alter rwwldc = 1e-3
+alter vbldc dc = $&vbl_use
+alter vblbdc dc = $&vddp_use
+alter vwwldc dc = $&vddp_use
+alter @vce[pwl] = [ 0 0 1e-6 0 ]
 save p_q p_qb vdd sweep
 tran 4n 1.05u 50n
 let ramp = v(sweep)
