@@ -149,9 +149,9 @@ XWIRE REP VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * restore between writes, off while WEN is high so it never fights the discharge
 XRS REP WEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
-* detector, 5:1 for a trip at 38 to 57 % of VDDP over the corners, then two light stages into bst's gate
+* detector, 3.3:1 for a trip at about 50 % of VDDP, then two light stages into bst's gate
 * a long pfet brings the trip near 30 % but then takes over 10 ns to rise at ss_cold
-XDP DA REP VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDP DA REP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XDN DA REP VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XD2 DA DB VDDP VSS ctrl_inv wp=0.42 wn=1.68
 XD3 DB DET VDDP VSS ctrl_inv wp=5.04 wn=0.84
@@ -177,6 +177,45 @@ XHN WLHN WLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XLP WLLOW WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLN WLLOW WLR VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 .ends ctrl_wlrep
+
+* write active as one gate: Y = not(E and D and (A and B or C)), held through C from its own output stage
+* the pull-up on D is wide, because it ends the write
+.subckt ctrl_wact A B C D E Y VDDP VSS
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNB N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNC Y C N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XND N2 D N3 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNE N3 E VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XPE Y E VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPD Y D VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XPA M A VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB M B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC Y C M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends ctrl_wact
+
+* wordline enable as one gate: Y = not(T and (B and S or W and A)), held through W from its own output stage
+.subckt ctrl_wwl B S W A T Y VDDP VSS
+XNB Y B N1 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNS N1 S N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNW Y W N3 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNA N3 A N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNT N2 T VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XPT Y T VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XPB M B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPS M S VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPW Y W M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPA Y A M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends ctrl_wwl
+
+* Y = not(C and (A or B))
+.subckt ctrl_oai21 A B C Y VDDP VSS
+XNC Y C N1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XNA N1 A VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XPC Y C VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPA M A VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XPB Y B M VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+.ends ctrl_oai21
 
 * access timing without the address and data flip-flops, also used alone by the column benches
 .subckt ctrl_timing CLK CE WE READY STOP WWLE RWLE WEN BST PRE_N LAT CLK2 RDYS VDDP VSS
@@ -241,15 +280,15 @@ XPR4 PREN PRE_N VDDP VSS ctrl_inv wp=6.3 wn=1.26
 * write sequence
 * every step starts from the completion of the one before, seen on a replica or on the net itself
 
-* write active, set by a taken write once the replica is charged, cleared at the end
-* wactn drives wen's output stage itself, to keep the path from WRQ to WEN at four gates
-XWA0 WRQ RRDY DONEN WSETN VDDP VSS ctrl_nand3 wp=1.26 wn=3.78
-XWA1 WSETN WACTN WACT VDDP VSS ctrl_nand2 wp=5.04 wn=2.52
-XWA2 WENDN WACT READY WACTN VDDP VSS ctrl_nand3 wp=6.3 wn=5.04
-XWA3 WACTN WACTD VDDP VSS ctrl_inv wp=2.52 wn=0.84
+* write active, set by a taken write once the replica is charged, held by wen, cleared at the end
 * done holds the set off until WRQ falls, because a fast write ends with CLK still high
 XDO1 WENDN DONEN DONE VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
 XDO2 WRQ DONE DONEN VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
+XAR1 RRDY DONEN ARMN VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
+XAR2 ARMN ARM VDDP VSS ctrl_inv wp=2.52 wn=0.42
+XWA WRQ ARM WACT WENDN READY WACTN VDDP VSS ctrl_wact
+* the gates of the sequence take this copy, so that WEN carries only the write drivers
+XWA1 WACTN WACT VDDP VSS ctrl_inv wp=2.52 wn=0.84
 
 * wen, four parallel drivers into 16 write drivers and 60 fF of wire
 XWE1 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
@@ -261,18 +300,15 @@ XWE4 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XWR WEN WREP WDET RRDY VDDP VSS ctrl_wrep
 
 * bst once the replica has tripped, until the replica wordline is down
-XBS0 WDET WACTD ENDN BSTN VDDP VSS ctrl_nand3 wp=6.3 wn=5.04
+XBS0 WDET WACT ENDN BSTN VDDP VSS ctrl_nand3 wp=6.3 wn=5.04
 XBS1 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XBS2 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XBS3 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XBS4 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
-XBS5 BST BSTLO VDDP VSS ctrl_inv wp=1.68 wn=0.42
 
-* wwle latch, set on the boosted bitline once the address is decoded, cleared by the pulse timer
-* a latch, because a gate here let a short overlap of its inputs pass without a wordline
-XWL0 BST START TDN WLSN VDDP VSS ctrl_nand3 wp=0.84 wn=1.26
-XWL1 WLSN WLQN WLQ VDDP VSS ctrl_nand2 wp=3.36 wn=1.68
-XWL2 TDN WLQ WACTD WLQN VDDP VSS ctrl_nand3 wp=6.3 wn=5.04
+* wwle two gates after bst, once the address is decoded, held by its own output until the pulse timer ends
+* held, because a plain gate here let a short overlap of its inputs pass without a wordline
+XWL BST START WWLE WACT TDN WLQN VDDP VSS ctrl_wwl
 XWW1 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XWW2 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XWW3 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
@@ -282,17 +318,16 @@ XWW4 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XWLR WWLE WLR WLHN WLLOW VDDP VSS ctrl_wlrep
 
 * pulse timer from the replica wordline up, sized at fs, 0 C where the cell is slowest against the gates
-* the latches and the wordline's fall already hold the wordline about 12 ns at fs_cold, so one delay is enough
+* the gates from the replica wordline to the wordline's fall already hold it about 12 ns at fs_cold, so one delay is enough
 XTI WLHN WLH VDDP VSS ctrl_inv wp=0.84 wn=0.42
 XTD1 WLH TM1N TM1 VDDP VSS ctrl_delay
-XTL0 TM1 WACTD TSN VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
-XTL1 TSN TDN TD VDDP VSS ctrl_nand2 wp=3.36 wn=0.84
-XTL2 WACTD TD TDN VDDP VSS ctrl_nand2 wp=1.26 wn=2.52
+XTL1 TM1 TD WACT TDN VDDP VSS ctrl_oai21
+XTL2 TDN TD VDDP VSS ctrl_inv wp=2.52 wn=0.84
 
 * end, armed by the timer, which starts only once the replica wordline is up
 XEN0 TD WLLOW ENDN VDDP VSS ctrl_nand2 wp=0.84 wn=2.52
-* wen falls once bst is seen low
-XEN1 TD WLLOW BSTLO WENDN VDDP VSS ctrl_nand3 wp=0.84 wn=3.78
+* wen falls two gates after bst
+XEN1 TD WLLOW BSTN WENDN VDDP VSS ctrl_nand3 wp=0.84 wn=3.78
 
 * clk/2 for seq
 XC20 C2N CLK C2Q VDDP VSS dff
