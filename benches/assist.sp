@@ -9,13 +9,14 @@
 .include spice/wires.sp
 
 * supply and bench pins
-* two short cycles with CE low load the ready synchroniser, then row 0 is written at 55, 105, 155 and 205 ns
+* one CLK rise with CE low loads the ready synchroniser, then row 0 is written at 42, 92, 142 and 192 ns
+* every input is set 20 ns ahead of the CLK rise that takes it
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-vclk clk_s 0 pwl(0 0 5n 0 5.5n {vdd} 17.5n {vdd} 18n 0 30n 0 30.5n {vdd} 42.5n {vdd} 43n 0 55n 0 55.5n {vdd} 80n {vdd} 80.5n 0 105n 0 105.5n {vdd} 130n {vdd} 130.5n 0 155n 0 155.5n {vdd} 180n {vdd} 180.5n 0 205n 0 205.5n {vdd} 230n {vdd} 230.5n 0)
+vclk clk_s 0 pwl(0 0 18n 0 18.5n {vdd} 21.5n {vdd} 22n 0 42n 0 42.5n {vdd} 67n {vdd} 67.5n 0 92n 0 92.5n {vdd} 117n {vdd} 117.5n 0 142n 0 142.5n {vdd} 167n {vdd} 167.5n 0 192n 0 192.5n {vdd} 217n {vdd} 217.5n 0)
 rclk clk_s clk 1k
 cclk clk 0 10f
-vce ce_s 0 pwl(0 0 45n 0 45.5n {vdd})
+vce ce_s 0 pwl(0 0 22n 0 22.5n {vdd})
 rce ce_s ce 1k
 cce ce 0 10f
 vwe we_s 0 {vdd}
@@ -42,8 +43,8 @@ ca2 a2 0 10f
 va3 a3_s 0 0
 ra3 a3_s a3 1k
 ca3 a3 0 10f
-* data 0, 1, 0, 1, changed in the middle of each low phase
-vd0 d0_s 0 pwl(0 0 92n 0 92.5n {vdd} 142n {vdd} 142.5n 0 192n 0 192.5n {vdd})
+* data 0, 1, 0, 1
+vd0 d0_s 0 pwl(0 0 72n 0 72.5n {vdd} 122n {vdd} 122.5n 0 172n 0 172.5n {vdd})
 rd0 d0_s d0 1k
 cd0 d0 0 10f
 vd1 d1_s 0 0
@@ -143,81 +144,121 @@ rrblhold rbl vddp 100k
 .ic v(xcol.xr14.Q)=0 v(xcol.xr14.QB)={vdd}
 .ic v(xcol.xr15.Q)=0 v(xcol.xr15.QB)={vdd}
 
+* the ready latch starts cleared, as after a wake-up
+.ic v(xheader.ready_latch)=0 v(xheader.ready_latch_b)={vdd}
+
+.option klu
 .control
-save wbl wblb neg bst wwl0 vddp supply xcol.xnbl.bstn xcol.xr0.Q xcol.xr0.QB xcol.xr1.Q xcol.xr1.QB xcol.xr2.Q xcol.xr2.QB xcol.xr3.Q xcol.xr3.QB xcol.xr4.Q xcol.xr4.QB xcol.xr5.Q xcol.xr5.QB xcol.xr6.Q xcol.xr6.QB xcol.xr7.Q xcol.xr7.QB xcol.xr8.Q xcol.xr8.QB xcol.xr9.Q xcol.xr9.QB xcol.xr10.Q xcol.xr10.QB xcol.xr11.Q xcol.xr11.QB xcol.xr12.Q xcol.xr12.QB xcol.xr13.Q xcol.xr13.QB xcol.xr14.Q xcol.xr14.QB xcol.xr15.Q xcol.xr15.QB
-tran 50p 270n 50n
-let half = 0.5 * v(supply)[0]
-let high = 0.9 * v(supply)[0]
-
-* one set of figures per write
-* a write whose BST or WWL edge is missing is scored from the first write to the end of the run
-let t_write = 51n
+save wbl wblb neg bst wen wwl0 vddp supply clk xctrl.xtiming.wrq xctrl.xtiming.wrep xcol.xr0.Q xcol.xr0.QB xcol.xr1.Q xcol.xr1.QB xcol.xr2.Q xcol.xr2.QB xcol.xr3.Q xcol.xr3.QB xcol.xr4.Q xcol.xr4.QB xcol.xr5.Q xcol.xr5.QB xcol.xr6.Q xcol.xr6.QB xcol.xr7.Q xcol.xr7.QB xcol.xr8.Q xcol.xr8.QB xcol.xr9.Q xcol.xr9.QB xcol.xr10.Q xcol.xr10.QB xcol.xr11.Q xcol.xr11.QB xcol.xr12.Q xcol.xr12.QB xcol.xr13.Q xcol.xr13.QB xcol.xr14.Q xcol.xr14.QB xcol.xr15.Q xcol.xr15.QB
+tran 0.1n 250n 35n 0.1n
+let vmax = v(supply)[0]
+let half = 0.5 * vmax
+let high = 0.9 * vmax
+let low = 0.1 * vmax
 let t_stop = time[length(time) - 1]
-* writes 1 and 3 drive WBL low
-foreach k 1 3
+let write_errors = 0
+let rep_wen_pct = 1000
+let vbl_open_mv = -1000
+
+* each write is judged in its own cycle, from its CLK rise to the next one
+* wbl is driven low by the writes of 0 (1 and 3), wblb by the writes of 1 (2 and 4)
+foreach k 1 2 3 4
+  let t_rise = 41n + ($k - 1) * 50n
+  let t_next = t_rise + 50n
+  let data = 1 - ($k % 2)
+
+  * the write must have been taken: wrq, bst after the low bitline fell, the row's wordline up
+  let t_wrq = 0
+  let t_dis = 0
   let t_bst = 0
-  let t_open = 0
-  let t_end = 0
-  meas tran t_bst when v(bst)=$&half rise=$k td=50n
-  meas tran t_open when v(xcol.xnbl.bstn)=$&half fall=$k td=50n
-  meas tran t_end when v(wwl0)=$&high fall=$k td=50n
-  if t_bst eq 0
-    let t_bst = t_write
+  let t_wwl = 0
+  meas tran t_wrq when v(xctrl.xtiming.wrq)=$&half rise=1 td=$&t_rise
+  if data eq 0
+    meas tran t_dis when v(wbl)=$&half fall=1 td=$&t_rise
+  else
+    meas tran t_dis when v(wblb)=$&half fall=1 td=$&t_rise
   end
-  if t_open eq 0
-    let t_open = t_bst
+  meas tran t_bst when v(bst)=$&half rise=1 td=$&t_rise
+  meas tran t_wwl when v(wwl0)=$&high rise=1 td=$&t_rise
+  if (t_wrq eq 0) or (t_wrq gt t_next)
+    echo "Error: write $k was not taken"
   end
-  if t_end le t_bst
-    let t_end = t_stop
+  if (t_bst eq 0) or (t_bst gt t_next) or (t_dis eq 0) or (t_bst lt t_dis)
+    echo "Error: write $k raised no bst after its bitline discharge"
   end
-  let t_bst1 = t_bst + 1n
-  meas tran vlow min v(wbl) from=$&t_bst to=$&t_end
-  meas tran vclamp find v(wbl) at=$&t_open
-  meas tran vbst1 find v(neg) at=$&t_bst1
-  meas tran vend find v(neg) at=$&t_end
+  if (t_wwl eq 0) or (t_wwl gt t_next)
+    echo "Error: write $k raised no wordline"
+  end
+
+  * the boost lasts until bst falls, or to the end of the run if it never does
+  let t_bst_fall = 0
+  let t_wen_fall = 0
+  meas tran t_bst_fall when v(bst)=$&half fall=1 td=$&t_bst
+  meas tran t_wen_fall when v(wen)=$&half fall=1 td=$&t_bst
+  if t_bst_fall le t_bst
+    let t_bst_fall = t_stop
+  end
+  if t_wen_fall le t_bst
+    let t_wen_fall = t_stop
+  end
+  if data eq 0
+    meas tran vlow min v(wbl) from=$&t_bst to=$&t_bst_fall
+    meas tran vclamp find v(wbl) at=$&t_bst
+  else
+    meas tran vlow min v(wblb) from=$&t_bst to=$&t_bst_fall
+    meas tran vclamp find v(wblb) at=$&t_bst
+  end
   let vnbl_mv = vlow * 1e3
-  let vbl_clamp_mv = vclamp * 1e3
-  let vneg_bst1_mv = vbst1 * 1e3
-  let vneg_end_mv = vend * 1e3
+  let vbl_clamp_mv = abs(vclamp) * 1e3
+
+  * the low bitline must stay near or below ground until the wordline is below 10 % of VDDP
+  let t_shut = 0
+  meas tran t_shut when v(wwl0)=$&low fall=1 td=$&t_wwl
+  if t_shut le t_wwl
+    let t_shut = t_stop
+  end
+  if data eq 0
+    meas tran vopen max v(wbl) from=$&t_wwl to=$&t_shut
+  else
+    meas tran vopen max v(wblb) from=$&t_wwl to=$&t_shut
+  end
+  if vopen * 1e3 gt vbl_open_mv
+    let vbl_open_mv = vopen * 1e3
+  end
   echo "vnbl_mv = $&vnbl_mv"
   echo "vbl_clamp_mv = $&vbl_clamp_mv"
-  echo "vneg_bst1_mv = $&vneg_bst1_mv"
-  echo "vneg_end_mv = $&vneg_end_mv"
-end
 
-* writes 2 and 4 drive WBLB low
-foreach k 2 4
-  let t_bst = 0
-  let t_open = 0
-  let t_end = 0
-  meas tran t_bst when v(bst)=$&half rise=$k td=50n
-  meas tran t_open when v(xcol.xnbl.bstn)=$&half fall=$k td=50n
-  meas tran t_end when v(wwl0)=$&high fall=$k td=50n
-  if t_bst eq 0
-    let t_bst = t_write
+  * the write's result, once WEN has fallen
+  let t_check = t_wen_fall
+  if t_check lt t_stop
+    let t_check = t_wen_fall + 1n
   end
-  if t_open eq 0
-    let t_open = t_bst
+  meas tran q_after find v(xcol.xr0.Q) at=$&t_check
+  meas tran qb_after find v(xcol.xr0.QB) at=$&t_check
+  if data eq 0
+    let write_errors = write_errors + (q_after gt qb_after)
+  else
+    let write_errors = write_errors + (q_after lt qb_after)
   end
-  if t_end le t_bst
-    let t_end = t_stop
-  end
-  let t_bst1 = t_bst + 1n
-  meas tran vlow min v(wblb) from=$&t_bst to=$&t_end
-  meas tran vclamp find v(wblb) at=$&t_open
-  meas tran vbst1 find v(neg) at=$&t_bst1
-  meas tran vend find v(neg) at=$&t_end
-  let vnbl_mv = vlow * 1e3
-  let vbl_clamp_mv = vclamp * 1e3
-  let vneg_bst1_mv = vbst1 * 1e3
-  let vneg_end_mv = vend * 1e3
-  echo "vnbl_mv = $&vnbl_mv"
-  echo "vbl_clamp_mv = $&vbl_clamp_mv"
-  echo "vneg_bst1_mv = $&vneg_bst1_mv"
-  echo "vneg_end_mv = $&vneg_end_mv"
-end
 
-* unselected cells that lost their data, and row 0 holding the last write
+  * the replica must be charged when the next write's WEN rises
+  if $k gt 1
+    let t_wen = 0
+    meas tran t_wen when v(wen)=$&half rise=1 td=$&t_rise
+    if (t_wen gt 0) and (t_wen lt t_next)
+      meas tran vrep find v(xctrl.xtiming.wrep) at=$&t_wen
+      let pct = 100 * vrep / vmax
+      if pct lt rep_wen_pct
+        let rep_wen_pct = pct
+      end
+    end
+  end
+end
+echo "write_errors = $&write_errors"
+echo "rep_wen_pct = $&rep_wen_pct"
+echo "vbl_open_mv = $&vbl_open_mv"
+
+* unselected cells that lost their data
 let last = length(time) - 1
 let disturbed = 0
 let disturbed = disturbed + (v(xcol.xr1.Q)[last] lt v(xcol.xr1.QB)[last])
@@ -235,9 +276,7 @@ let disturbed = disturbed + (v(xcol.xr12.Q)[last] gt v(xcol.xr12.QB)[last])
 let disturbed = disturbed + (v(xcol.xr13.Q)[last] gt v(xcol.xr13.QB)[last])
 let disturbed = disturbed + (v(xcol.xr14.Q)[last] gt v(xcol.xr14.QB)[last])
 let disturbed = disturbed + (v(xcol.xr15.Q)[last] gt v(xcol.xr15.QB)[last])
-let row0_ok = v(xcol.xr0.Q)[last] gt v(xcol.xr0.QB)[last]
 echo "disturbed = $&disturbed"
-echo "row0_written = $&row0_ok"
 quit
 .endc
 .end

@@ -141,8 +141,9 @@ if t_wen_fall le t_bst
 end
 
 * low bitline when the boost starts
+* distance from VSS, since a bitline pulled a little below ground by the gate edges is as good as one at VSS
 meas tran vbl_bst find v(wbl) at=$&t_bst
-let vbl_clamp_mv = vbl_bst * 1e3
+let vbl_clamp_mv = abs(vbl_bst) * 1e3
 let t_write_ns = (t_wen_fall - t_clk) * 1e9
 let wwl_pulse_ns = (t_wwl_fall - t_wwl_rise) * 1e9
 echo "vbl_clamp_mv = $&vbl_clamp_mv"

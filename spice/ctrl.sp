@@ -173,8 +173,8 @@ XWIRE WLR VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 XHP WLHN WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XHN WLHN WLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wordline down, the same 10:1 detector
-XLP WLLOW WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* wordline down, 5:1 for a trip at 37 to 57 % of VDDP, below the pass gate's threshold at every corner
+XLP WLLOW WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XLN WLLOW WLR VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 .ends ctrl_wlrep
 
@@ -187,7 +187,7 @@ XNC Y C N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14
 XND N2 D N3 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 XNE N3 E VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 XPE Y E VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPD Y D VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XPD Y D VDDP VDDP sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
 XPA M A VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB M B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPC Y C M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -291,20 +291,20 @@ XWA WRQ ARM WACT WENDN READY WACTN VDDP VSS ctrl_wact
 XWA1 WACTN WACT VDDP VSS ctrl_inv wp=2.52 wn=0.84
 
 * wen, four parallel drivers into 16 write drivers and 60 fF of wire
-XWE1 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
-XWE2 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
-XWE3 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
-XWE4 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWE1 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XWE2 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XWE3 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XWE4 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=2.52
 
 * bitline replica
 XWR WEN WREP WDET RRDY VDDP VSS ctrl_wrep
 
 * bst once the replica has tripped, until the replica wordline is down
-XBS0 WDET WACT ENDN BSTN VDDP VSS ctrl_nand3 wp=6.3 wn=5.04
-XBS1 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
-XBS2 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
-XBS3 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
-XBS4 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XBS0 WDET WACT ENDN BSTN VDDP VSS ctrl_nand3 wp=10.08 wn=5.04
+XBS1 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XBS2 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XBS3 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XBS4 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
 
 * wwle two gates after bst, once the address is decoded, held by its own output until the pulse timer ends
 * held, because a plain gate here let a short overlap of its inputs pass without a wordline
