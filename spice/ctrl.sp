@@ -115,17 +115,18 @@ X5 X Q VDDP VSS ctrl_inv wp=7.56 wn=1.68
 X0 CLK CKB VDDP VSS ctrl_inv wp=1.26 wn=0.42
 * wide master pass gate, a rising d through 0.42 um took 8 ns to reach the slave stack at ss_cold
 XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 X1 M MB VDDP VSS ctrl_inv wp=1.26 wn=0.84
 X2 MB MF VDDP VSS ctrl_inv wp=0.42 wn=0.42
-XN2 MF CLK M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 MF CKB M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long keeper pass gate, so that m stays up while mf is still settling after CLK rises
+XN2 MF CLK M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 MF CKB M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1 X CLK S1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XS2 S1 M VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * reset while CLK is low
 XRS X CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum keeper holds x high through a cycle that is not taken
-XKP X Q VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak keeper holds x high through a cycle that is not taken, long so that it barely slows a late set
+XKP X Q VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X5 X Q VDDP VSS ctrl_inv wp=7.56 wn=1.68
 .ends ctrl_pulse
 
@@ -241,9 +242,10 @@ XSY4 SYNC1 CLK READY RDYS VDDP VSS dffr
 * access decode
 XDE0 WE WEB VDDP VSS ctrl_inv wp=0.84 wn=0.42
 XDE1 CE WEB SYNC1 RDDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
-XDE2 CE WE SYNC1 WRDN VDDP VSS ctrl_nand3 wp=0.84 wn=1.26
+XDE2 CE WE SYNC1 WRDN VDDP VSS ctrl_nand3 wp=0.84 wn=2.52
 XDE3 RDDN RDD VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XDE4 WRDN WRD VDDP VSS ctrl_inv wp=2.52 wn=0.42
+* wide, it charges the master of the WRQ flip-flop within the 5 ns setup at sf_cold
+XDE4 WRDN WRD VDDP VSS ctrl_inv wp=10.08 wn=0.42
 
 * replica of flip-flop and predecoder
 XRP0 CLK REPQ VDDP VSS ctrl_replica
