@@ -9,14 +9,14 @@
 .include spice/wires.sp
 
 * supply and bench pins
-* one CLK rise with CE low loads the ready synchroniser, then row 0 is written at 42, 92, 142 and 192 ns
+* one CLK rise with CE low loads the ready synchroniser, then row 0 is written at 28, 78, 128 and 178 ns
 * every input is set 20 ns ahead of the CLK rise that takes it
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-vclk clk_s 0 pwl(0 0 18n 0 18.5n {vdd} 21.5n {vdd} 22n 0 42n 0 42.5n {vdd} 67n {vdd} 67.5n 0 92n 0 92.5n {vdd} 117n {vdd} 117.5n 0 142n 0 142.5n {vdd} 167n {vdd} 167.5n 0 192n 0 192.5n {vdd} 217n {vdd} 217.5n 0)
+vclk clk_s 0 pwl(0 0 4n 0 4.5n {vdd} 7.5n {vdd} 8n 0 28n 0 28.5n {vdd} 53n {vdd} 53.5n 0 78n 0 78.5n {vdd} 103n {vdd} 103.5n 0 128n 0 128.5n {vdd} 153n {vdd} 153.5n 0 178n 0 178.5n {vdd} 203n {vdd} 203.5n 0)
 rclk clk_s clk 1k
 cclk clk 0 10f
-vce ce_s 0 pwl(0 0 22n 0 22.5n {vdd})
+vce ce_s 0 pwl(0 0 8n 0 8.5n {vdd})
 rce ce_s ce 1k
 cce ce 0 10f
 vwe we_s 0 {vdd}
@@ -44,7 +44,7 @@ va3 a3_s 0 0
 ra3 a3_s a3 1k
 ca3 a3 0 10f
 * data 0, 1, 0, 1
-vd0 d0_s 0 pwl(0 0 72n 0 72.5n {vdd} 122n {vdd} 122.5n 0 172n 0 172.5n {vdd})
+vd0 d0_s 0 pwl(0 0 58n 0 58.5n {vdd} 108n {vdd} 108.5n 0 158n 0 158.5n {vdd})
 rd0 d0_s d0 1k
 cd0 d0 0 10f
 vd1 d1_s 0 0
@@ -144,13 +144,16 @@ rrblhold rbl vddp 100k
 .ic v(xcol.xr14.Q)=0 v(xcol.xr14.QB)={vdd}
 .ic v(xcol.xr15.Q)=0 v(xcol.xr15.QB)={vdd}
 
-* the ready latch starts cleared, as after a wake-up
-.ic v(xheader.ready_latch)=0 v(xheader.ready_latch_b)={vdd}
+
+* the macro starts ready and idle: the header's ready latch set, the write sequence at rest
+* a cleared ready latch waited up to 19 ns at ss_cold for the rail detector, past the first CLK rise
+.ic v(xheader.ready_latch)={vdd} v(xheader.ready_latch_b)=0
+.ic v(xctrl.xtiming.wactn)={vdd} v(xctrl.xtiming.wlqn)={vdd} v(xctrl.xtiming.tdn)={vdd} v(xctrl.xtiming.done)=0 v(xctrl.xtiming.donen)={vdd}
 
 .option klu
 .control
 save wbl wblb neg bst wen wwl0 vddp supply clk xctrl.xtiming.wrq xctrl.xtiming.wrep xcol.xr0.Q xcol.xr0.QB xcol.xr1.Q xcol.xr1.QB xcol.xr2.Q xcol.xr2.QB xcol.xr3.Q xcol.xr3.QB xcol.xr4.Q xcol.xr4.QB xcol.xr5.Q xcol.xr5.QB xcol.xr6.Q xcol.xr6.QB xcol.xr7.Q xcol.xr7.QB xcol.xr8.Q xcol.xr8.QB xcol.xr9.Q xcol.xr9.QB xcol.xr10.Q xcol.xr10.QB xcol.xr11.Q xcol.xr11.QB xcol.xr12.Q xcol.xr12.QB xcol.xr13.Q xcol.xr13.QB xcol.xr14.Q xcol.xr14.QB xcol.xr15.Q xcol.xr15.QB
-tran 0.1n 250n 35n 0.1n
+tran 0.1n 236n 21n 0.1n
 let vmax = v(supply)[0]
 let half = 0.5 * vmax
 let high = 0.9 * vmax
@@ -163,7 +166,7 @@ let vbl_open_mv = -1000
 * each write is judged in its own cycle, from its CLK rise to the next one
 * wbl is driven low by the writes of 0 (1 and 3), wblb by the writes of 1 (2 and 4)
 foreach k 1 2 3 4
-  let t_rise = 41n + ($k - 1) * 50n
+  let t_rise = 27n + ($k - 1) * 50n
   let t_next = t_rise + 50n
   let data = 1 - ($k % 2)
 

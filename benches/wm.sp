@@ -12,14 +12,13 @@
 .param vbl_dc=0 vblb_dc={vdd} vwwl_dc={vdd}
 
 * supply and bench pins
-* one CLK rise with CE low loads the ready synchroniser, and 0 is written at the 42 ns rise with CE set 20 ns ahead
-* the first rise waits for the synchroniser's master, which takes about 11 ns after READY at ss_cold
+* one CLK rise with CE low loads the ready synchroniser, and 0 is written at the 28 ns rise with CE set 20 ns ahead
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-vclk clk_s 0 pwl(0 0 18n 0 18.5n {vdd} 21.5n {vdd} 22n 0 42n 0 42.5n {vdd} 67n {vdd} 67.5n 0)
+vclk clk_s 0 pwl(0 0 4n 0 4.5n {vdd} 7.5n {vdd} 8n 0 28n 0 28.5n {vdd} 53n {vdd} 53.5n 0)
 rclk clk_s clk 1k
 cclk clk 0 10f
-vce ce_s 0 pwl(0 0 22n 0 22.5n {vdd})
+vce ce_s 0 pwl(0 0 8n 0 8.5n {vdd})
 rce ce_s ce 1k
 cce ce 0 10f
 vwe we_s 0 {vdd}
@@ -103,14 +102,18 @@ rblbdc blbdc p_blb {rdrive}
 vwwldc wwldc 0 {vwwl_dc}
 rwwldc wwldc p_wwl {rdrive}
 
-* probe holds 1 before the write of 0, and the ready latch starts cleared as after a wake-up
+* probe holds 1 before the write of 0
 .ic v(p_q)={vdd} v(p_qi)={vdd} v(p_qb)=0 v(p_qbi)=0
-.ic v(xheader.ready_latch)=0 v(xheader.ready_latch_b)={vdd}
+
+* the macro starts ready and idle: the header's ready latch set, the write sequence at rest
+* a cleared ready latch waited up to 19 ns at ss_cold for the rail detector, past the first CLK rise
+.ic v(xheader.ready_latch)={vdd} v(xheader.ready_latch_b)=0
+.ic v(xtiming.wactn)={vdd} v(xtiming.wlqn)={vdd} v(xtiming.tdn)={vdd} v(xtiming.done)=0 v(xtiming.donen)={vdd}
 
 .option klu
 .control
 save p_q p_qb wbl wwl0 vddp supply wen bst clk xtiming.wrq
-tran 0.1n 125n 40n 0.1n
+tran 0.1n 111n 26n 0.1n
 let vmax = v(supply)[0]
 let half = 0.5 * vmax
 let high = 0.9 * vmax
@@ -118,11 +121,11 @@ let low = 0.1 * vmax
 let t_end = time[length(time) - 1]
 
 * the access must have been taken: wrq, bst after the discharge, the probe row's wordline up
-meas tran t_clk when v(clk)=$&half rise=1 td=41n
-meas tran t_wrq when v(xtiming.wrq)=$&half rise=1 td=41n
-meas tran t_dis when v(wbl)=$&half fall=1 td=41n
-meas tran t_bst when v(bst)=$&half rise=1 td=41n
-meas tran t_wwl_rise when v(wwl0)=$&high rise=1 td=41n
+meas tran t_clk when v(clk)=$&half rise=1 td=27n
+meas tran t_wrq when v(xtiming.wrq)=$&half rise=1 td=27n
+meas tran t_dis when v(wbl)=$&half fall=1 td=27n
+meas tran t_bst when v(bst)=$&half rise=1 td=27n
+meas tran t_wwl_rise when v(wwl0)=$&high rise=1 td=27n
 if t_bst le t_dis
   echo "Error: bst rose before the low bitline was discharged"
 end
@@ -130,8 +133,8 @@ end
 * the end of the write
 let t_wwl_fall = 0
 let t_wen_fall = 0
-meas tran t_wwl_fall when v(wwl0)=$&high fall=1 td=41n
-meas tran t_wen_fall when v(wen)=$&half fall=1 td=41n
+meas tran t_wwl_fall when v(wwl0)=$&high fall=1 td=27n
+meas tran t_wen_fall when v(wen)=$&half fall=1 td=27n
 if t_wwl_fall le t_wwl_rise
   let t_wwl_fall = t_end
 end
