@@ -254,6 +254,8 @@ foreach k 1 2 3 4
       if pct lt rep_wen_pct
         let rep_wen_pct = pct
       end
+    else
+      echo "Error: write $k raised no WEN in its cycle"
     end
   end
 end
