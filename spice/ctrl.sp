@@ -174,7 +174,7 @@ XWIRE WLR VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 XHP WLHN WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XHN WLHN WLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wordline down, 5:1 for a trip at 37 to 57 % of VDDP, below the pass gate's threshold at every corner
+* wordline down, 5:1 for a trip at 38 to 59 % of VDDP over the corners
 XLP WLLOW WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XLN WLLOW WLR VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 .ends ctrl_wlrep
