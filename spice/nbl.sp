@@ -17,8 +17,8 @@ XKP PLATE KICK VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 * fast falling plate, NEG must reach its deepest before the word line rises
 XKN PLATE KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* boost capacitor, 4.5 fF nominal against about 18 fF on NEG and the low bitline
-* 1.3 um lets a written cell at fs_hot, 0.9 V lift the floating NEG above ground before it flips,
-* and 1.4 um takes the level to -260 mV at ss_cold, 1.1 V with the MIM high
-XCB NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+* boost capacitor, 4.8 fF nominal against about 18 fF on NEG and the low bitline
+* 1.35 um and smaller let a written cell at fs_hot, 0.9 V lift the floating NEG above ground before it flips,
+* while 1.4 um takes the level to -260 mV at ss_cold, 1.1 V, past the limit
+XCB NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 .ends nbl
