@@ -131,20 +131,110 @@ X5 X Q VDDP VSS ctrl_inv wp=7.56 wn=1.68
 * flip-flop whose q returns low while CLK is low, so each cycle starts from a rising edge
 .subckt ctrl_pulse D CLK Q VDDP VSS
 X0 CLK CKB VDDP VSS ctrl_inv wp=1.26 wn=0.42
-XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wide master pass gate, a rising d through 0.42 um took 8 ns to reach the slave stack at ss_cold
+XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 X1 M MB VDDP VSS ctrl_inv wp=1.26 wn=0.84
 X2 MB MF VDDP VSS ctrl_inv wp=0.42 wn=0.42
-XN2 MF CLK M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 MF CKB M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long keeper pass gate, so that m stays up while mf is still settling after CLK rises
+XN2 MF CLK M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 MF CKB M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1 X CLK S1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XS2 S1 M VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * reset while CLK is low
 XRS X CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum keeper holds x high through a cycle that is not taken
-XKP X Q VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak keeper holds x high through a cycle that is not taken, long so that it barely slows a late set
+XKP X Q VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X5 X Q VDDP VSS ctrl_inv wp=7.56 wn=1.68
 .ends ctrl_pulse
+
+* replica of one column's low side with its data at 0, discharging four bitlines' load
+.subckt ctrl_wrep WEN REP DET RRDY VDDP VSS
+* wdrv's gate path and output nfet, same sizes
+XLAP SLN WEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLBP SLN VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLAN SLN WEN SLM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLBN SLM VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLIP SL SLN VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLIN SL SLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLON REP SL RNEG VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nbl's clamp, gate at VDDP as before the boost
+XCL RNEG VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* four bitlines: 64 pass-gate drains and 4 x 7 fF of met2
+XPG REP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=90.88 ps=90.88
+XWIRE REP VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+
+* restore between writes, off while WEN is high so it never fights the discharge
+XRS REP WEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+
+* detector, 3.3:1 for a trip at about 50 % of VDDP, then two light stages into bst's gate
+* a long pfet brings the trip near 30 % but then takes over 10 ns to rise at ss_cold
+XDP DA REP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XDN DA REP VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XD2 DA DB VDDP VSS ctrl_inv wp=0.42 wn=1.68
+XD3 DB DET VDDP VSS ctrl_inv wp=5.04 wn=0.84
+
+* replica charged, trips well above mid-rail
+XRP RRDYN REP VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XRN RRDYN REP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRI RRDYN RRDY VDDP VSS ctrl_inv wp=0.84 wn=0.42
+.ends ctrl_wrep
+
+* replica write wordline with the load of a whole row
+.subckt ctrl_wlrep WWLE WLR WLHN WLLOW VDDP VSS
+XPORT VDDP VDDP WWLE WLR VDDP VSS rowdec_port wc=25.2
+* 32 pass-gate gates and 12 fF of met1
+XPG VSS WLR VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XWIRE WLR VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+
+* wordline up, the pulse timer starts here
+XHP WLHN WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XHN WLHN WLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wordline down, 5:1 for a trip at 38 to 59 % of VDDP over the corners
+XLP WLLOW WLR VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XLN WLLOW WLR VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+.ends ctrl_wlrep
+
+* write active as one gate: Y = not(E and D and (A and B or C)), held through C from its own output stage
+* the pull-up on D is wide, because it ends the write
+.subckt ctrl_wact A B C D E Y VDDP VSS
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNB N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNC Y C N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XND N2 D N3 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNE N3 E VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XPE Y E VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPD Y D VDDP VDDP sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+XPA M A VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB M B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC Y C M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends ctrl_wact
+
+* wordline enable as one gate: Y = not(T and (B and S or W and A)), held through W from its own output stage
+.subckt ctrl_wwl B S W A T Y VDDP VSS
+XNB Y B N1 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNS N1 S N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNW Y W N3 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNA N3 A N2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNT N2 T VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XPT Y T VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+XPB M B VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPS M S VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPW Y W M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPA Y A M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends ctrl_wwl
+
+* Y = not(C and (A or B))
+.subckt ctrl_oai21 A B C Y VDDP VSS
+XNC Y C N1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XNA N1 A VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XPC Y C VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPA M A VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XPB Y B M VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+.ends ctrl_oai21
 
 * access timing without the address and data flip-flops, also used alone by the column benches
 .subckt ctrl_timing CLK CE WE READY STOP WWLE RWLE WEN BST PRE_N LAT CLK2 RDYS VDDP VSS
@@ -171,9 +261,10 @@ XSY4 SYNC1 CLK READY RDYS VDDP VSS dffr
 * access decode
 XDE0 WE WEB VDDP VSS ctrl_inv wp=0.84 wn=0.42
 XDE1 CE WEB SYNC1 RDDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
-XDE2 CE WE SYNC1 WRDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
+XDE2 CE WE SYNC1 WRDN VDDP VSS ctrl_nand3 wp=0.84 wn=2.52
 XDE3 RDDN RDD VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XDE4 WRDN WRD VDDP VSS ctrl_inv wp=0.84 wn=0.42
+* wide, it charges the master of the WRQ flip-flop within the 5 ns setup at sf_cold
+XDE4 WRDN WRD VDDP VSS ctrl_inv wp=10.08 wn=0.42
 
 * replica of flip-flop and predecoder, START for the write sequence
 XRP0 CLK REPQ VDDP VSS ctrl_replica
@@ -218,50 +309,56 @@ XPR3 PREN PRE_N VDDP VSS ctrl_inv wp=6.3 wn=1.26
 XPR4 PREN PRE_N VDDP VSS ctrl_inv wp=6.3 wn=1.26
 
 * write sequence
-XWS1 WRQ WSN VDDP VSS ctrl_inv wp=0.84 wn=0.84
-XWS2 WSN WS VDDP VSS ctrl_inv wp=1.68 wn=0.42
-XWD1 WS T1N T1 VDDP VSS ctrl_delay
-XWD2 T1 T2N T2 VDDP VSS ctrl_delay
-XWD3 T2 T3N T3 VDDP VSS ctrl_delay
-XWD4 T3 T4N T4 VDDP VSS ctrl_delay
-XWD5 T4 T5N T5 VDDP VSS ctrl_delay
+* every step starts from the completion of the one before, seen on a replica or on the net itself
 
-* boost one delay after wen, the bitline discharge, and the wordline two gates later
-XWR1 T1 WR1 VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XWR2 WR1 WWR VDDP VSS ctrl_inv wp=0.84 wn=0.42
-* the tail is spaced by gate pairs, so wordline, clamp and driver turn off in that order
-XBX1 T5N BX1 VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XBX2 BX1 BSTX VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XEX1 BSTX EX1 VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XEX2 EX1 WENX VDDP VSS ctrl_inv wp=0.84 wn=0.42
+* write active, set by a taken write once the replica is charged, held by wen, cleared at the end
+* done holds the set off until WRQ falls, because a fast write ends with CLK still high
+XDO1 WENDN DONEN DONE VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
+XDO2 WRQ DONE DONEN VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
+XAR1 RRDY DONEN ARMN VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
+XAR2 ARMN ARM VDDP VSS ctrl_inv wp=2.52 wn=0.42
+XWA WRQ ARM WACT WENDN READY WACTN VDDP VSS ctrl_wact
+* the gates of the sequence take this copy, so that WEN carries only the write drivers
+XWA1 WACTN WACT VDDP VSS ctrl_inv wp=2.52 wn=0.84
 
-* wen from ws to the end of the tail
-* every output is a small nand and three inverters, so the taps see equal loads
-XWE0 WS WENX WENN VDDP VSS ctrl_nand2 wp=2.52 wn=0.84
-XWE1 WENN WENA VDDP VSS ctrl_inv wp=5.04 wn=0.84
-XWE2 WENA WENB VDDP VSS ctrl_inv wp=10.08 wn=2.52
-* four parallel drivers into 16 write drivers and 60 fF of wire
-XWE3 WENB WEN VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWE4 WENB WEN VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWE5 WENB WEN VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWE6 WENB WEN VDDP VSS ctrl_inv wp=6.3 wn=1.26
+* wen, four parallel drivers into 16 write drivers and 60 fF of wire
+XWE1 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XWE2 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XWE3 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XWE4 WACTN WEN VDDP VSS ctrl_inv wp=6.3 wn=2.52
 
-XBS0 T1 BSTX BSTN VDDP VSS ctrl_nand2 wp=2.52 wn=0.84
-XBS1 BSTN BSTA VDDP VSS ctrl_inv wp=5.04 wn=0.84
-XBS2 BSTA BSTB VDDP VSS ctrl_inv wp=10.08 wn=2.52
-XBS3 BSTB BST VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XBS4 BSTB BST VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XBS5 BSTB BST VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XBS6 BSTB BST VDDP VSS ctrl_inv wp=6.3 wn=1.26
+* bitline replica
+XWR WEN WREP WDET RRDY VDDP VSS ctrl_wrep
 
-* the wordline enable never rises before the replica
-XWW0 WWR T5N START WWLEN VDDP VSS ctrl_nand3 wp=2.52 wn=1.26
-XWW1 WWLEN WWLEA VDDP VSS ctrl_inv wp=5.04 wn=0.84
-XWW2 WWLEA WWLEB VDDP VSS ctrl_inv wp=10.08 wn=2.52
-XWW3 WWLEB WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWW4 WWLEB WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWW5 WWLEB WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
-XWW6 WWLEB WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.26
+* bst once the replica has tripped, until the replica wordline is down
+XBS0 WDET WACT ENDN BSTN VDDP VSS ctrl_nand3 wp=10.08 wn=5.04
+XBS1 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XBS2 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XBS3 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
+XBS4 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
+
+* wwle two gates after bst, once the address is decoded, held by its own output until the pulse timer ends
+* held, because a plain gate here let a short overlap of its inputs pass without a wordline
+XWL BST START WWLE WACT TDN WLQN VDDP VSS ctrl_wwl
+XWW1 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWW2 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWW3 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
+XWW4 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
+
+* wordline replica
+XWLR WWLE WLR WLHN WLLOW VDDP VSS ctrl_wlrep
+
+* pulse timer from the replica wordline up, sized at fs, 0 C where the cell is slowest against the gates
+* the gates from the replica wordline to the wordline's fall already hold it about 12 ns at fs_cold, so one delay is enough
+XTI WLHN WLH VDDP VSS ctrl_inv wp=0.84 wn=0.42
+XTD1 WLH TM1N TM1 VDDP VSS ctrl_delay
+XTL1 TM1 TD WACT TDN VDDP VSS ctrl_oai21
+XTL2 TDN TD VDDP VSS ctrl_inv wp=2.52 wn=0.84
+
+* end, armed by the timer, which starts only once the replica wordline is up
+XEN0 TD WLLOW ENDN VDDP VSS ctrl_nand2 wp=0.84 wn=2.52
+* wen falls two gates after bst
+XEN1 TD WLLOW BSTN WENDN VDDP VSS ctrl_nand3 wp=0.84 wn=3.78
 
 * clk/2 for seq
 XC20 C2N CLK C2Q VDDP VSS dff
