@@ -120,9 +120,8 @@ xrowwires13 wwl13 rwl13 0 rowwires
 xrowwires14 wwl14 rwl14 0 rowwires
 xrowwires15 wwl15 rwl15 0 rowwires
 
-* column under test
+* column under test, its wiring comes with the extracted layout
 xcol dq0 wen bst wbl wblb neg rbl wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd vddp 0 column
-xcolwires wbl wblb neg rbl 0 colwires
 * idle read port: rbl held at VDDP as the precharge would, a floating rbl stalls every DC point
 rrblhold rbl vddp 100k
 

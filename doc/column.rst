@@ -3,9 +3,9 @@ Write column and margins
 
 The write column is one bit of the array: sixteen 8T cells on a shared pair of
 write bitlines, one write driver (``wdrv``) and one negative-bitline generator
-(``nbl``). The column contains no wire loads. The estimated capacitors on WBL,
-WBLB, NEG, RBL and the word lines are in ``spice/wires.sp`` and are added by the
-level above, or by the testbench.
+(``nbl``). The column is drawn, and every configuration simulates it from its
+capacitance-only extraction. ``spice/wires.sp`` holds the extracted bitline and NEG wiring for the
+benches that build a column from the schematic cells, and the estimated word-line loads.
 
 Cell
 ----
@@ -71,15 +71,17 @@ VSS     supply     ground
 BST drives the clamp gate through one inverter (BSTN) and the kick inverter on
 the bottom plate through two more. The clamp therefore opens before the plate
 falls, and on the falling edge of BST it closes before the plate rises. The
-boost capacitor is a 1.2 um x 1.2 um ``cap_mim_m3_1`` (3.7 fF nominal, 2.8 fF
-with the MIM low, 4.7 fF with the MIM high). With about 18 fF on NEG and the low
-bitline, charge balance gives
+boost capacitor is a 1.4 um x 1.4 um ``cap_mim_m3_1`` (about 4.9 fF nominal, 3.9 fF
+with the MIM low, 6.2 fF with the MIM high). At 1.2 um (3.7 fF) the written cell's pull-up lifted the
+floating NEG above ground at fs_hot, 0.9 V, before the cell flipped, and at 1.3 and 1.35 um a write
+still failed there. With about 24 fF on NEG and the low bitline, charge balance gives
 
 .. math::
 
    V_{NBL} = \frac{C_{NEG} V_{BL0} - C_b V_{DDP}}{C_b + C_{NEG}}
 
-which is about -170 mV at tt and 1.0 V for V_BL0 = 0. The clamp is 2 um wide
+which is about -170 mV at tt and 1.0 V for V_BL0 = 0. Because the level scales with VDDP, the
+capacitor that writes at fs_hot, 0.9 V takes the level past -250 mV at ss_cold, 1.1 V. The clamp is 2 um wide
 because it sinks the charge of the whole bitline on every write and sets the
 settling tail before BST.
 
@@ -90,6 +92,33 @@ The column is ``column D WEN BST WBL WBLB NEG RBL WWL0 ... WWL15 RWL0 ... RWL15
 VDD VDDP VSS``. Row r is instance ``xr<r>`` on WWLr and RWLr, so the storage
 nodes are ``xr<r>.Q`` and ``xr<r>.QB``. The driver is ``xdrv`` and the
 generator is ``xnbl``.
+
+Layout
+------
+
+``scripts/column_layout.py`` draws the column in gdstk under the kit's ordinary logic rules, with no
+SRAM marker, into build/gds/column.gds (``make gds``), and ``make picture`` draws doc/column_layout.png.
+The cell is 5.6 x 4.45 um. Its two cross-coupled halves are mirrored about the shared VSS contact, and
+the 16 cells are plain translations, so every cell faces the bitlines the same way. Each cell has its own
+substrate and well taps. WBL and WBLB run in minimum-width met2, with VDD and RBL 1.2 um away to keep
+the bitline load down. The driver and the generator sit below the array in one row of nfets and one of
+pfets, each device a single finger, with a met1 channel between the rows. The MIM capacitor's top plate
+reaches NEG through a met3 island. The periphery sets the width, so the column is not pitch-matched to
+the cell.
+
+.. image:: column_layout.png
+
+================================  =====================================
+Figure                            Value
+================================  =====================================
+column, width x height            22.42 x 83.62 um (1,875 um2)
+WBL, WBLB wiring (extracted)      13.0 fF, 13.4 fF
+NEG, RBL wiring (extracted)       2.9 fF, 14.9 fF
+================================  =====================================
+
+The column configuration signoff/column.toml runs Magic and KLayout DRC, netgen LVS and a
+capacitance-only extraction, and the assist bench on the extracted column at every corner. The
+figures are in README.md.
 
 Margins
 -------
@@ -126,36 +155,32 @@ assist            column with ctrl, rowdec and header, four writes of 0, 1, 0, 1
                                                                                      disturbed, row0_written
 ================  =================================================================  =======================================================
 
-The wm bench builds the probe from the same ``halfcell`` subcircuit, with its
-loop closed through 1 mOhm for the transient and opened through 1 TOhm for the
-curves, and ``alterparam`` with ``reset`` keeps the sample's mismatch. The
-curves are traced by a second transient, a 10 us ramp of both half-cell inputs,
-because dc sweeps of the whole bench needed gmin stepping at nearly every point.
-The bench drives the column from ``ctrl_timing`` and one data flip-flop, with
-the address held at row 0, in place of the whole ctrl. Two
-short clock cycles with CE low load the ready synchroniser, and the write of 0
-is taken at the 55 ns rise. The run ends 65 ns after that rise, because at
-ss_cold the write sequence of ctrl ends after CLK fall. The
-low bitline is read when the probe's storage nodes cross, or at the word-line
-fall if they never do, and the write-mode curves are then swept with that
-bitline level and WWL at the VDDP of the run. A probe that does not hold the
-new data at the end of the run scores ``wm_mv = -max(|wm_static_mv|, 1)``,
-because the static curves allow unlimited time and the word-line pulse does not.
-A sample whose word line never rises or never falls is scored at the end of the
-run in the same way.
+The wm bench builds the probe from the same ``halfcell`` subcircuit, with its loop closed through
+1 mOhm for the transient and opened through 1 TOhm for the curves, which are traced by a 1 us ramp of
+both half-cell inputs on the same instances, so the sample's mismatch draw is kept. The bench drives a
+column built from the schematic cells from ``ctrl_timing`` and one data flip-flop, with row 0 of rowdec
+and the enable loads of the other 15 rows. The macro starts ready and idle, because a cleared ready
+latch waited up to 19 ns at ss_cold for the rail detector. One CLK rise with CE low loads the ready
+synchroniser, and the write of 0 is taken at the 28 ns rise with CE set 20 ns ahead. The bench fails the
+run unless WRQ rose, BST rose after the low bitline's discharge and the probe's wordline passed 90 %.
+It prints vbl_clamp_mv (the low bitline's distance from VSS at BST rise), t_write_ns, wwl_pulse_ns,
+t_flip_ns and vbl_flip_mv. The write-mode curves are swept with the low bitline at its level when the
+probe's nodes cross, or at the wordline's fall if they never do, and WWL at the VDDP of the run. wm_mv is
+the signed static margin of those curves, and written is 1 only when the probe holds the new data after
+its wordline has fallen, which the post script checks again against the probe's end state.
 
-The assist bench sets rows 1 to 7 to 1 and rows 8 to 15 to 0 by ``.ic``. Writes
-of 0 make WBL negative and stress the cells that hold 1, and writes of 1 make
-WBLB negative and stress the cells that hold 0. Each write prints its own set
-of level figures, so every one of them is judged.
+The assist bench writes 0, 1, 0, 1 into row 0 at 28, 78, 128 and 178 ns, each input set 20 ns ahead,
+with rows 1 to 7 holding 1 and rows 8 to 15 holding 0 by ``.ic``. Writes of 0 make WBL negative and
+stress the cells that hold 1, and writes of 1 make WBLB negative and stress the cells that hold 0. Each
+write is judged in its own cycle and by its result, and a write that was not taken, raised no BST after
+its discharge or raised no wordline fails the run. It prints vnbl_mv and vbl_clamp_mv for each write,
+write_errors, rep_wen_pct (the bitline replica's level when WEN rises), vbl_open_mv and disturbed.
 
 Results
 -------
 
 Every figure in this section is from the schematic. The hold table is from ``signoff sim`` of
-benches/hold.sp with 30 samples; the sign-off run in README.md gives the 200-sample
-figures. The write-margin and assist figures come from earlier forms of the benches and are a record of
-the first cut; the sign-off run supersedes them.
+benches/hold.sp with 30 samples; the sign-off run in README.md gives the 200-sample figures.
 
 Hold margin at 0.9 V, 30 samples:
 
@@ -169,15 +194,21 @@ sf_cold    311.1      15.0         273 to 336  251.1
 fs_hot     301.8      13.4         274 to 329  248.2
 =========  =========  ===========  ==========  ===============
 
-Write margin without mismatch, one run each (plain ngspice on an earlier form of
-the deck, with dc sweeps and the whole ctrl):
+Write margin on the closed-loop write sequence (``signoff sim`` of benches/wm.sp, schematic column with
+the estimated bitline loads of the first cut, before the row decoder's off path was resized):
 
-=========  ======  ============  =========  ==============  =============
-Corner     VDD     wm_mv         written    t_flip_ns       vbl_flip_mv
-=========  ======  ============  =========  ==============  =============
-tt         1.0     473.4         1          0.18            -29.5
-ss_cold    0.9     487.4         1          1.11            -61.6
-=========  ======  ============  =========  ==============  =============
+===============  ======  =======  =========  ==========  ========  ================
+Corner           VDD     Samples  Mean (mV)  Sigma (mV)  Written   vbl_clamp (mV)
+===============  ======  =======  =========  ==========  ========  ================
+tt               1.0     30       526.2      24.1        30/30     0.32 or less
+ss_cold          0.9     200      603.2      27.5        198/200   0.09 or less
+sf_cold          0.9     30       491.6      28.3        30/30     0.034 or less
+ff_hot           1.1     30       485.4      34.4        30/30     5.58 or less
+fs_hot           1.1     30       365.5      125.1       30/30     0.70 or less
+fs, 0 °C         0.9     30       -57.2      234         14/30     0.28 or less
+===============  ======  =======  =========  ==========  ========  ================
 
-Assist at tt and 1.0 V, four writes: vnbl_mv -152.5 to -152.6, vbl_clamp_mv
--2.7 to -2.8, vneg_bst1_mv -117 to -121, vneg_end_mv 0.0, disturbed 0.
+At ss_cold the mean minus 4 sigma is 493 mV. In the two unwritten samples WEN fell while WWL0 was still
+above 90 %, because the replica wordline fell and the real one did not. At fs, 0 °C (slow nfet, fast
+pfet) the probe's pull-up lifts the floating NEG to +70 to +150 mV before the probe flips, so a slow
+cell does not flip at all, whatever the pulse (at least 9 ns there).

@@ -165,7 +165,8 @@ Whole macro at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first sign-off run of the whole macro met the checkerboard at tt, at ss_cold (0.9 and 1.1 V), at
-ff_hot and at sf_cold 1.1 V, and showed four failures that are open. Each is listed in signoff/pending.
+ff_hot and at sf_cold 1.1 V, and showed the failures below. What is still open is listed in
+signoff/pending.
 
 **Read wordline held through the next cycle at the cold corners.** At ss_cold and sf_cold, 0.9 V, RWLE
 falls 13 ns after CLK fall, but RWL stays high until the address changes at the next CLK rise, so the
@@ -209,3 +210,79 @@ stretch row wm_mean_fs_hot had no figure. That run fails as it should.
 lobe is open toward the new state, and write_margin took the largest gap out to the end of the rotated
 grid, where the flat extensions of the curves lie. Three different curve pairs gave the same -0.514 V.
 The lobe is now bounded by the swept parts of both curves, and tests with three known lobes cover it.
+
+Closed-loop write
+~~~~~~~~~~~~~~~~~
+
+**Replica detector too slow.** A long-channel pfet brings the bitline replica's detector near 30 % of
+VDDP, but its output never rose within 16 ns at ss_cold. It was replaced by a 1.26/4.2 um inverter that
+trips near 50 %, followed by two light stages. The low bitline is still within 0.09 mV of VSS at BST
+rise over 200 samples at ss_cold.
+
+**Ready synchroniser late in the column benches.** The synchroniser's master took about 11 ns after
+READY, and in 5 of 200 samples at ss_cold the header's detector raised READY only at 19 ns, past the
+first CLK rise. The wm and assist benches now start ready and idle by ``.ic``.
+
+**NEG lifted by the written cell at fs.** With a 3.7 fF boost capacitor at fs_hot, 0.9 V, the written
+cell's pull-up lifted the floating NEG from -138 mV to +190 mV before the cell flipped. The capacitor
+was widened to 1.4 um. At 1.3 and 1.35 um a write still failed there, and at 1.4 um the level at
+ss_cold, 1.1 V is -259.6 mV, past the -250 mV limit, so no fixed capacitor meets both.
+
+**Write setup at sf_cold.** The master of the write flip-flop reached only 0.64 to 0.86 V by the clock
+edge at sf_cold, a setup time of 8.1 ns. The decode's output inverter and the master pass gate were
+widened, which gives 4.16 ns at ss_cold and 4.56 ns at sf_cold.
+
+**A loop that substituted nothing.** An ngspice ``repeat`` loop with shell variables in the setup search
+substituted nothing, so clk2q uses 25 parallel copies of the write decode and flip-flop instead.
+
+**wm sample time.** Most of a wm sample's 28 s was the set-up of 15 idle rowdec rows. The bench now has
+row 0 of rowdec and the enable loads of the other rows, and the sweep reuses the transient's instances
+with a 1 us ramp, so a sample takes 7.4 s of one thread on average at ss_cold.
+
+**Whole write past the cycle.** At ss_cold, 0.9 V a write takes 69 to 83 ns from CLK rise to WEN's fall
+against the 40 ns budget, so the second of two back-to-back writes is not taken at ss_cold and sf_cold,
+0.9 V. Five attempts (wider driver banks, single-gate latches for write active and WWLE, a light copy of
+WEN for the sequence, wider end pull-ups, a one-delay timer) saved about 9 ns. The stage figures are in
+doc/timing.rst.
+
+Read path
+~~~~~~~~~
+
+**RC start that closed the write window.** An RC START with a gate tail took 14.8 ns at ss_cold, after
+the write window of the first cut had closed, so writes failed and cells sat at 0.45 V. The detector now
+drives the start directly, and R was cut to 15 kOhm. Even so the RC start closed that write window at
+the 1.1 V corners, so the read enables have their own start (RSTART) and the write sequence keeps the
+gate-chain START.
+
+**Slow read enable.** A NAND and three inverters for RWLE took 7 ns from the start at sf_cold. RWLE is
+again one NAND stage into its drivers, with a wide pfet on the clock input.
+
+**Wider sense pfet.** An 8.4 um pfet in the skewed inverter cut the latch margin at ss_cold from 3.0 to
+1.1 ns, because it loads RBL and barely conducts there. It stays at 4.2 um.
+
+**Unmade measure taken as a level.** The wake bench read -1 uV as a measure not made, which faulted
+the runs at sf_cold, ff_hot and fs_hot. Unmade measures now start from -1.
+
+Column layout
+~~~~~~~~~~~~~
+
+**li spacing at the wide devices.** At devices 1 um wide and more the licon column came within 0.065 um
+of the diffusion's end, which pulled its li within 0.14 um of the gate contact (li.3). Licons now stay
+0.1 um or more inside the diffusion.
+
+**Via and met1 rules at the bitline vias.** Track lengths counted only device pins, so via.4a and met1.6
+failed at the bitline vias. The array's lines are now counted in the track spans.
+
+**PLATE open in LVS.** The pin stacks were skipped on every PLATE pin instead of only the MIM's.
+
+**Heavy bitlines.** With VDD and RBL in met2 0.2 um from the write bitlines, WBL carried 20 fF of wiring,
+and the checkerboard at tt, 1.0 V on the extracted column read 80 bits wrong (the 0 bits of ten reads
+returned 1). Spacing them 1.2 um away and drawing the bitlines at minimum width brought WBL to 13.0 fF.
+
+**Slow driver path in the layout.** Long channel crossings and 1.6 fF of coupling from WEN to SLN made
+WEN to SL 5.7 ns on the extracted column against 3.0 ns on the schematic at ss_cold. Shared tracks and
+each driver chain beside its bitline brought it to 4.7 ns.
+
+**Row judged on the schematic.** With ctrl, rowdec and header listed in the column's configuration,
+signoff judged column_nbl_level on the schematic. The configuration lists only the column and its
+children, and the assist deck includes the other blocks itself.

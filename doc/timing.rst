@@ -57,46 +57,79 @@ a rising edge, also in back-to-back writes.
 The READY synchroniser is two ``dffr`` (cleared while READY is low) with
 D = READY AND NOT STOP. CLK2 is a ``dff`` with an inverter from Q to D.
 
-The replica (``ctrl_replica``) is the slave and output stage of ``dff`` with a
-reset pfet in place of the keeper. It is followed by the rowdec address
-inverter, one more inverter to restore the edge, the predecode NAND, the line
-driver and the gate load of eight row NANDs. Its output is START.
+Two replicas tell the read and write enables that the address is decoded. START, for the write
+sequence, is the slave and output stage of ``dff`` with a reset pfet (``ctrl_replica``), followed by
+the rowdec address inverter, one more inverter to restore the edge, the predecode NAND, the line driver
+and the gate load of eight row NANDs. RSTART, for RWLE and LAT, is the same flip-flop replica driving
+an RC of the kit's poly resistor (res_high_po, w 0.35 um, l 15 um, about 15 kOhm) and a 5 x 5 um
+cap_mim_m3_1 (about 50 fF), detected by a 10.08/0.84 um inverter. The resistor and capacitor move by
+about +27 and -24 % over the corners, where a gate chain moves by 13 times, so RSTART can hold RWLE
+1 ns behind the last address edge at ff_hot without costing the read at ss_cold.
+
+Read enables
+~~~~~~~~~~~~
 
 ======== ============================================================== =================
 Signal   Rises                                                          Falls
 ======== ============================================================== =================
-RWLE     RDQ, START and CK all high                                     CK falls
+RWLE     RDQ, RSTART and CK all high                                    CK falls
 LAT      same as RWLE, separate driver                                  CK falls
 PRE_N    RDQ and CK delayed by one ``ctrl_delay``                       one delay after CK
-WEN      WRQ (WS)                                                       tail, 4 gates after WWLE's tap
-BST      tap T1 (one delay after WS)                                    tail, 2 gates after WWLE's tap
-WWLE     T1 plus two gates, and START                                   tap T5N (4.5 delays)
 ======== ============================================================== =================
 
-Each of WEN, BST and WWLE is a small NAND and three inverters, the last one four
-parallel 6.3/1.26 um inverters, so that the taps of the chain see equal loads.
+The off edges of RWLE, LAT and PRE_N are pfet edges. Each NAND gives its clock input a wide pfet of its
+own (8.4 um for RWLE, 6.3 um for LAT and PRE_N), and the clock buffer is 7.56/2.52 um, so RWLE's
+drivers turn off within about 2.5 ns of CK at sf_cold.
+
+Write sequence
+~~~~~~~~~~~~~~
+
+Every step of a write starts from the completion of the step before, seen on a replica or on the net.
+
+1. WRQ sets write active (``ctrl_wact``, one complex gate held by its own output) once the bitline
+   replica is charged (RRDY). Write active drives WEN through four 6.3/2.52 um inverters.
+2. The bitline replica (``ctrl_wrep``) is exactly the write driver's gate path and output nfet (1.0 um)
+   in series with the clamp (2.0 um, gate at VDDP), into the load of four bitlines: 64 pass-gate drains
+   as one 26.88 um off nfet and 4 x 13.2 fF of wire as a 4.95 x 4.95 um MIM capacitor, from the drawn
+   column's extraction. Its detector is a 1.26/4.2 um inverter that trips near 50 % of VDDP, followed by
+   two light stages. A long-channel pfet brings the trip near 30 %, but its output took more than 16 ns
+   to rise at ss_cold. A 6.3 um pfet gated by WEN restores the replica after the write, and a
+   4.2/0.42 um inverter gives RRDY once it is charged again.
+3. BST rises from the replica's detector (a NAND3 into four 6.3/2.52 um inverters). WWLE rises two
+   gates after BST once START is high, from ``ctrl_wwl``, which is held by its own output, so that a
+   short overlap of its inputs cannot pass without a wordline.
+4. The replica wordline (``ctrl_wlrep``) is a ``rowdec_port`` with the load of a whole row (32 pass-gate
+   gates and 12 fF of wire). Its rise starts the pulse timer, one ``ctrl_delay`` into an OAI21 latch. At
+   fs, 0 °C, where the cell is slowest to write against the gate delays, the gates from the replica
+   wordline to the wordline's fall already hold the wordline about 12 ns.
+5. The timer clears WWLE. When the replica wordline's 1.68/8.4 um detector sees it low, BST falls, and
+   WEN falls two gates later, so no bitline returns to VDDP while a wordline is open. The end is armed
+   by the timer, which starts only once the replica wordline is up.
+
+The input path of the write flip-flop (``ctrl_pulse``) has a 0.84/3.36 um master pass gate and a
+decode whose output inverter is 10.08/0.42 um, so the setup time is 4.16 ns at ss_cold and 4.56 ns at
+sf_cold (``signoff sim`` of benches/clk2q.sp, schematic).
 
 rowdec
 ------
 
-Each address bit has a complement inverter (3.36/0.84 um). The two 2-to-4
-predecoders are a NAND2 and a 10.08/1.68 um line driver each, into eight row
-NAND3 inputs. A row port (``rowdec_port``) is a NAND3 of its two predecode
-lines and its own enable (WWLE or RWLE, the enable nfet at the output), then a
-10:1 rising stage, a nfet-heavy falling stage and the wordline driver (25.2 um
-pfet on WWL, 16.8 um on RWL). A 0.84 um nfet gated by ISO clamps every WWL. The
-VDD port carries no device, since only ISO, a VDD-domain signal, reaches the
-clamps.
+Each address bit has a complement inverter (3.36/0.84 um). The two 2-to-4 predecoders are a NAND2
+(3.36/2.52 um) and a 10.08/1.68 um line driver each, into eight row NAND3 inputs. A row port
+(``rowdec_port``) is a NAND3 of its two predecode lines and its own enable (WWLE or RWLE, the enable
+nfet at the output and a 2.52 um enable pfet, which ends the pulse), then a 4.2/1.26 um rising stage,
+an 8.4/2.52 um falling stage whose pfet lifts the driver gate in about 1.5 ns at sf_cold, and the
+wordline driver (25.2 um pfet on WWL, 16.8 um on RWL, 3.36 um nfet). A 0.84 um nfet gated by ISO clamps
+every WWL.
 
 rsense
 ------
 
-RBL is precharged by a 1.26 um pfet (PRE_N low) and held by a 0.42/1 um
-keeper gated by the skewed inverter output. The skewed inverter is 4.2/0.42 um,
-so it trips well above mid-rail on a falling RBL. The latch is transparent while
-LAT is high. The output stage is a NOR of the latch output and ISO on VDD with
-the ISO pfet at the top, so that Q is held low with no current from VDD while
-ISO is high and VDDP is down.
+RBL is precharged by a 1.26 um pfet (PRE_N low) and held by a 0.42/1 um keeper gated by the skewed
+inverter output. The skewed inverter is a 4.2 um pfet over a 0.42/0.3 um nfet, so it trips well above
+mid-rail on a falling RBL at every corner. The latch is transparent while LAT is high, and a 0.84 um nfet
+clears it while ISO is high, so that it leaves power-down holding 0. The output stage is a NOR of the
+latch output and ISO on VDD with 12.6 um series pfets and the ISO pfet at the top, so that Q is held low
+with no current from VDD while ISO is high and VDDP is down.
 
 Ports
 -----
@@ -116,9 +149,7 @@ Results
 -------
 
 Every figure in this section is from the schematic. The clock-to-Q table is from ``signoff sim`` of
-benches/clk2q.sp and matches the sign-off run in README.md. The block testbench below was a
-working deck outside the project, which is not kept, so its figures are a record of the first cut; the
-whole-macro figures of the sign-off run in README.md supersede them.
+benches/clk2q.sp and matches the sign-off run in README.md.
 
 The clock-to-Q bench (``benches/clk2q.sp``) loads every flip-flop with 10 fF
 and takes the worse of the rising and falling Q. Fan-out 4 is one inverter
@@ -137,59 +168,37 @@ own_inv_fo4_rise_ns             0.27   1.22         1.61         4.57         7.
 The dfxtp_1 figure is its rising Q into 10 fF. Its falling Q takes 24.5 ns at
 ss_cold, 0.9 V.
 
-A block testbench with ctrl, rowdec, two rsense on 16 real cells each and
-capacitors for the other columns gave the figures below, in ns from CLK rise
-at 50 % (write at the second edge, reads of row 10 and row 5).
+Whole-macro figures
+~~~~~~~~~~~~~~~~~~~
 
-=================================== ====== ========
-Step                                tt     ss_cold
-=================================== ====== ========
-CLK to AQ                           1.00   2.28
-AQ to predecode line                0.54   3.10
-WEN rise                            1.99   8.96
-BST rise                            2.76   13.2
-WWLE rise                           3.15   15.3
-WWLE to WWL 90 %                    0.75   4.64
-WWLE fall (write pulse)             4.65   24.6
-BST fall                            5.09   26.8
-WEN fall                            5.45   28.8
-RWLE rise                           1.98   8.91
-RWLE to RWL 90 %                    0.75   4.65
-RWL 90 % to latch output            2.2    15.1
-CLK to Q, rising                    5.22   31.0
-LAT fall after CLK fall             2.73   13.1
-PRE_N fall after CLK fall           3.06   not measured
-=================================== ====== ========
+The checkerboard figures below are from ``signoff sim`` of benches/checkerboard.sp on the schematic,
+before the closed-loop write sequence was merged (its own runs are in the design review). At ss_cold,
+0.9 V, WWL falls below 10 % 6.3 to 6.4 ns after WWLE falls (7.0 ns at sf_cold), and CLK fall to RWL
+below 10 % is 13.0 ns at ss_cold and 14.1 ns at sf_cold.
 
-At tt the order WEN, BST, WWLE, then WWLE, BST and WEN falling holds, the
-write pulse is 1.5 ns, reads return the stored bits and a read never raises
-WWL (4 uV peak) nor a write RWL (2 uV peak). The last AQ edge leads WWLE by
-2.15 ns and RWLE by 0.98 ns at tt, and by 13.0 and 6.6 ns at ss_cold.
-
-At ff_hot the same testbench keeps the order (WEN 0.98, BST 1.32, WWLE 1.47,
-WWLE falling 2.11, BST 2.31 and WEN 2.46 ns after CLK rise), the write pulse is
-0.64 ns, WWL reaches 90 % 0.32 ns after WWLE and Q is valid 2.2 ns after CLK
-rise. PRE_N rises 0.05 ns after RWLE at ff_hot and 0.19 ns after it at tt, and
-at both corners before RWL reaches 90 %.
+=============================== ============ ============ ============ ======
+Figure                          ss_cold 0.9  sf_cold 0.9  ff_hot 1.1   tt 1.0
+=============================== ============ ============ ============ ======
+t_access_ns                     33.85        24.62        3.21         7.28
+latch_margin_ns                 2.31         12.94        22.96        20.09
+aq_gap_ns                       8.11         7.61         0.94         2.50
+rwl_write_peak_pct              0.029        0.070        0.080        0.076
+wwl_read_peak_pct               0.012        0.015        0.043        0.021
+=============================== ============ ============ ============ ======
 
 Known failures
 --------------
 
-The write sequence does not fit in the clock-high phase at ss_cold. WEN falls
-28.8 ns after CLK rise, 3.6 ns after CLK fall, because each driver adds about
-4 ns on its rising edge and the tail gaps are gate pairs of about 1.3 ns each.
-The fix is a faster driver taper and a shorter WEN to BST interval, which is
-5.5 ns where 3 ns is enough.
+The whole write does not fit its 40 ns budget at ss_cold. Measured at nominal ss_cold, 0.9 V on the
+column bench, CLK to WEN takes 5.7 ns, WEN to the replica's trip 13.4 ns, the trip to BST 4.1 ns, BST to
+WWL at 90 % 8.2 ns, WWL to the timer's end 8.5 ns, the timer to the wordline's fall 18.7 ns (about 15 ns
+of it rowdec's old off path, which is now about 6.4 ns), the wordline's fall to BST's fall 10.8 ns and
+BST to WEN falling 4.3 ns, 69 to 83 ns in all over the mismatch samples. A write then runs past the next
+CLK rise, and the second of two back-to-back writes is not taken at ss_cold and sf_cold, 0.9 V.
 
-The read path at ss_cold misses its budgets. The skewed inverter, latch and
-output stage take 15 ns after RWL, against 2.5 ns, and LAT stays open 13 ns
-after CLK fall because its off edge goes through a minimum pfet. The stored
-bit still reaches Q in the block testbench.
+aq_gap is 0.94 ns at ff_hot, 1.1 V, in writes, because START for the write sequence is still the gate
+chain. Reads give 0.97 ns there from RSTART's RC. A larger RC costs the latch margin at ss_cold about
+0.4 ns for each 13 % of R.
 
-The wordline drivers reach 90 % 4.6 ns after the enable at ss_cold against
-1.5 ns, and 0.75 ns at tt.
-
-The gap from the last AQ edge to RWLE is 0.98 ns at tt, just short of 1 ns, and
-cannot reach 1 ns at ff_hot with delays that scale with the corner,
-because 1 ns at ff_hot is about 13 ns at ss_cold. It was not measured at
-ff_hot, sf_cold or fs_hot.
+The read access is 33.9 ns at ss_cold against the 10 ns stretch row. RWL to the skewed inverter's output
+alone takes about 12 ns, because its pfet waits for RBL to fall below VDDP minus the pfet threshold.

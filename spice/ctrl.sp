@@ -161,9 +161,9 @@ XLON REP SL RNEG VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.5
 * nbl's clamp, gate at VDDP as before the boost
 XCL RNEG VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* four bitlines: 64 pass-gate drains and 4 x 7 fF of met2
+* four bitlines: 64 pass-gate drains and 4 x 13.2 fF of met2, the drawn column's extracted bitline
 XPG REP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=90.88 ps=90.88
-XWIRE REP VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XWIRE REP VSS sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
 
 * restore between writes, off while WEN is high so it never fights the discharge
 XRS REP WEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
