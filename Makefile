@@ -49,7 +49,7 @@ sim: seq
 	$(SIGNOFF) sim signoff/appvelt.toml checkerboard --corner tt --at vdd=1.0
 
 # the crossings of the supply, temperature and MIM ranges, outside CI; results go into doc/
-crossings: seq
+crossings: seq gds
 	$(SIGNOFF) run -j $(JOBS) benches/crossings.toml
 
 unit: env
