@@ -45,7 +45,7 @@ netlist: env
 tables: env
 	$(PYTHON) -m appvelt.tables build/tables
 
-sim: seq
+sim: seq gds
 	$(SIGNOFF) sim signoff/appvelt.toml checkerboard --corner tt --at vdd=1.0
 
 # the crossings of the supply, temperature and MIM ranges, outside CI; results go into doc/
