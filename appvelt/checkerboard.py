@@ -37,7 +37,7 @@ def probes(instance="x1"):
     names += [f"v({core}.wwle)", f"v({core}.rwle)"]
     names += [f"v({core}.xctrl.xtiming.wrq)", f"v({core}.xctrl.xtiming.rdq)"]
     names += [f"v({core}.vddp)", "v(vdd)"]
-    names += [f"v({core}.xcol{b}.xr{r}.Q)" for r in range(patterns.ROWS) for b in range(patterns.BITS)]
+    names += [f"v({core}.xcol{b}.xr{r}_Q)" for r in range(patterns.ROWS) for b in range(patterns.BITS)]
     return names
 
 

@@ -115,22 +115,22 @@ x1 CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 P
 .ic v(x1.xseq.x_step_3.a_1108_47#)={vdd} v(x1.xseq.x_step_3.a_1283_21#)=0
 
 * checkerboard: Q of row r, bit b is (r + b) mod 2
-.ic v(x1.xcore.xcol0.xr0.Q)=0 v(x1.xcore.xcol0.xr0.QB)={vdd} v(x1.xcore.xcol0.xr1.Q)={vdd} v(x1.xcore.xcol0.xr1.QB)=0 v(x1.xcore.xcol0.xr2.Q)=0 v(x1.xcore.xcol0.xr2.QB)={vdd} v(x1.xcore.xcol0.xr3.Q)={vdd} v(x1.xcore.xcol0.xr3.QB)=0 v(x1.xcore.xcol0.xr4.Q)=0 v(x1.xcore.xcol0.xr4.QB)={vdd} v(x1.xcore.xcol0.xr5.Q)={vdd} v(x1.xcore.xcol0.xr5.QB)=0 v(x1.xcore.xcol0.xr6.Q)=0 v(x1.xcore.xcol0.xr6.QB)={vdd} v(x1.xcore.xcol0.xr7.Q)={vdd} v(x1.xcore.xcol0.xr7.QB)=0 v(x1.xcore.xcol0.xr8.Q)=0 v(x1.xcore.xcol0.xr8.QB)={vdd} v(x1.xcore.xcol0.xr9.Q)={vdd} v(x1.xcore.xcol0.xr9.QB)=0 v(x1.xcore.xcol0.xr10.Q)=0 v(x1.xcore.xcol0.xr10.QB)={vdd} v(x1.xcore.xcol0.xr11.Q)={vdd} v(x1.xcore.xcol0.xr11.QB)=0 v(x1.xcore.xcol0.xr12.Q)=0 v(x1.xcore.xcol0.xr12.QB)={vdd} v(x1.xcore.xcol0.xr13.Q)={vdd} v(x1.xcore.xcol0.xr13.QB)=0 v(x1.xcore.xcol0.xr14.Q)=0 v(x1.xcore.xcol0.xr14.QB)={vdd} v(x1.xcore.xcol0.xr15.Q)={vdd} v(x1.xcore.xcol0.xr15.QB)=0
-.ic v(x1.xcore.xcol1.xr0.Q)={vdd} v(x1.xcore.xcol1.xr0.QB)=0 v(x1.xcore.xcol1.xr1.Q)=0 v(x1.xcore.xcol1.xr1.QB)={vdd} v(x1.xcore.xcol1.xr2.Q)={vdd} v(x1.xcore.xcol1.xr2.QB)=0 v(x1.xcore.xcol1.xr3.Q)=0 v(x1.xcore.xcol1.xr3.QB)={vdd} v(x1.xcore.xcol1.xr4.Q)={vdd} v(x1.xcore.xcol1.xr4.QB)=0 v(x1.xcore.xcol1.xr5.Q)=0 v(x1.xcore.xcol1.xr5.QB)={vdd} v(x1.xcore.xcol1.xr6.Q)={vdd} v(x1.xcore.xcol1.xr6.QB)=0 v(x1.xcore.xcol1.xr7.Q)=0 v(x1.xcore.xcol1.xr7.QB)={vdd} v(x1.xcore.xcol1.xr8.Q)={vdd} v(x1.xcore.xcol1.xr8.QB)=0 v(x1.xcore.xcol1.xr9.Q)=0 v(x1.xcore.xcol1.xr9.QB)={vdd} v(x1.xcore.xcol1.xr10.Q)={vdd} v(x1.xcore.xcol1.xr10.QB)=0 v(x1.xcore.xcol1.xr11.Q)=0 v(x1.xcore.xcol1.xr11.QB)={vdd} v(x1.xcore.xcol1.xr12.Q)={vdd} v(x1.xcore.xcol1.xr12.QB)=0 v(x1.xcore.xcol1.xr13.Q)=0 v(x1.xcore.xcol1.xr13.QB)={vdd} v(x1.xcore.xcol1.xr14.Q)={vdd} v(x1.xcore.xcol1.xr14.QB)=0 v(x1.xcore.xcol1.xr15.Q)=0 v(x1.xcore.xcol1.xr15.QB)={vdd}
-.ic v(x1.xcore.xcol2.xr0.Q)=0 v(x1.xcore.xcol2.xr0.QB)={vdd} v(x1.xcore.xcol2.xr1.Q)={vdd} v(x1.xcore.xcol2.xr1.QB)=0 v(x1.xcore.xcol2.xr2.Q)=0 v(x1.xcore.xcol2.xr2.QB)={vdd} v(x1.xcore.xcol2.xr3.Q)={vdd} v(x1.xcore.xcol2.xr3.QB)=0 v(x1.xcore.xcol2.xr4.Q)=0 v(x1.xcore.xcol2.xr4.QB)={vdd} v(x1.xcore.xcol2.xr5.Q)={vdd} v(x1.xcore.xcol2.xr5.QB)=0 v(x1.xcore.xcol2.xr6.Q)=0 v(x1.xcore.xcol2.xr6.QB)={vdd} v(x1.xcore.xcol2.xr7.Q)={vdd} v(x1.xcore.xcol2.xr7.QB)=0 v(x1.xcore.xcol2.xr8.Q)=0 v(x1.xcore.xcol2.xr8.QB)={vdd} v(x1.xcore.xcol2.xr9.Q)={vdd} v(x1.xcore.xcol2.xr9.QB)=0 v(x1.xcore.xcol2.xr10.Q)=0 v(x1.xcore.xcol2.xr10.QB)={vdd} v(x1.xcore.xcol2.xr11.Q)={vdd} v(x1.xcore.xcol2.xr11.QB)=0 v(x1.xcore.xcol2.xr12.Q)=0 v(x1.xcore.xcol2.xr12.QB)={vdd} v(x1.xcore.xcol2.xr13.Q)={vdd} v(x1.xcore.xcol2.xr13.QB)=0 v(x1.xcore.xcol2.xr14.Q)=0 v(x1.xcore.xcol2.xr14.QB)={vdd} v(x1.xcore.xcol2.xr15.Q)={vdd} v(x1.xcore.xcol2.xr15.QB)=0
-.ic v(x1.xcore.xcol3.xr0.Q)={vdd} v(x1.xcore.xcol3.xr0.QB)=0 v(x1.xcore.xcol3.xr1.Q)=0 v(x1.xcore.xcol3.xr1.QB)={vdd} v(x1.xcore.xcol3.xr2.Q)={vdd} v(x1.xcore.xcol3.xr2.QB)=0 v(x1.xcore.xcol3.xr3.Q)=0 v(x1.xcore.xcol3.xr3.QB)={vdd} v(x1.xcore.xcol3.xr4.Q)={vdd} v(x1.xcore.xcol3.xr4.QB)=0 v(x1.xcore.xcol3.xr5.Q)=0 v(x1.xcore.xcol3.xr5.QB)={vdd} v(x1.xcore.xcol3.xr6.Q)={vdd} v(x1.xcore.xcol3.xr6.QB)=0 v(x1.xcore.xcol3.xr7.Q)=0 v(x1.xcore.xcol3.xr7.QB)={vdd} v(x1.xcore.xcol3.xr8.Q)={vdd} v(x1.xcore.xcol3.xr8.QB)=0 v(x1.xcore.xcol3.xr9.Q)=0 v(x1.xcore.xcol3.xr9.QB)={vdd} v(x1.xcore.xcol3.xr10.Q)={vdd} v(x1.xcore.xcol3.xr10.QB)=0 v(x1.xcore.xcol3.xr11.Q)=0 v(x1.xcore.xcol3.xr11.QB)={vdd} v(x1.xcore.xcol3.xr12.Q)={vdd} v(x1.xcore.xcol3.xr12.QB)=0 v(x1.xcore.xcol3.xr13.Q)=0 v(x1.xcore.xcol3.xr13.QB)={vdd} v(x1.xcore.xcol3.xr14.Q)={vdd} v(x1.xcore.xcol3.xr14.QB)=0 v(x1.xcore.xcol3.xr15.Q)=0 v(x1.xcore.xcol3.xr15.QB)={vdd}
-.ic v(x1.xcore.xcol4.xr0.Q)=0 v(x1.xcore.xcol4.xr0.QB)={vdd} v(x1.xcore.xcol4.xr1.Q)={vdd} v(x1.xcore.xcol4.xr1.QB)=0 v(x1.xcore.xcol4.xr2.Q)=0 v(x1.xcore.xcol4.xr2.QB)={vdd} v(x1.xcore.xcol4.xr3.Q)={vdd} v(x1.xcore.xcol4.xr3.QB)=0 v(x1.xcore.xcol4.xr4.Q)=0 v(x1.xcore.xcol4.xr4.QB)={vdd} v(x1.xcore.xcol4.xr5.Q)={vdd} v(x1.xcore.xcol4.xr5.QB)=0 v(x1.xcore.xcol4.xr6.Q)=0 v(x1.xcore.xcol4.xr6.QB)={vdd} v(x1.xcore.xcol4.xr7.Q)={vdd} v(x1.xcore.xcol4.xr7.QB)=0 v(x1.xcore.xcol4.xr8.Q)=0 v(x1.xcore.xcol4.xr8.QB)={vdd} v(x1.xcore.xcol4.xr9.Q)={vdd} v(x1.xcore.xcol4.xr9.QB)=0 v(x1.xcore.xcol4.xr10.Q)=0 v(x1.xcore.xcol4.xr10.QB)={vdd} v(x1.xcore.xcol4.xr11.Q)={vdd} v(x1.xcore.xcol4.xr11.QB)=0 v(x1.xcore.xcol4.xr12.Q)=0 v(x1.xcore.xcol4.xr12.QB)={vdd} v(x1.xcore.xcol4.xr13.Q)={vdd} v(x1.xcore.xcol4.xr13.QB)=0 v(x1.xcore.xcol4.xr14.Q)=0 v(x1.xcore.xcol4.xr14.QB)={vdd} v(x1.xcore.xcol4.xr15.Q)={vdd} v(x1.xcore.xcol4.xr15.QB)=0
-.ic v(x1.xcore.xcol5.xr0.Q)={vdd} v(x1.xcore.xcol5.xr0.QB)=0 v(x1.xcore.xcol5.xr1.Q)=0 v(x1.xcore.xcol5.xr1.QB)={vdd} v(x1.xcore.xcol5.xr2.Q)={vdd} v(x1.xcore.xcol5.xr2.QB)=0 v(x1.xcore.xcol5.xr3.Q)=0 v(x1.xcore.xcol5.xr3.QB)={vdd} v(x1.xcore.xcol5.xr4.Q)={vdd} v(x1.xcore.xcol5.xr4.QB)=0 v(x1.xcore.xcol5.xr5.Q)=0 v(x1.xcore.xcol5.xr5.QB)={vdd} v(x1.xcore.xcol5.xr6.Q)={vdd} v(x1.xcore.xcol5.xr6.QB)=0 v(x1.xcore.xcol5.xr7.Q)=0 v(x1.xcore.xcol5.xr7.QB)={vdd} v(x1.xcore.xcol5.xr8.Q)={vdd} v(x1.xcore.xcol5.xr8.QB)=0 v(x1.xcore.xcol5.xr9.Q)=0 v(x1.xcore.xcol5.xr9.QB)={vdd} v(x1.xcore.xcol5.xr10.Q)={vdd} v(x1.xcore.xcol5.xr10.QB)=0 v(x1.xcore.xcol5.xr11.Q)=0 v(x1.xcore.xcol5.xr11.QB)={vdd} v(x1.xcore.xcol5.xr12.Q)={vdd} v(x1.xcore.xcol5.xr12.QB)=0 v(x1.xcore.xcol5.xr13.Q)=0 v(x1.xcore.xcol5.xr13.QB)={vdd} v(x1.xcore.xcol5.xr14.Q)={vdd} v(x1.xcore.xcol5.xr14.QB)=0 v(x1.xcore.xcol5.xr15.Q)=0 v(x1.xcore.xcol5.xr15.QB)={vdd}
-.ic v(x1.xcore.xcol6.xr0.Q)=0 v(x1.xcore.xcol6.xr0.QB)={vdd} v(x1.xcore.xcol6.xr1.Q)={vdd} v(x1.xcore.xcol6.xr1.QB)=0 v(x1.xcore.xcol6.xr2.Q)=0 v(x1.xcore.xcol6.xr2.QB)={vdd} v(x1.xcore.xcol6.xr3.Q)={vdd} v(x1.xcore.xcol6.xr3.QB)=0 v(x1.xcore.xcol6.xr4.Q)=0 v(x1.xcore.xcol6.xr4.QB)={vdd} v(x1.xcore.xcol6.xr5.Q)={vdd} v(x1.xcore.xcol6.xr5.QB)=0 v(x1.xcore.xcol6.xr6.Q)=0 v(x1.xcore.xcol6.xr6.QB)={vdd} v(x1.xcore.xcol6.xr7.Q)={vdd} v(x1.xcore.xcol6.xr7.QB)=0 v(x1.xcore.xcol6.xr8.Q)=0 v(x1.xcore.xcol6.xr8.QB)={vdd} v(x1.xcore.xcol6.xr9.Q)={vdd} v(x1.xcore.xcol6.xr9.QB)=0 v(x1.xcore.xcol6.xr10.Q)=0 v(x1.xcore.xcol6.xr10.QB)={vdd} v(x1.xcore.xcol6.xr11.Q)={vdd} v(x1.xcore.xcol6.xr11.QB)=0 v(x1.xcore.xcol6.xr12.Q)=0 v(x1.xcore.xcol6.xr12.QB)={vdd} v(x1.xcore.xcol6.xr13.Q)={vdd} v(x1.xcore.xcol6.xr13.QB)=0 v(x1.xcore.xcol6.xr14.Q)=0 v(x1.xcore.xcol6.xr14.QB)={vdd} v(x1.xcore.xcol6.xr15.Q)={vdd} v(x1.xcore.xcol6.xr15.QB)=0
-.ic v(x1.xcore.xcol7.xr0.Q)={vdd} v(x1.xcore.xcol7.xr0.QB)=0 v(x1.xcore.xcol7.xr1.Q)=0 v(x1.xcore.xcol7.xr1.QB)={vdd} v(x1.xcore.xcol7.xr2.Q)={vdd} v(x1.xcore.xcol7.xr2.QB)=0 v(x1.xcore.xcol7.xr3.Q)=0 v(x1.xcore.xcol7.xr3.QB)={vdd} v(x1.xcore.xcol7.xr4.Q)={vdd} v(x1.xcore.xcol7.xr4.QB)=0 v(x1.xcore.xcol7.xr5.Q)=0 v(x1.xcore.xcol7.xr5.QB)={vdd} v(x1.xcore.xcol7.xr6.Q)={vdd} v(x1.xcore.xcol7.xr6.QB)=0 v(x1.xcore.xcol7.xr7.Q)=0 v(x1.xcore.xcol7.xr7.QB)={vdd} v(x1.xcore.xcol7.xr8.Q)={vdd} v(x1.xcore.xcol7.xr8.QB)=0 v(x1.xcore.xcol7.xr9.Q)=0 v(x1.xcore.xcol7.xr9.QB)={vdd} v(x1.xcore.xcol7.xr10.Q)={vdd} v(x1.xcore.xcol7.xr10.QB)=0 v(x1.xcore.xcol7.xr11.Q)=0 v(x1.xcore.xcol7.xr11.QB)={vdd} v(x1.xcore.xcol7.xr12.Q)={vdd} v(x1.xcore.xcol7.xr12.QB)=0 v(x1.xcore.xcol7.xr13.Q)=0 v(x1.xcore.xcol7.xr13.QB)={vdd} v(x1.xcore.xcol7.xr14.Q)={vdd} v(x1.xcore.xcol7.xr14.QB)=0 v(x1.xcore.xcol7.xr15.Q)=0 v(x1.xcore.xcol7.xr15.QB)={vdd}
-.ic v(x1.xcore.xcol8.xr0.Q)=0 v(x1.xcore.xcol8.xr0.QB)={vdd} v(x1.xcore.xcol8.xr1.Q)={vdd} v(x1.xcore.xcol8.xr1.QB)=0 v(x1.xcore.xcol8.xr2.Q)=0 v(x1.xcore.xcol8.xr2.QB)={vdd} v(x1.xcore.xcol8.xr3.Q)={vdd} v(x1.xcore.xcol8.xr3.QB)=0 v(x1.xcore.xcol8.xr4.Q)=0 v(x1.xcore.xcol8.xr4.QB)={vdd} v(x1.xcore.xcol8.xr5.Q)={vdd} v(x1.xcore.xcol8.xr5.QB)=0 v(x1.xcore.xcol8.xr6.Q)=0 v(x1.xcore.xcol8.xr6.QB)={vdd} v(x1.xcore.xcol8.xr7.Q)={vdd} v(x1.xcore.xcol8.xr7.QB)=0 v(x1.xcore.xcol8.xr8.Q)=0 v(x1.xcore.xcol8.xr8.QB)={vdd} v(x1.xcore.xcol8.xr9.Q)={vdd} v(x1.xcore.xcol8.xr9.QB)=0 v(x1.xcore.xcol8.xr10.Q)=0 v(x1.xcore.xcol8.xr10.QB)={vdd} v(x1.xcore.xcol8.xr11.Q)={vdd} v(x1.xcore.xcol8.xr11.QB)=0 v(x1.xcore.xcol8.xr12.Q)=0 v(x1.xcore.xcol8.xr12.QB)={vdd} v(x1.xcore.xcol8.xr13.Q)={vdd} v(x1.xcore.xcol8.xr13.QB)=0 v(x1.xcore.xcol8.xr14.Q)=0 v(x1.xcore.xcol8.xr14.QB)={vdd} v(x1.xcore.xcol8.xr15.Q)={vdd} v(x1.xcore.xcol8.xr15.QB)=0
-.ic v(x1.xcore.xcol9.xr0.Q)={vdd} v(x1.xcore.xcol9.xr0.QB)=0 v(x1.xcore.xcol9.xr1.Q)=0 v(x1.xcore.xcol9.xr1.QB)={vdd} v(x1.xcore.xcol9.xr2.Q)={vdd} v(x1.xcore.xcol9.xr2.QB)=0 v(x1.xcore.xcol9.xr3.Q)=0 v(x1.xcore.xcol9.xr3.QB)={vdd} v(x1.xcore.xcol9.xr4.Q)={vdd} v(x1.xcore.xcol9.xr4.QB)=0 v(x1.xcore.xcol9.xr5.Q)=0 v(x1.xcore.xcol9.xr5.QB)={vdd} v(x1.xcore.xcol9.xr6.Q)={vdd} v(x1.xcore.xcol9.xr6.QB)=0 v(x1.xcore.xcol9.xr7.Q)=0 v(x1.xcore.xcol9.xr7.QB)={vdd} v(x1.xcore.xcol9.xr8.Q)={vdd} v(x1.xcore.xcol9.xr8.QB)=0 v(x1.xcore.xcol9.xr9.Q)=0 v(x1.xcore.xcol9.xr9.QB)={vdd} v(x1.xcore.xcol9.xr10.Q)={vdd} v(x1.xcore.xcol9.xr10.QB)=0 v(x1.xcore.xcol9.xr11.Q)=0 v(x1.xcore.xcol9.xr11.QB)={vdd} v(x1.xcore.xcol9.xr12.Q)={vdd} v(x1.xcore.xcol9.xr12.QB)=0 v(x1.xcore.xcol9.xr13.Q)=0 v(x1.xcore.xcol9.xr13.QB)={vdd} v(x1.xcore.xcol9.xr14.Q)={vdd} v(x1.xcore.xcol9.xr14.QB)=0 v(x1.xcore.xcol9.xr15.Q)=0 v(x1.xcore.xcol9.xr15.QB)={vdd}
-.ic v(x1.xcore.xcol10.xr0.Q)=0 v(x1.xcore.xcol10.xr0.QB)={vdd} v(x1.xcore.xcol10.xr1.Q)={vdd} v(x1.xcore.xcol10.xr1.QB)=0 v(x1.xcore.xcol10.xr2.Q)=0 v(x1.xcore.xcol10.xr2.QB)={vdd} v(x1.xcore.xcol10.xr3.Q)={vdd} v(x1.xcore.xcol10.xr3.QB)=0 v(x1.xcore.xcol10.xr4.Q)=0 v(x1.xcore.xcol10.xr4.QB)={vdd} v(x1.xcore.xcol10.xr5.Q)={vdd} v(x1.xcore.xcol10.xr5.QB)=0 v(x1.xcore.xcol10.xr6.Q)=0 v(x1.xcore.xcol10.xr6.QB)={vdd} v(x1.xcore.xcol10.xr7.Q)={vdd} v(x1.xcore.xcol10.xr7.QB)=0 v(x1.xcore.xcol10.xr8.Q)=0 v(x1.xcore.xcol10.xr8.QB)={vdd} v(x1.xcore.xcol10.xr9.Q)={vdd} v(x1.xcore.xcol10.xr9.QB)=0 v(x1.xcore.xcol10.xr10.Q)=0 v(x1.xcore.xcol10.xr10.QB)={vdd} v(x1.xcore.xcol10.xr11.Q)={vdd} v(x1.xcore.xcol10.xr11.QB)=0 v(x1.xcore.xcol10.xr12.Q)=0 v(x1.xcore.xcol10.xr12.QB)={vdd} v(x1.xcore.xcol10.xr13.Q)={vdd} v(x1.xcore.xcol10.xr13.QB)=0 v(x1.xcore.xcol10.xr14.Q)=0 v(x1.xcore.xcol10.xr14.QB)={vdd} v(x1.xcore.xcol10.xr15.Q)={vdd} v(x1.xcore.xcol10.xr15.QB)=0
-.ic v(x1.xcore.xcol11.xr0.Q)={vdd} v(x1.xcore.xcol11.xr0.QB)=0 v(x1.xcore.xcol11.xr1.Q)=0 v(x1.xcore.xcol11.xr1.QB)={vdd} v(x1.xcore.xcol11.xr2.Q)={vdd} v(x1.xcore.xcol11.xr2.QB)=0 v(x1.xcore.xcol11.xr3.Q)=0 v(x1.xcore.xcol11.xr3.QB)={vdd} v(x1.xcore.xcol11.xr4.Q)={vdd} v(x1.xcore.xcol11.xr4.QB)=0 v(x1.xcore.xcol11.xr5.Q)=0 v(x1.xcore.xcol11.xr5.QB)={vdd} v(x1.xcore.xcol11.xr6.Q)={vdd} v(x1.xcore.xcol11.xr6.QB)=0 v(x1.xcore.xcol11.xr7.Q)=0 v(x1.xcore.xcol11.xr7.QB)={vdd} v(x1.xcore.xcol11.xr8.Q)={vdd} v(x1.xcore.xcol11.xr8.QB)=0 v(x1.xcore.xcol11.xr9.Q)=0 v(x1.xcore.xcol11.xr9.QB)={vdd} v(x1.xcore.xcol11.xr10.Q)={vdd} v(x1.xcore.xcol11.xr10.QB)=0 v(x1.xcore.xcol11.xr11.Q)=0 v(x1.xcore.xcol11.xr11.QB)={vdd} v(x1.xcore.xcol11.xr12.Q)={vdd} v(x1.xcore.xcol11.xr12.QB)=0 v(x1.xcore.xcol11.xr13.Q)=0 v(x1.xcore.xcol11.xr13.QB)={vdd} v(x1.xcore.xcol11.xr14.Q)={vdd} v(x1.xcore.xcol11.xr14.QB)=0 v(x1.xcore.xcol11.xr15.Q)=0 v(x1.xcore.xcol11.xr15.QB)={vdd}
-.ic v(x1.xcore.xcol12.xr0.Q)=0 v(x1.xcore.xcol12.xr0.QB)={vdd} v(x1.xcore.xcol12.xr1.Q)={vdd} v(x1.xcore.xcol12.xr1.QB)=0 v(x1.xcore.xcol12.xr2.Q)=0 v(x1.xcore.xcol12.xr2.QB)={vdd} v(x1.xcore.xcol12.xr3.Q)={vdd} v(x1.xcore.xcol12.xr3.QB)=0 v(x1.xcore.xcol12.xr4.Q)=0 v(x1.xcore.xcol12.xr4.QB)={vdd} v(x1.xcore.xcol12.xr5.Q)={vdd} v(x1.xcore.xcol12.xr5.QB)=0 v(x1.xcore.xcol12.xr6.Q)=0 v(x1.xcore.xcol12.xr6.QB)={vdd} v(x1.xcore.xcol12.xr7.Q)={vdd} v(x1.xcore.xcol12.xr7.QB)=0 v(x1.xcore.xcol12.xr8.Q)=0 v(x1.xcore.xcol12.xr8.QB)={vdd} v(x1.xcore.xcol12.xr9.Q)={vdd} v(x1.xcore.xcol12.xr9.QB)=0 v(x1.xcore.xcol12.xr10.Q)=0 v(x1.xcore.xcol12.xr10.QB)={vdd} v(x1.xcore.xcol12.xr11.Q)={vdd} v(x1.xcore.xcol12.xr11.QB)=0 v(x1.xcore.xcol12.xr12.Q)=0 v(x1.xcore.xcol12.xr12.QB)={vdd} v(x1.xcore.xcol12.xr13.Q)={vdd} v(x1.xcore.xcol12.xr13.QB)=0 v(x1.xcore.xcol12.xr14.Q)=0 v(x1.xcore.xcol12.xr14.QB)={vdd} v(x1.xcore.xcol12.xr15.Q)={vdd} v(x1.xcore.xcol12.xr15.QB)=0
-.ic v(x1.xcore.xcol13.xr0.Q)={vdd} v(x1.xcore.xcol13.xr0.QB)=0 v(x1.xcore.xcol13.xr1.Q)=0 v(x1.xcore.xcol13.xr1.QB)={vdd} v(x1.xcore.xcol13.xr2.Q)={vdd} v(x1.xcore.xcol13.xr2.QB)=0 v(x1.xcore.xcol13.xr3.Q)=0 v(x1.xcore.xcol13.xr3.QB)={vdd} v(x1.xcore.xcol13.xr4.Q)={vdd} v(x1.xcore.xcol13.xr4.QB)=0 v(x1.xcore.xcol13.xr5.Q)=0 v(x1.xcore.xcol13.xr5.QB)={vdd} v(x1.xcore.xcol13.xr6.Q)={vdd} v(x1.xcore.xcol13.xr6.QB)=0 v(x1.xcore.xcol13.xr7.Q)=0 v(x1.xcore.xcol13.xr7.QB)={vdd} v(x1.xcore.xcol13.xr8.Q)={vdd} v(x1.xcore.xcol13.xr8.QB)=0 v(x1.xcore.xcol13.xr9.Q)=0 v(x1.xcore.xcol13.xr9.QB)={vdd} v(x1.xcore.xcol13.xr10.Q)={vdd} v(x1.xcore.xcol13.xr10.QB)=0 v(x1.xcore.xcol13.xr11.Q)=0 v(x1.xcore.xcol13.xr11.QB)={vdd} v(x1.xcore.xcol13.xr12.Q)={vdd} v(x1.xcore.xcol13.xr12.QB)=0 v(x1.xcore.xcol13.xr13.Q)=0 v(x1.xcore.xcol13.xr13.QB)={vdd} v(x1.xcore.xcol13.xr14.Q)={vdd} v(x1.xcore.xcol13.xr14.QB)=0 v(x1.xcore.xcol13.xr15.Q)=0 v(x1.xcore.xcol13.xr15.QB)={vdd}
-.ic v(x1.xcore.xcol14.xr0.Q)=0 v(x1.xcore.xcol14.xr0.QB)={vdd} v(x1.xcore.xcol14.xr1.Q)={vdd} v(x1.xcore.xcol14.xr1.QB)=0 v(x1.xcore.xcol14.xr2.Q)=0 v(x1.xcore.xcol14.xr2.QB)={vdd} v(x1.xcore.xcol14.xr3.Q)={vdd} v(x1.xcore.xcol14.xr3.QB)=0 v(x1.xcore.xcol14.xr4.Q)=0 v(x1.xcore.xcol14.xr4.QB)={vdd} v(x1.xcore.xcol14.xr5.Q)={vdd} v(x1.xcore.xcol14.xr5.QB)=0 v(x1.xcore.xcol14.xr6.Q)=0 v(x1.xcore.xcol14.xr6.QB)={vdd} v(x1.xcore.xcol14.xr7.Q)={vdd} v(x1.xcore.xcol14.xr7.QB)=0 v(x1.xcore.xcol14.xr8.Q)=0 v(x1.xcore.xcol14.xr8.QB)={vdd} v(x1.xcore.xcol14.xr9.Q)={vdd} v(x1.xcore.xcol14.xr9.QB)=0 v(x1.xcore.xcol14.xr10.Q)=0 v(x1.xcore.xcol14.xr10.QB)={vdd} v(x1.xcore.xcol14.xr11.Q)={vdd} v(x1.xcore.xcol14.xr11.QB)=0 v(x1.xcore.xcol14.xr12.Q)=0 v(x1.xcore.xcol14.xr12.QB)={vdd} v(x1.xcore.xcol14.xr13.Q)={vdd} v(x1.xcore.xcol14.xr13.QB)=0 v(x1.xcore.xcol14.xr14.Q)=0 v(x1.xcore.xcol14.xr14.QB)={vdd} v(x1.xcore.xcol14.xr15.Q)={vdd} v(x1.xcore.xcol14.xr15.QB)=0
-.ic v(x1.xcore.xcol15.xr0.Q)={vdd} v(x1.xcore.xcol15.xr0.QB)=0 v(x1.xcore.xcol15.xr1.Q)=0 v(x1.xcore.xcol15.xr1.QB)={vdd} v(x1.xcore.xcol15.xr2.Q)={vdd} v(x1.xcore.xcol15.xr2.QB)=0 v(x1.xcore.xcol15.xr3.Q)=0 v(x1.xcore.xcol15.xr3.QB)={vdd} v(x1.xcore.xcol15.xr4.Q)={vdd} v(x1.xcore.xcol15.xr4.QB)=0 v(x1.xcore.xcol15.xr5.Q)=0 v(x1.xcore.xcol15.xr5.QB)={vdd} v(x1.xcore.xcol15.xr6.Q)={vdd} v(x1.xcore.xcol15.xr6.QB)=0 v(x1.xcore.xcol15.xr7.Q)=0 v(x1.xcore.xcol15.xr7.QB)={vdd} v(x1.xcore.xcol15.xr8.Q)={vdd} v(x1.xcore.xcol15.xr8.QB)=0 v(x1.xcore.xcol15.xr9.Q)=0 v(x1.xcore.xcol15.xr9.QB)={vdd} v(x1.xcore.xcol15.xr10.Q)={vdd} v(x1.xcore.xcol15.xr10.QB)=0 v(x1.xcore.xcol15.xr11.Q)=0 v(x1.xcore.xcol15.xr11.QB)={vdd} v(x1.xcore.xcol15.xr12.Q)={vdd} v(x1.xcore.xcol15.xr12.QB)=0 v(x1.xcore.xcol15.xr13.Q)=0 v(x1.xcore.xcol15.xr13.QB)={vdd} v(x1.xcore.xcol15.xr14.Q)={vdd} v(x1.xcore.xcol15.xr14.QB)=0 v(x1.xcore.xcol15.xr15.Q)=0 v(x1.xcore.xcol15.xr15.QB)={vdd}
+.ic v(x1.xcore.xcol0.xr0_Q)=0 v(x1.xcore.xcol0.xr0_QB)={vdd} v(x1.xcore.xcol0.xr1_Q)={vdd} v(x1.xcore.xcol0.xr1_QB)=0 v(x1.xcore.xcol0.xr2_Q)=0 v(x1.xcore.xcol0.xr2_QB)={vdd} v(x1.xcore.xcol0.xr3_Q)={vdd} v(x1.xcore.xcol0.xr3_QB)=0 v(x1.xcore.xcol0.xr4_Q)=0 v(x1.xcore.xcol0.xr4_QB)={vdd} v(x1.xcore.xcol0.xr5_Q)={vdd} v(x1.xcore.xcol0.xr5_QB)=0 v(x1.xcore.xcol0.xr6_Q)=0 v(x1.xcore.xcol0.xr6_QB)={vdd} v(x1.xcore.xcol0.xr7_Q)={vdd} v(x1.xcore.xcol0.xr7_QB)=0 v(x1.xcore.xcol0.xr8_Q)=0 v(x1.xcore.xcol0.xr8_QB)={vdd} v(x1.xcore.xcol0.xr9_Q)={vdd} v(x1.xcore.xcol0.xr9_QB)=0 v(x1.xcore.xcol0.xr10_Q)=0 v(x1.xcore.xcol0.xr10_QB)={vdd} v(x1.xcore.xcol0.xr11_Q)={vdd} v(x1.xcore.xcol0.xr11_QB)=0 v(x1.xcore.xcol0.xr12_Q)=0 v(x1.xcore.xcol0.xr12_QB)={vdd} v(x1.xcore.xcol0.xr13_Q)={vdd} v(x1.xcore.xcol0.xr13_QB)=0 v(x1.xcore.xcol0.xr14_Q)=0 v(x1.xcore.xcol0.xr14_QB)={vdd} v(x1.xcore.xcol0.xr15_Q)={vdd} v(x1.xcore.xcol0.xr15_QB)=0
+.ic v(x1.xcore.xcol1.xr0_Q)={vdd} v(x1.xcore.xcol1.xr0_QB)=0 v(x1.xcore.xcol1.xr1_Q)=0 v(x1.xcore.xcol1.xr1_QB)={vdd} v(x1.xcore.xcol1.xr2_Q)={vdd} v(x1.xcore.xcol1.xr2_QB)=0 v(x1.xcore.xcol1.xr3_Q)=0 v(x1.xcore.xcol1.xr3_QB)={vdd} v(x1.xcore.xcol1.xr4_Q)={vdd} v(x1.xcore.xcol1.xr4_QB)=0 v(x1.xcore.xcol1.xr5_Q)=0 v(x1.xcore.xcol1.xr5_QB)={vdd} v(x1.xcore.xcol1.xr6_Q)={vdd} v(x1.xcore.xcol1.xr6_QB)=0 v(x1.xcore.xcol1.xr7_Q)=0 v(x1.xcore.xcol1.xr7_QB)={vdd} v(x1.xcore.xcol1.xr8_Q)={vdd} v(x1.xcore.xcol1.xr8_QB)=0 v(x1.xcore.xcol1.xr9_Q)=0 v(x1.xcore.xcol1.xr9_QB)={vdd} v(x1.xcore.xcol1.xr10_Q)={vdd} v(x1.xcore.xcol1.xr10_QB)=0 v(x1.xcore.xcol1.xr11_Q)=0 v(x1.xcore.xcol1.xr11_QB)={vdd} v(x1.xcore.xcol1.xr12_Q)={vdd} v(x1.xcore.xcol1.xr12_QB)=0 v(x1.xcore.xcol1.xr13_Q)=0 v(x1.xcore.xcol1.xr13_QB)={vdd} v(x1.xcore.xcol1.xr14_Q)={vdd} v(x1.xcore.xcol1.xr14_QB)=0 v(x1.xcore.xcol1.xr15_Q)=0 v(x1.xcore.xcol1.xr15_QB)={vdd}
+.ic v(x1.xcore.xcol2.xr0_Q)=0 v(x1.xcore.xcol2.xr0_QB)={vdd} v(x1.xcore.xcol2.xr1_Q)={vdd} v(x1.xcore.xcol2.xr1_QB)=0 v(x1.xcore.xcol2.xr2_Q)=0 v(x1.xcore.xcol2.xr2_QB)={vdd} v(x1.xcore.xcol2.xr3_Q)={vdd} v(x1.xcore.xcol2.xr3_QB)=0 v(x1.xcore.xcol2.xr4_Q)=0 v(x1.xcore.xcol2.xr4_QB)={vdd} v(x1.xcore.xcol2.xr5_Q)={vdd} v(x1.xcore.xcol2.xr5_QB)=0 v(x1.xcore.xcol2.xr6_Q)=0 v(x1.xcore.xcol2.xr6_QB)={vdd} v(x1.xcore.xcol2.xr7_Q)={vdd} v(x1.xcore.xcol2.xr7_QB)=0 v(x1.xcore.xcol2.xr8_Q)=0 v(x1.xcore.xcol2.xr8_QB)={vdd} v(x1.xcore.xcol2.xr9_Q)={vdd} v(x1.xcore.xcol2.xr9_QB)=0 v(x1.xcore.xcol2.xr10_Q)=0 v(x1.xcore.xcol2.xr10_QB)={vdd} v(x1.xcore.xcol2.xr11_Q)={vdd} v(x1.xcore.xcol2.xr11_QB)=0 v(x1.xcore.xcol2.xr12_Q)=0 v(x1.xcore.xcol2.xr12_QB)={vdd} v(x1.xcore.xcol2.xr13_Q)={vdd} v(x1.xcore.xcol2.xr13_QB)=0 v(x1.xcore.xcol2.xr14_Q)=0 v(x1.xcore.xcol2.xr14_QB)={vdd} v(x1.xcore.xcol2.xr15_Q)={vdd} v(x1.xcore.xcol2.xr15_QB)=0
+.ic v(x1.xcore.xcol3.xr0_Q)={vdd} v(x1.xcore.xcol3.xr0_QB)=0 v(x1.xcore.xcol3.xr1_Q)=0 v(x1.xcore.xcol3.xr1_QB)={vdd} v(x1.xcore.xcol3.xr2_Q)={vdd} v(x1.xcore.xcol3.xr2_QB)=0 v(x1.xcore.xcol3.xr3_Q)=0 v(x1.xcore.xcol3.xr3_QB)={vdd} v(x1.xcore.xcol3.xr4_Q)={vdd} v(x1.xcore.xcol3.xr4_QB)=0 v(x1.xcore.xcol3.xr5_Q)=0 v(x1.xcore.xcol3.xr5_QB)={vdd} v(x1.xcore.xcol3.xr6_Q)={vdd} v(x1.xcore.xcol3.xr6_QB)=0 v(x1.xcore.xcol3.xr7_Q)=0 v(x1.xcore.xcol3.xr7_QB)={vdd} v(x1.xcore.xcol3.xr8_Q)={vdd} v(x1.xcore.xcol3.xr8_QB)=0 v(x1.xcore.xcol3.xr9_Q)=0 v(x1.xcore.xcol3.xr9_QB)={vdd} v(x1.xcore.xcol3.xr10_Q)={vdd} v(x1.xcore.xcol3.xr10_QB)=0 v(x1.xcore.xcol3.xr11_Q)=0 v(x1.xcore.xcol3.xr11_QB)={vdd} v(x1.xcore.xcol3.xr12_Q)={vdd} v(x1.xcore.xcol3.xr12_QB)=0 v(x1.xcore.xcol3.xr13_Q)=0 v(x1.xcore.xcol3.xr13_QB)={vdd} v(x1.xcore.xcol3.xr14_Q)={vdd} v(x1.xcore.xcol3.xr14_QB)=0 v(x1.xcore.xcol3.xr15_Q)=0 v(x1.xcore.xcol3.xr15_QB)={vdd}
+.ic v(x1.xcore.xcol4.xr0_Q)=0 v(x1.xcore.xcol4.xr0_QB)={vdd} v(x1.xcore.xcol4.xr1_Q)={vdd} v(x1.xcore.xcol4.xr1_QB)=0 v(x1.xcore.xcol4.xr2_Q)=0 v(x1.xcore.xcol4.xr2_QB)={vdd} v(x1.xcore.xcol4.xr3_Q)={vdd} v(x1.xcore.xcol4.xr3_QB)=0 v(x1.xcore.xcol4.xr4_Q)=0 v(x1.xcore.xcol4.xr4_QB)={vdd} v(x1.xcore.xcol4.xr5_Q)={vdd} v(x1.xcore.xcol4.xr5_QB)=0 v(x1.xcore.xcol4.xr6_Q)=0 v(x1.xcore.xcol4.xr6_QB)={vdd} v(x1.xcore.xcol4.xr7_Q)={vdd} v(x1.xcore.xcol4.xr7_QB)=0 v(x1.xcore.xcol4.xr8_Q)=0 v(x1.xcore.xcol4.xr8_QB)={vdd} v(x1.xcore.xcol4.xr9_Q)={vdd} v(x1.xcore.xcol4.xr9_QB)=0 v(x1.xcore.xcol4.xr10_Q)=0 v(x1.xcore.xcol4.xr10_QB)={vdd} v(x1.xcore.xcol4.xr11_Q)={vdd} v(x1.xcore.xcol4.xr11_QB)=0 v(x1.xcore.xcol4.xr12_Q)=0 v(x1.xcore.xcol4.xr12_QB)={vdd} v(x1.xcore.xcol4.xr13_Q)={vdd} v(x1.xcore.xcol4.xr13_QB)=0 v(x1.xcore.xcol4.xr14_Q)=0 v(x1.xcore.xcol4.xr14_QB)={vdd} v(x1.xcore.xcol4.xr15_Q)={vdd} v(x1.xcore.xcol4.xr15_QB)=0
+.ic v(x1.xcore.xcol5.xr0_Q)={vdd} v(x1.xcore.xcol5.xr0_QB)=0 v(x1.xcore.xcol5.xr1_Q)=0 v(x1.xcore.xcol5.xr1_QB)={vdd} v(x1.xcore.xcol5.xr2_Q)={vdd} v(x1.xcore.xcol5.xr2_QB)=0 v(x1.xcore.xcol5.xr3_Q)=0 v(x1.xcore.xcol5.xr3_QB)={vdd} v(x1.xcore.xcol5.xr4_Q)={vdd} v(x1.xcore.xcol5.xr4_QB)=0 v(x1.xcore.xcol5.xr5_Q)=0 v(x1.xcore.xcol5.xr5_QB)={vdd} v(x1.xcore.xcol5.xr6_Q)={vdd} v(x1.xcore.xcol5.xr6_QB)=0 v(x1.xcore.xcol5.xr7_Q)=0 v(x1.xcore.xcol5.xr7_QB)={vdd} v(x1.xcore.xcol5.xr8_Q)={vdd} v(x1.xcore.xcol5.xr8_QB)=0 v(x1.xcore.xcol5.xr9_Q)=0 v(x1.xcore.xcol5.xr9_QB)={vdd} v(x1.xcore.xcol5.xr10_Q)={vdd} v(x1.xcore.xcol5.xr10_QB)=0 v(x1.xcore.xcol5.xr11_Q)=0 v(x1.xcore.xcol5.xr11_QB)={vdd} v(x1.xcore.xcol5.xr12_Q)={vdd} v(x1.xcore.xcol5.xr12_QB)=0 v(x1.xcore.xcol5.xr13_Q)=0 v(x1.xcore.xcol5.xr13_QB)={vdd} v(x1.xcore.xcol5.xr14_Q)={vdd} v(x1.xcore.xcol5.xr14_QB)=0 v(x1.xcore.xcol5.xr15_Q)=0 v(x1.xcore.xcol5.xr15_QB)={vdd}
+.ic v(x1.xcore.xcol6.xr0_Q)=0 v(x1.xcore.xcol6.xr0_QB)={vdd} v(x1.xcore.xcol6.xr1_Q)={vdd} v(x1.xcore.xcol6.xr1_QB)=0 v(x1.xcore.xcol6.xr2_Q)=0 v(x1.xcore.xcol6.xr2_QB)={vdd} v(x1.xcore.xcol6.xr3_Q)={vdd} v(x1.xcore.xcol6.xr3_QB)=0 v(x1.xcore.xcol6.xr4_Q)=0 v(x1.xcore.xcol6.xr4_QB)={vdd} v(x1.xcore.xcol6.xr5_Q)={vdd} v(x1.xcore.xcol6.xr5_QB)=0 v(x1.xcore.xcol6.xr6_Q)=0 v(x1.xcore.xcol6.xr6_QB)={vdd} v(x1.xcore.xcol6.xr7_Q)={vdd} v(x1.xcore.xcol6.xr7_QB)=0 v(x1.xcore.xcol6.xr8_Q)=0 v(x1.xcore.xcol6.xr8_QB)={vdd} v(x1.xcore.xcol6.xr9_Q)={vdd} v(x1.xcore.xcol6.xr9_QB)=0 v(x1.xcore.xcol6.xr10_Q)=0 v(x1.xcore.xcol6.xr10_QB)={vdd} v(x1.xcore.xcol6.xr11_Q)={vdd} v(x1.xcore.xcol6.xr11_QB)=0 v(x1.xcore.xcol6.xr12_Q)=0 v(x1.xcore.xcol6.xr12_QB)={vdd} v(x1.xcore.xcol6.xr13_Q)={vdd} v(x1.xcore.xcol6.xr13_QB)=0 v(x1.xcore.xcol6.xr14_Q)=0 v(x1.xcore.xcol6.xr14_QB)={vdd} v(x1.xcore.xcol6.xr15_Q)={vdd} v(x1.xcore.xcol6.xr15_QB)=0
+.ic v(x1.xcore.xcol7.xr0_Q)={vdd} v(x1.xcore.xcol7.xr0_QB)=0 v(x1.xcore.xcol7.xr1_Q)=0 v(x1.xcore.xcol7.xr1_QB)={vdd} v(x1.xcore.xcol7.xr2_Q)={vdd} v(x1.xcore.xcol7.xr2_QB)=0 v(x1.xcore.xcol7.xr3_Q)=0 v(x1.xcore.xcol7.xr3_QB)={vdd} v(x1.xcore.xcol7.xr4_Q)={vdd} v(x1.xcore.xcol7.xr4_QB)=0 v(x1.xcore.xcol7.xr5_Q)=0 v(x1.xcore.xcol7.xr5_QB)={vdd} v(x1.xcore.xcol7.xr6_Q)={vdd} v(x1.xcore.xcol7.xr6_QB)=0 v(x1.xcore.xcol7.xr7_Q)=0 v(x1.xcore.xcol7.xr7_QB)={vdd} v(x1.xcore.xcol7.xr8_Q)={vdd} v(x1.xcore.xcol7.xr8_QB)=0 v(x1.xcore.xcol7.xr9_Q)=0 v(x1.xcore.xcol7.xr9_QB)={vdd} v(x1.xcore.xcol7.xr10_Q)={vdd} v(x1.xcore.xcol7.xr10_QB)=0 v(x1.xcore.xcol7.xr11_Q)=0 v(x1.xcore.xcol7.xr11_QB)={vdd} v(x1.xcore.xcol7.xr12_Q)={vdd} v(x1.xcore.xcol7.xr12_QB)=0 v(x1.xcore.xcol7.xr13_Q)=0 v(x1.xcore.xcol7.xr13_QB)={vdd} v(x1.xcore.xcol7.xr14_Q)={vdd} v(x1.xcore.xcol7.xr14_QB)=0 v(x1.xcore.xcol7.xr15_Q)=0 v(x1.xcore.xcol7.xr15_QB)={vdd}
+.ic v(x1.xcore.xcol8.xr0_Q)=0 v(x1.xcore.xcol8.xr0_QB)={vdd} v(x1.xcore.xcol8.xr1_Q)={vdd} v(x1.xcore.xcol8.xr1_QB)=0 v(x1.xcore.xcol8.xr2_Q)=0 v(x1.xcore.xcol8.xr2_QB)={vdd} v(x1.xcore.xcol8.xr3_Q)={vdd} v(x1.xcore.xcol8.xr3_QB)=0 v(x1.xcore.xcol8.xr4_Q)=0 v(x1.xcore.xcol8.xr4_QB)={vdd} v(x1.xcore.xcol8.xr5_Q)={vdd} v(x1.xcore.xcol8.xr5_QB)=0 v(x1.xcore.xcol8.xr6_Q)=0 v(x1.xcore.xcol8.xr6_QB)={vdd} v(x1.xcore.xcol8.xr7_Q)={vdd} v(x1.xcore.xcol8.xr7_QB)=0 v(x1.xcore.xcol8.xr8_Q)=0 v(x1.xcore.xcol8.xr8_QB)={vdd} v(x1.xcore.xcol8.xr9_Q)={vdd} v(x1.xcore.xcol8.xr9_QB)=0 v(x1.xcore.xcol8.xr10_Q)=0 v(x1.xcore.xcol8.xr10_QB)={vdd} v(x1.xcore.xcol8.xr11_Q)={vdd} v(x1.xcore.xcol8.xr11_QB)=0 v(x1.xcore.xcol8.xr12_Q)=0 v(x1.xcore.xcol8.xr12_QB)={vdd} v(x1.xcore.xcol8.xr13_Q)={vdd} v(x1.xcore.xcol8.xr13_QB)=0 v(x1.xcore.xcol8.xr14_Q)=0 v(x1.xcore.xcol8.xr14_QB)={vdd} v(x1.xcore.xcol8.xr15_Q)={vdd} v(x1.xcore.xcol8.xr15_QB)=0
+.ic v(x1.xcore.xcol9.xr0_Q)={vdd} v(x1.xcore.xcol9.xr0_QB)=0 v(x1.xcore.xcol9.xr1_Q)=0 v(x1.xcore.xcol9.xr1_QB)={vdd} v(x1.xcore.xcol9.xr2_Q)={vdd} v(x1.xcore.xcol9.xr2_QB)=0 v(x1.xcore.xcol9.xr3_Q)=0 v(x1.xcore.xcol9.xr3_QB)={vdd} v(x1.xcore.xcol9.xr4_Q)={vdd} v(x1.xcore.xcol9.xr4_QB)=0 v(x1.xcore.xcol9.xr5_Q)=0 v(x1.xcore.xcol9.xr5_QB)={vdd} v(x1.xcore.xcol9.xr6_Q)={vdd} v(x1.xcore.xcol9.xr6_QB)=0 v(x1.xcore.xcol9.xr7_Q)=0 v(x1.xcore.xcol9.xr7_QB)={vdd} v(x1.xcore.xcol9.xr8_Q)={vdd} v(x1.xcore.xcol9.xr8_QB)=0 v(x1.xcore.xcol9.xr9_Q)=0 v(x1.xcore.xcol9.xr9_QB)={vdd} v(x1.xcore.xcol9.xr10_Q)={vdd} v(x1.xcore.xcol9.xr10_QB)=0 v(x1.xcore.xcol9.xr11_Q)=0 v(x1.xcore.xcol9.xr11_QB)={vdd} v(x1.xcore.xcol9.xr12_Q)={vdd} v(x1.xcore.xcol9.xr12_QB)=0 v(x1.xcore.xcol9.xr13_Q)=0 v(x1.xcore.xcol9.xr13_QB)={vdd} v(x1.xcore.xcol9.xr14_Q)={vdd} v(x1.xcore.xcol9.xr14_QB)=0 v(x1.xcore.xcol9.xr15_Q)=0 v(x1.xcore.xcol9.xr15_QB)={vdd}
+.ic v(x1.xcore.xcol10.xr0_Q)=0 v(x1.xcore.xcol10.xr0_QB)={vdd} v(x1.xcore.xcol10.xr1_Q)={vdd} v(x1.xcore.xcol10.xr1_QB)=0 v(x1.xcore.xcol10.xr2_Q)=0 v(x1.xcore.xcol10.xr2_QB)={vdd} v(x1.xcore.xcol10.xr3_Q)={vdd} v(x1.xcore.xcol10.xr3_QB)=0 v(x1.xcore.xcol10.xr4_Q)=0 v(x1.xcore.xcol10.xr4_QB)={vdd} v(x1.xcore.xcol10.xr5_Q)={vdd} v(x1.xcore.xcol10.xr5_QB)=0 v(x1.xcore.xcol10.xr6_Q)=0 v(x1.xcore.xcol10.xr6_QB)={vdd} v(x1.xcore.xcol10.xr7_Q)={vdd} v(x1.xcore.xcol10.xr7_QB)=0 v(x1.xcore.xcol10.xr8_Q)=0 v(x1.xcore.xcol10.xr8_QB)={vdd} v(x1.xcore.xcol10.xr9_Q)={vdd} v(x1.xcore.xcol10.xr9_QB)=0 v(x1.xcore.xcol10.xr10_Q)=0 v(x1.xcore.xcol10.xr10_QB)={vdd} v(x1.xcore.xcol10.xr11_Q)={vdd} v(x1.xcore.xcol10.xr11_QB)=0 v(x1.xcore.xcol10.xr12_Q)=0 v(x1.xcore.xcol10.xr12_QB)={vdd} v(x1.xcore.xcol10.xr13_Q)={vdd} v(x1.xcore.xcol10.xr13_QB)=0 v(x1.xcore.xcol10.xr14_Q)=0 v(x1.xcore.xcol10.xr14_QB)={vdd} v(x1.xcore.xcol10.xr15_Q)={vdd} v(x1.xcore.xcol10.xr15_QB)=0
+.ic v(x1.xcore.xcol11.xr0_Q)={vdd} v(x1.xcore.xcol11.xr0_QB)=0 v(x1.xcore.xcol11.xr1_Q)=0 v(x1.xcore.xcol11.xr1_QB)={vdd} v(x1.xcore.xcol11.xr2_Q)={vdd} v(x1.xcore.xcol11.xr2_QB)=0 v(x1.xcore.xcol11.xr3_Q)=0 v(x1.xcore.xcol11.xr3_QB)={vdd} v(x1.xcore.xcol11.xr4_Q)={vdd} v(x1.xcore.xcol11.xr4_QB)=0 v(x1.xcore.xcol11.xr5_Q)=0 v(x1.xcore.xcol11.xr5_QB)={vdd} v(x1.xcore.xcol11.xr6_Q)={vdd} v(x1.xcore.xcol11.xr6_QB)=0 v(x1.xcore.xcol11.xr7_Q)=0 v(x1.xcore.xcol11.xr7_QB)={vdd} v(x1.xcore.xcol11.xr8_Q)={vdd} v(x1.xcore.xcol11.xr8_QB)=0 v(x1.xcore.xcol11.xr9_Q)=0 v(x1.xcore.xcol11.xr9_QB)={vdd} v(x1.xcore.xcol11.xr10_Q)={vdd} v(x1.xcore.xcol11.xr10_QB)=0 v(x1.xcore.xcol11.xr11_Q)=0 v(x1.xcore.xcol11.xr11_QB)={vdd} v(x1.xcore.xcol11.xr12_Q)={vdd} v(x1.xcore.xcol11.xr12_QB)=0 v(x1.xcore.xcol11.xr13_Q)=0 v(x1.xcore.xcol11.xr13_QB)={vdd} v(x1.xcore.xcol11.xr14_Q)={vdd} v(x1.xcore.xcol11.xr14_QB)=0 v(x1.xcore.xcol11.xr15_Q)=0 v(x1.xcore.xcol11.xr15_QB)={vdd}
+.ic v(x1.xcore.xcol12.xr0_Q)=0 v(x1.xcore.xcol12.xr0_QB)={vdd} v(x1.xcore.xcol12.xr1_Q)={vdd} v(x1.xcore.xcol12.xr1_QB)=0 v(x1.xcore.xcol12.xr2_Q)=0 v(x1.xcore.xcol12.xr2_QB)={vdd} v(x1.xcore.xcol12.xr3_Q)={vdd} v(x1.xcore.xcol12.xr3_QB)=0 v(x1.xcore.xcol12.xr4_Q)=0 v(x1.xcore.xcol12.xr4_QB)={vdd} v(x1.xcore.xcol12.xr5_Q)={vdd} v(x1.xcore.xcol12.xr5_QB)=0 v(x1.xcore.xcol12.xr6_Q)=0 v(x1.xcore.xcol12.xr6_QB)={vdd} v(x1.xcore.xcol12.xr7_Q)={vdd} v(x1.xcore.xcol12.xr7_QB)=0 v(x1.xcore.xcol12.xr8_Q)=0 v(x1.xcore.xcol12.xr8_QB)={vdd} v(x1.xcore.xcol12.xr9_Q)={vdd} v(x1.xcore.xcol12.xr9_QB)=0 v(x1.xcore.xcol12.xr10_Q)=0 v(x1.xcore.xcol12.xr10_QB)={vdd} v(x1.xcore.xcol12.xr11_Q)={vdd} v(x1.xcore.xcol12.xr11_QB)=0 v(x1.xcore.xcol12.xr12_Q)=0 v(x1.xcore.xcol12.xr12_QB)={vdd} v(x1.xcore.xcol12.xr13_Q)={vdd} v(x1.xcore.xcol12.xr13_QB)=0 v(x1.xcore.xcol12.xr14_Q)=0 v(x1.xcore.xcol12.xr14_QB)={vdd} v(x1.xcore.xcol12.xr15_Q)={vdd} v(x1.xcore.xcol12.xr15_QB)=0
+.ic v(x1.xcore.xcol13.xr0_Q)={vdd} v(x1.xcore.xcol13.xr0_QB)=0 v(x1.xcore.xcol13.xr1_Q)=0 v(x1.xcore.xcol13.xr1_QB)={vdd} v(x1.xcore.xcol13.xr2_Q)={vdd} v(x1.xcore.xcol13.xr2_QB)=0 v(x1.xcore.xcol13.xr3_Q)=0 v(x1.xcore.xcol13.xr3_QB)={vdd} v(x1.xcore.xcol13.xr4_Q)={vdd} v(x1.xcore.xcol13.xr4_QB)=0 v(x1.xcore.xcol13.xr5_Q)=0 v(x1.xcore.xcol13.xr5_QB)={vdd} v(x1.xcore.xcol13.xr6_Q)={vdd} v(x1.xcore.xcol13.xr6_QB)=0 v(x1.xcore.xcol13.xr7_Q)=0 v(x1.xcore.xcol13.xr7_QB)={vdd} v(x1.xcore.xcol13.xr8_Q)={vdd} v(x1.xcore.xcol13.xr8_QB)=0 v(x1.xcore.xcol13.xr9_Q)=0 v(x1.xcore.xcol13.xr9_QB)={vdd} v(x1.xcore.xcol13.xr10_Q)={vdd} v(x1.xcore.xcol13.xr10_QB)=0 v(x1.xcore.xcol13.xr11_Q)=0 v(x1.xcore.xcol13.xr11_QB)={vdd} v(x1.xcore.xcol13.xr12_Q)={vdd} v(x1.xcore.xcol13.xr12_QB)=0 v(x1.xcore.xcol13.xr13_Q)=0 v(x1.xcore.xcol13.xr13_QB)={vdd} v(x1.xcore.xcol13.xr14_Q)={vdd} v(x1.xcore.xcol13.xr14_QB)=0 v(x1.xcore.xcol13.xr15_Q)=0 v(x1.xcore.xcol13.xr15_QB)={vdd}
+.ic v(x1.xcore.xcol14.xr0_Q)=0 v(x1.xcore.xcol14.xr0_QB)={vdd} v(x1.xcore.xcol14.xr1_Q)={vdd} v(x1.xcore.xcol14.xr1_QB)=0 v(x1.xcore.xcol14.xr2_Q)=0 v(x1.xcore.xcol14.xr2_QB)={vdd} v(x1.xcore.xcol14.xr3_Q)={vdd} v(x1.xcore.xcol14.xr3_QB)=0 v(x1.xcore.xcol14.xr4_Q)=0 v(x1.xcore.xcol14.xr4_QB)={vdd} v(x1.xcore.xcol14.xr5_Q)={vdd} v(x1.xcore.xcol14.xr5_QB)=0 v(x1.xcore.xcol14.xr6_Q)=0 v(x1.xcore.xcol14.xr6_QB)={vdd} v(x1.xcore.xcol14.xr7_Q)={vdd} v(x1.xcore.xcol14.xr7_QB)=0 v(x1.xcore.xcol14.xr8_Q)=0 v(x1.xcore.xcol14.xr8_QB)={vdd} v(x1.xcore.xcol14.xr9_Q)={vdd} v(x1.xcore.xcol14.xr9_QB)=0 v(x1.xcore.xcol14.xr10_Q)=0 v(x1.xcore.xcol14.xr10_QB)={vdd} v(x1.xcore.xcol14.xr11_Q)={vdd} v(x1.xcore.xcol14.xr11_QB)=0 v(x1.xcore.xcol14.xr12_Q)=0 v(x1.xcore.xcol14.xr12_QB)={vdd} v(x1.xcore.xcol14.xr13_Q)={vdd} v(x1.xcore.xcol14.xr13_QB)=0 v(x1.xcore.xcol14.xr14_Q)=0 v(x1.xcore.xcol14.xr14_QB)={vdd} v(x1.xcore.xcol14.xr15_Q)={vdd} v(x1.xcore.xcol14.xr15_QB)=0
+.ic v(x1.xcore.xcol15.xr0_Q)={vdd} v(x1.xcore.xcol15.xr0_QB)=0 v(x1.xcore.xcol15.xr1_Q)=0 v(x1.xcore.xcol15.xr1_QB)={vdd} v(x1.xcore.xcol15.xr2_Q)={vdd} v(x1.xcore.xcol15.xr2_QB)=0 v(x1.xcore.xcol15.xr3_Q)=0 v(x1.xcore.xcol15.xr3_QB)={vdd} v(x1.xcore.xcol15.xr4_Q)={vdd} v(x1.xcore.xcol15.xr4_QB)=0 v(x1.xcore.xcol15.xr5_Q)=0 v(x1.xcore.xcol15.xr5_QB)={vdd} v(x1.xcore.xcol15.xr6_Q)={vdd} v(x1.xcore.xcol15.xr6_QB)=0 v(x1.xcore.xcol15.xr7_Q)=0 v(x1.xcore.xcol15.xr7_QB)={vdd} v(x1.xcore.xcol15.xr8_Q)={vdd} v(x1.xcore.xcol15.xr8_QB)=0 v(x1.xcore.xcol15.xr9_Q)=0 v(x1.xcore.xcol15.xr9_QB)={vdd} v(x1.xcore.xcol15.xr10_Q)={vdd} v(x1.xcore.xcol15.xr10_QB)=0 v(x1.xcore.xcol15.xr11_Q)=0 v(x1.xcore.xcol15.xr11_QB)={vdd} v(x1.xcore.xcol15.xr12_Q)={vdd} v(x1.xcore.xcol15.xr12_QB)=0 v(x1.xcore.xcol15.xr13_Q)=0 v(x1.xcore.xcol15.xr13_QB)={vdd} v(x1.xcore.xcol15.xr14_Q)={vdd} v(x1.xcore.xcol15.xr14_QB)=0 v(x1.xcore.xcol15.xr15_Q)=0 v(x1.xcore.xcol15.xr15_QB)={vdd}
 
 * klu and a 1 ns step ceiling, as in the other whole-macro benches
 .option klu

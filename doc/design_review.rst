@@ -149,52 +149,60 @@ Review of the first cut and of the timing change
      - fs_hot, 256 bits wrong: BST from a pfet-edged delay tap opens the clamp with the low bitline at 0.3
        to 0.5 V, NEG stays above +50 mV and WEN falls before WWL
      - serious
-     - BST from a replica discharge (the driver's output nfet and the clamp into four bitline loads), the
-       tail from a replica wordline's fall
+     - BST from a bitline replica (exactly the driver's gate path and 1.0 um output nfet in series with the
+       2.0 um clamp, into 64 pass-gate drains and 4 x 13.2 fF of wire), the tail from a replica wordline's
+       fall
      - checkerboard and assist at every corner
    * - F3
      - sf_cold, 240 bits wrong: RWLE's off edge through a 1.26 um pfet into 30 um of gate leaves the old
        RWL high 7.8 ns into the next cycle, holding RBL low against the precharge
      - serious
-     - every pfet off edge of ctrl and rowdec sized for sf_cold
+     - the clock input of the RWLE, LAT and PRE_N NANDs has its own wide pfet (8.4 and 6.3 um), the clock
+       buffer is 7.56/2.52 um, and rowdec's off path is sized for sf_cold
      - checkerboard at every corner (rows function, rwl_in_writes)
    * - F4
      - ss_cold: WWL0 falls 14.6 ns after WWLE, after BST and WEN, so the bitline is back at 0.51 V with the
        wordline open
      - serious
-     - rowdec's off path sized, and BST and WEN fall only after a replica wordline is seen low
+     - rowdec's falling stage has an 8.4 um pfet and the enable pfet is 2.52 um, and BST and WEN fall only
+       after the replica wordline is seen low
      - wm at ss_cold over 200 samples (row wm_written)
    * - F5
      - wm and assist raise CE 10 ns before CLK, the write flip-flop's master reaches only 0.53 to 0.66 V at
        ss_cold and sf_cold, and the lost write was scored as a margin
      - serious
-     - inputs set 20 ns ahead, every bench checks that its access happened and fails otherwise, assist
-       pairs by time, the ready latch starts defined, setup time of the input flip-flops at most 5 ns
+     - inputs set 20 ns ahead, each column bench fails the run when WRQ, BST after the discharge or the
+       probe's wordline is missing, assist judges each write in its own cycle by its result, the benches
+       start ready by .ic, the write flip-flop's setup is 4.16 ns at ss_cold and 4.56 ns at sf_cold
      - clk2q at ss_cold and sf_cold prints the setup time; wm and assist at ss_cold and sf_cold
    * - F6
      - mismatch reaches the write timing: BST with WBL at 0.90 V, flips with WBL at +90 to +161 mV, WWLEN
        dips for 2.6 ns and no wordline fires
      - serious
-     - the replica discharge, a wordline enable that holds once set, a project row on vbl_clamp_mv
+     - the bitline replica, WWLE from one complex gate held by its own output, and the project row
+       vbl_clamp (at most 5 mV over the 200 samples)
      - wm at ss_cold over 200 samples (vbl_clamp_mv at most 5 mV)
    * - F7
      - an unwritten sample scored minus its static margin, so sigma counted failures
      - serious
-     - wm_mv is the signed static margin at the level held and written binds every sample
+     - wm_mv is the signed static margin of the write-mode curves at the level held, and written binds
+       every sample (row wm_written); wm_post.py checks the flag against the probe's end state
      - wm at ss_cold (rows wm_mean, wm_sigma, wm_written)
    * - F8
      - wake set its data by .ic, never entered power-down, looked at the odd bits of row 0 and judged
        phases 10 to 40 by no row
      - serious
-     - rows written by real accesses, PD entry through seq, every bit of the first read compared, errors
-       judged at every phase
+     - the rows that the first read returns are written by real accesses, PD enters through seq, all 16
+       bits of the first read are compared, and the project row wake_data_phases judges every phase
      - wake at ss_cold at five phases and at phase 0 at every corner (rows wake_time, wake_data)
    * - F9
      - tests passed wrong answers: wm_post.py untested, the old-state branch of write_margin returned the
        grid's edge, the checkerboard measurement took the last aq_gap, never measured RWL in writes,
        accepted a mid-level Q
      - serious
-     - known answers with unequal values in both orders for each measurement
+     - write_margin's old-state lobe bounded by the swept curves, wm_post.py tested, the checkerboard
+       measurement takes the worst aq_gap, measures RWL in writes, counts a mid-level Q as an error and
+       times the last Q edge
      - the unit tests, with one mutation of each kind seen to fail them
    * - F10
      - seq's hd cells carry no junction areas and ISO, SLEEP, READY and RDYS no wire load; PD to SLEEP
@@ -206,17 +214,20 @@ Review of the first cut and of the timing change
      - the bit reaches the read latch 28 ns after CLK rise at ss_cold and is caught only because LAT closes
        late
      - serious
-     - read path sized so the bit reaches the latch before LAT falls, with a project row on the margin
+     - the skewed inverter's nfet is 0.42/0.3 um and the latch pass pfet 2.52 um, and the project row
+       latch_margin holds the bit at the latch 2 ns before LAT falls
      - checkerboard at ss_cold and sf_cold
    * - F12
      - aq_gap of 0.48 ns at ff_hot, because its replica is a gate chain that scales with the corner
      - serious
-     - a delay of the kit's poly resistor and MIM capacitor
+     - RWLE and LAT start from RSTART, a 15 kOhm res_high_po and 50 fF MIM delay after the flip-flop
+       replica; the write sequence keeps the gate-chain START
      - checkerboard at every corner (row aq_gap)
    * - F13
      - CI took 48 minutes; a wm sample took 42 s of one thread
      - minor
-     - a wm sample of at most 15 s, whole-macro runs cut to the reads they need
+     - a wm sample takes 7.4 s of one thread at ss_cold (row 0 of rowdec only, the sweep on the same
+       instances with a 1 us ramp), and the checkerboard ends 46 ns after its last rise
      - CI on 8 cores, timed in the README
    * - F14
      - this document said who worked the findings through
@@ -226,8 +237,8 @@ Review of the first cut and of the timing change
    * - F15
      - wake_time timed the release of ISO, not a read, because the rsense latches power up holding 1
      - serious
-     - Q timed from the first read's RWL after PD falls, its data compared, the rsense latch cleared while
-       ISO is high
+     - t_wake_ns is timed from PD's fall to the first read's data at Q after that read's RWL, and the
+       rsense latch is cleared while ISO is high
      - wake at ss_cold at five phases and at phase 38 ns
    * - F16
      - ISO rises after SLEEP at ss_cold, from a nand2_1 into about 161 um of gate
@@ -243,29 +254,33 @@ Review of the first cut and of the timing change
    * - T1
      - a quarter-width replica trips 5.5 to 10.8 ns late at ss, 0 °C and 44 mV early at sf, 0 °C
      - serious
-     - the replica is exactly the driver's output nfet and the clamp, into four copies of the bitline load
+     - the replica is exactly the driver's gate path and output nfet and the clamp, into four copies of the
+       drawn column's bitline load
      - wm and assist at every corner, vbl_clamp_mv over mismatch at ss_cold
    * - T2
      - a write-pulse timer sized at ss, 0 °C gives 0.7 of a flip time at fs, 0 °C
      - serious
-     - the timer is sized at fs, 0 °C
+     - the pulse timer starts from the replica wordline and is one ctrl_delay, because the gates from the
+       replica wordline to the wordline's fall already hold it about 12 ns at fs, 0 °C
      - wm at fs, 0 °C, 0.9 V, 30 samples (crossings)
    * - T3
      - the closed-loop write adds at least 14 gate delays, 33 to 41 ns, and the replica must be restored
        before the next WEN
      - serious
-     - every gate counted in a 40 ns budget, a strong pfet restores the replica, the next WEN waits for it
+     - not met: the whole write takes 69 to 83 ns at ss_cold against 40 ns after five attempts
      - checkerboard at ss_cold and sf_cold, crossing at fs, 0 °C
    * - T4
      - a tail detector at 10 % of VDDP cannot be a static gate, and an unarmed reset ends the boost at ff,
        70 °C before the wordline opens
      - serious
-     - a skewed detector near 30 %, armed once the replica wordline was seen above 90 %
+     - the replica wordline's detector trips at 38 to 59 % of VDDP (a static gate does not reach 30 % fast
+       enough at ss_cold), and the end is armed by the pulse timer, which starts only once the replica
+       wordline is up
      - assist at ff_hot and at fs, 0 °C
    * - T5
      - 20 mV left on the bitline at BST gives -93 mV at ss, 0 °C with the MIM low
      - serious
-     - at most 5 mV at BST rise
+     - the low bitline is within 0.09 mV of VSS at BST rise over 200 samples at ss_cold
      - the crossing at ss, 0 °C, 0.9 V with the MIM low
    * - P1
      - RDY reports acceptance one CLK rise late
