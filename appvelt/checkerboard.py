@@ -97,7 +97,7 @@ def figures(time, values, accesses):
 
     read_errors = 0
     write_errors = 0
-    access_ns = 0.0
+    access_ns = None
     margin_ns = np.inf
     wwl_in_reads = 0.0
     rwl_in_writes = 0.0
@@ -158,7 +158,7 @@ def figures(time, values, accesses):
             keep = edges < sample
             edges, rising = edges[keep], rising[keep]
             if edges.size and rising[-1] == bool(expected):
-                access_ns = max(access_ns, float(edges[-1]) - rise)
+                access_ns = max(access_ns or 0.0, float(edges[-1]) - rise)
 
             # a stored 1 must be in the latch before LAT falls; one that never arrives counts from the cycle end
             if expected and stored and closed is not None:
@@ -167,6 +167,9 @@ def figures(time, values, accesses):
         if closed is None:
             missed += 1
 
+    # a read that returns a wrong bit has no access time, so a run with one has no read-access figure
+    if read_errors + write_errors:
+        access_ns = None
     if not np.isfinite(gap_ns):
         raise BenchFault("no enable rose in any access, so the address gap has no figure")
     return {
@@ -184,12 +187,18 @@ def figures(time, values, accesses):
     }
 
 
+NO_FIGURE = {
+    "t_access_ns": "a read returned a wrong bit",
+    "latch_margin_ns": "no read of a stored 1",
+}
+
+
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"])
     time, values = load(folder / "checkerboard.dat")
     for name, value in figures(time, values, patterns.checkerboard()).items():
         if value is None:
-            print(f"{name}: no read of a stored 1, so no figure", file=sys.stderr)
+            print(f"{name}: {NO_FIGURE[name]}, so no figure", file=sys.stderr)
         else:
             print(f"{name} = {value:.6g}")
 

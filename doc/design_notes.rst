@@ -245,6 +245,47 @@ against the 40 ns budget, so the second of two back-to-back writes is not taken 
 WEN for the sequence, wider end pull-ups, a one-delay timer) saved about 9 ns. The stage figures are in
 doc/timing.rst.
 
+**Replica detector against the clock at ss_cold.** Over the 200 wm samples at ss_cold, 0.9 V (run of
+commit 835e392, extracted column loads on the replica), the low bitline reaches half of VDDP 9.9 to 10.9 ns
+after CLK rise, but BST rises 22.6 to 34.5 ns after it, because the bitline replica discharges four
+bitline loads. WWLE needs BST while START is still high, and START falls about 3 ns after CLK falls.
+In sample 35 BST rose at 34.5 ns, after START had fallen, so no wordline opened; the bench fails that
+run, as it must when the probe's wordline is missing, and the wm rows get no figure. The other 199
+samples were all written (mean 592.4 mV, sigma 24.8 mV, vbl_clamp at most 0.089 mV). The cause is the
+same as that of the whole write past the cycle.
+
+**Written cell lifts the floating bitline at fs_hot, 0.9 V.** In the checkerboard at fs_hot, 0.9 V on the
+extracted column 216 bits are wrong, all from writes, and a write fails for a whole row at a time. A
+run with a cell of row 0 started opposite to its data (same deck, internal nodes saved) shows the
+sequence working: the low bitline is at 0 mV 4 ns before BST, BST takes it to -150 mV, and the
+wordline opens 3 ns later. Within 1 ns of the wordline the written cell's node falls from 0.90 to
+0.48 V, but the charge that it and its fast pull-up pfet push into the floating bitline lifts NEG from
+-150 to +17 mV, and NEG ends at +130 mV. The node recovers, the cell keeps its old value, and the
+wordline falls 5 ns after it rose. The boost capacitor trades this against the level at ss_cold,
+1.1 V (-259.6 mV at 1.4 um, past -250 mV), as the note on NEG lifted by the written cell says. The
+column's assist bench wrote at fs_hot with the same capacitor in the runs of the write sequence on the
+schematic column; what makes the whole macro differ has not been run down yet. The row function
+stays listed.
+
+Crossings of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` (benches/crossings.toml, ``signoff run -j 4``) on commit 835e392, assist with the
+extracted column, wm on the column's schematic blocks, 30 samples:
+
+* ss, 0 °C, MIM low: at 0.9 V the assist run fails, because write 2 of the back-to-back pair raises
+  no BST and no wordline (the whole write past the cycle); the first write reaches -125.7 mV. At
+  1.1 V -155.9 and -160.8 mV, no write errors, no cell disturbed. wm at 0.9 V: 30 of 30 written,
+  mean 526.3 mV, sigma 34.8 mV.
+* fs, 0 °C (slow nfet, fast pfet): assist at 0.9 V -148.0 and -152.3 mV with 2 write errors, the low
+  bitline at 119.5 mV when the wordline opens; at 1.1 V -186.9 and -192.2 mV, no errors. wm at 0.9 V:
+  11 of 30 written, mean -41.1 mV, sigma 239.4 mV. The pulse timer and the floating bitline do not
+  hold the slow pass gate against the fast pull-up long enough (T2 and the note above).
+* ff, 70 °C, MIM high: assist -188.2 and -192.6 mV at 0.9 V, -231.7 and -236.5 mV at 1.1 V, no write
+  errors, no cell disturbed.
+
+The failing cases are listed in signoff/pending under corner-crossings.
+
 Read path
 ~~~~~~~~~
 
@@ -259,6 +300,18 @@ again one NAND stage into its drivers, with a wide pfet on the clock input.
 
 **Wider sense pfet.** An 8.4 um pfet in the skewed inverter cut the latch margin at ss_cold from 3.0 to
 1.1 ns, because it loads RBL and barely conducts there. It stays at 4.2 um.
+
+**Reads lost at ss_cold, 0.9 V on the drawn column.** In the checkerboard at ss_cold, 0.9 V with the
+extracted column (run of commit 835e392) every read returns 0: RWL opens 17 ns after CLK rise, but the
+read latch's input rises to at most 0.10 V before LAT falls 32.3 ns after CLK rise. The read path
+was sized with 7 fF of estimated read-bitline wiring and had 2.3 ns of latch margin there; the drawn
+column's read bitline carries 14.9 fF. The same run at sf_cold and fs_hot, 0.9 V reads without error
+(latch margin 10.9 and 9.9 ns). Open, with the row latch_margin.
+
+**Read access scored on failed reads.** The checkerboard measurement started the read access at 0 ns
+and took the latest Q edge that matched the data, so a run in which every read failed printed 0 ns
+and the stretch row read_access was shown as met. A run with any wrong bit now has no read-access
+figure, and two tests cover a wrong read and a run with every read wrong.
 
 **Unmade measure taken as a level.** The wake bench read -1 uV as a measure not made, which faulted
 the runs at sf_cold, ff_hot and fs_hot. Unmade measures now start from -1.

@@ -118,6 +118,19 @@ def test_lost_write_is_a_write_error():
     assert (result["errors"], result["read_errors"], result["write_errors"]) == (1, 0, 1)
 
 
+@pytest.mark.parametrize("fault", ["wrong", "lost"])
+def test_run_with_a_wrong_bit_has_no_access_time(fault):
+    options = {"wrong": (reads()[2], 3)} if fault == "wrong" else {"lost": (writes()[2], 3), "wrong": (reads()[2], 3)}
+    assert run(**options)["t_access_ns"] is None
+
+
+def test_run_with_every_read_wrong_has_no_access_time():
+    accesses = patterns.checkerboard()
+    time, values = synthetic(accesses)
+    values[:, columns()["q"]:columns()["q"] + BITS] = 0.5 * VDD
+    assert checkerboard.figures(time, values, accesses)["t_access_ns"] is None
+
+
 def test_mid_level_q_is_an_error():
     accesses = patterns.checkerboard()
     time, values = synthetic(accesses)

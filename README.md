@@ -106,13 +106,16 @@ The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, th
 | spice/wdrv.sp, spice/nbl.sp, spice/column.sp | write driver, negative-bitline generator, one column of 16 cells |
 | spice/rowdec.sp, spice/ctrl.sp, spice/rsense.sp | row decoder, timing and input flip-flops, read sensing |
 | spice/header.sp | periphery header, rail discharge and replica rail detector |
-| spice/wires.sp | estimated wire loads on the leaf blocks' ports |
+| spice/wires.sp | wire loads on the leaf blocks' ports: the column's from its extracted layout, the others estimated |
 | spice/core.sp, spice/appvelt.sp | the wired macro, typed out by scripts/netlist.py |
 | rtl/seq.sv | power-down supervisor, mapped to sky130_fd_sc_hd by scripts/seq.ys and scripts/seq_spice.py at build time |
-| benches/ | ngspice testbenches; checkerboard.sp and power.sp are typed out by scripts/benches.py |
+| scripts/column_layout.py | the write column drawn in gdstk (16 cell8t, wdrv, nbl with its cap_mim_m3_1) into build/gds/column.gds |
+| scripts/column_picture.py | doc/column_layout.png from build/gds/column.gds |
+| benches/ | ngspice testbenches; checkerboard.sp and power.sp are typed out by scripts/benches.py; crossings.toml runs the crossings of the ranges outside CI |
 | appvelt/ | device tables, margin measurements and the benches' post scripts |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| signoff/ | sign-off configurations (appvelt.toml for the macro, column.toml for the drawn column), the locked limits and the pending list |
+| tests/ | unit tests of the measurements; tests/cases holds their inputs, tests/faults the planted faults that signoff applies to a copy |
+| doc/ | block notes, design notes, the design review and the column's layout picture |
 
 ## Use
 
@@ -128,6 +131,9 @@ packages of requirements.txt into build/venv, so `make sim` and `make test` work
 | `make test` | unit tests, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make tables` | gm/ID and fan-out-of-4 tables of the kit's devices into build/tables |
 | `make netlist` | types out spice/core.sp, spice/appvelt.sp and the access benches again |
+| `make gds` | draws the write column into build/gds/column.gds (never committed) |
+| `make picture` | draws doc/column_layout.png from the column's GDS |
+| `make crossings` | the assist and write-margin benches at the crossings of the supply, temperature and MIM ranges, outside CI |
 
 Figures that are not met yet, and parts that are not built yet, are listed in signoff/pending, which
 `make test` prints at the end.
