@@ -55,12 +55,15 @@ crossings: seq gds
 unit: env
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, so that one that fails does not hide the others; make fails at the end
 test: seq gds unit
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run -j $(JOBS) $$config || exit $$?; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
+		$(SIGNOFF) run -j $(JOBS) $$config || status=$$?; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

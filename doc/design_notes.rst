@@ -226,7 +226,10 @@ first CLK rise. The wm and assist benches now start ready and idle by ``.ic``.
 **NEG lifted by the written cell at fs.** With a 3.7 fF boost capacitor at fs_hot, 0.9 V, the written
 cell's pull-up lifted the floating NEG from -138 mV to +190 mV before the cell flipped. The capacitor
 was widened to 1.4 um. At 1.3 and 1.35 um a write still failed there, and at 1.4 um the level at
-ss_cold, 1.1 V is -259.6 mV, past the -250 mV limit, so no fixed capacitor meets both.
+ss_cold, 1.1 V is -259.6 mV on the schematic column with its estimated wiring, past the -250 mV
+limit. On the drawn column the same capacitor gives -215.0 mV at ss_cold, 1.1 V and loses 2 writes at fs_hot, 0.9 V, with the low
+bitline lifted to +137 mV while the wordline is open (assist bench of the CI run of commit 1cfe5cf),
+so the capacitor now has room to grow against the -250 mV limit.
 
 **Write setup at sf_cold.** The master of the write flip-flop reached only 0.64 to 0.86 V by the clock
 edge at sf_cold, a setup time of 8.1 ns. The decode's output inverter and the master pass gate were
@@ -262,10 +265,10 @@ wordline opens 3 ns later. Within 1 ns of the wordline the written cell's node f
 0.48 V, but the charge that it and its fast pull-up pfet push into the floating bitline lifts NEG from
 -150 to +17 mV, and NEG ends at +130 mV. The node recovers, the cell keeps its old value, and the
 wordline falls 5 ns after it rose. The boost capacitor trades this against the level at ss_cold,
-1.1 V (-259.6 mV at 1.4 um, past -250 mV), as the note on NEG lifted by the written cell says. The
-column's assist bench wrote at fs_hot with the same capacitor in the runs of the write sequence on the
-schematic column; what makes the whole macro differ has not been run down yet. The row function
-stays listed.
+1.1 V, as the note on NEG lifted by the written cell says. The column's assist bench wrote at fs_hot
+with the same capacitor on the schematic column; on the drawn column it also loses 2 writes there,
+and the two runs differ only in the column's netlist (schematic with estimated wiring, or extracted).
+The row function stays listed.
 
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,7 +309,19 @@ extracted column (run of commit 835e392) every read returns 0: RWL opens 17 ns a
 read latch's input rises to at most 0.10 V before LAT falls 32.3 ns after CLK rise. The read path
 was sized with 7 fF of estimated read-bitline wiring and had 2.3 ns of latch margin there; the drawn
 column's read bitline carries 14.9 fF. The same run at sf_cold and fs_hot, 0.9 V reads without error
-(latch margin 10.9 and 9.9 ns). Open, with the row latch_margin.
+(latch margin 10.9 and 9.9 ns). A run of the same deck to the first read with internal nodes saved
+shows where the time goes: RWL0 is up 16 ns after CLK rise, RBL falls at about 50 mV/ns to 0.3 V at
+28 ns, but the skewed inverter's output starts to rise only at 30 ns, with RBL near 0.2 V, and is at
+0.73 V at 34 ns, after LAT has fallen at 32 ns. At ss, 0 °C the pfet and nfet thresholds add up to
+more than the 0.9 V supply, so the 4.2 um pfet conducts only once RBL is far below VDDP minus its
+threshold; the inverter trips late, not early. Attempt 1, in a scratch copy of that run's netlist:
+the sense pfet as a pfet_01v8_lvt of 4.2/0.35 um (the kit's shortest low-threshold pfet) reads the
+checkerboard at ss_cold, 0.9 V with 0 read errors and a latch margin of 3.97 ns; the 128 write errors
+of T3 remain. The same change at fs_hot, 0.9 V and ff_hot, 1.1 V, where a low-threshold sense pfet
+is most likely to trip on leakage, reads every bit as stored (0 read errors, latch margins 16.9 and
+22.9 ns; fs_hot keeps its write errors). The change is not yet in spice/rsense.sp, because the wake
+and checkerboard runs at the other corners have not been made with it; every other figure in this
+document and in the README is from the standard-threshold sense pfet.
 
 **Read access scored on failed reads.** The checkerboard measurement started the read access at 0 ns
 and took the latest Q edge that matched the data, so a run in which every read failed printed 0 ns

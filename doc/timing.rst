@@ -186,8 +186,34 @@ rwl_write_peak_pct              0.029        0.070        0.080        0.076
 wwl_read_peak_pct               0.012        0.015        0.043        0.021
 =============================== ============ ============ ============ ======
 
+The same figures on the drawn column (``signoff sim`` of benches/checkerboard.sp, one corner a run, on
+commit 835e392: the periphery's schematic with the extracted column, which signoff labels schematic
+because most cells are). The read access is given only where no bit was wrong; the measurement of
+that commit still printed a figure from the correct bits, shown in brackets.
+
+=============================== ============ ============ ============ ============ ======
+Figure                          ss_cold 0.9  sf_cold 0.9  fs_hot 0.9   ff_hot 1.1   tt 1.0
+=============================== ============ ============ ============ ============ ======
+errors (read, write)            128, 128     0, 128       0, 216       0, 0         0, 0
+accesses with no enable         32           32           0            0            0
+t_access_ns                     none         (26.44)      (18.75)      3.52         7.91
+latch_margin_ns                 -17.71       10.93        9.88         22.69        19.33
+aq_gap_ns                       8.10         7.68         1.12         0.97         2.42
+rwl_write_peak_pct              0.18         0.10         0.85         0.80         0.46
+wwl_read_peak_pct               0.18         0.09         0.89         0.78         0.58
+=============================== ============ ============ ============ ============ ======
+
 Known failures
 --------------
+
+At ss_cold, 0.9 V on the drawn column no read brings its bit to the latch before LAT falls: RWL opens
+17 ns after CLK rise and the latch input rises to at most 0.10 V by LAT's fall at 32.3 ns. The read
+path was sized with 7 fF of estimated read-bitline wiring, where it had 2.3 ns of margin; the drawn
+read bitline carries 14.9 fF.
+
+At fs_hot, 0.9 V writes fail a whole row at a time: the written cell and its fast pull-up lift the
+floating low bitline from -150 to +130 mV within the 5 ns wordline, and the cell returns to its old
+value (doc/design_notes.rst).
 
 The whole write does not fit its 40 ns budget at ss_cold. Measured at nominal ss_cold, 0.9 V on the
 column bench, CLK to WEN takes 5.7 ns, WEN to the replica's trip 13.4 ns, the trip to BST 4.1 ns, BST to
@@ -196,8 +222,8 @@ of it rowdec's old off path, which is now about 6.4 ns), the wordline's fall to 
 BST to WEN falling 4.3 ns, 69 to 83 ns in all over the mismatch samples. A write then runs past the next
 CLK rise, and the second of two back-to-back writes is not taken at ss_cold and sf_cold, 0.9 V.
 
-aq_gap is 0.94 ns at ff_hot, 1.1 V, in writes, because START for the write sequence is still the gate
-chain. Reads give 0.97 ns there from RSTART's RC. A larger RC costs the latch margin at ss_cold about
+aq_gap is 0.97 ns at ff_hot, 1.1 V, in reads, from RSTART's RC; the writes give 2.49 ns there on the
+drawn column (0.94 ns before the closed-loop write sequence was merged). A larger RC costs the latch margin at ss_cold about
 0.4 ns for each 13 % of R.
 
 The read access is 33.9 ns at ss_cold against the 10 ns stretch row. RWL to the skewed inverter's output
