@@ -242,15 +242,17 @@ substituted nothing, so clk2q uses 25 parallel copies of the write decode and fl
 row 0 of rowdec and the enable loads of the other rows, and the sweep reuses the transient's instances
 with a 1 us ramp, so a sample takes 7.4 s of one thread on average at ss_cold.
 
-**Whole write past the cycle.** At ss_cold, 0.9 V a write takes 69 to 83 ns from CLK rise to WEN's fall
-against the 40 ns budget, so the second of two back-to-back writes is not taken at ss_cold and sf_cold,
-0.9 V. Five attempts (wider driver banks, single-gate latches for write active and WWLE, a light copy of
-WEN for the sequence, wider end pull-ups, a one-delay timer) saved about 9 ns. The stage figures are in
-doc/timing.rst.
+**Whole write past the cycle.** At ss_cold, 0.9 V a write took 69 to 83 ns from CLK rise to WEN's fall
+over the mismatch samples of the write sequence's own runs, against the 40 ns budget; the wm run of
+commit 835e392 with the drawn column's loads gives 64.7 to at least 82.7 ns over 200 samples (its
+111 ns window cuts the slowest). The second of two back-to-back writes is therefore not taken at
+ss_cold and sf_cold, 0.9 V. Five attempts (wider driver banks, single-gate latches for write active and
+WWLE, a light copy of WEN for the sequence, wider end pull-ups, a one-delay timer) saved about 9 ns.
+The stage figures are in doc/timing.rst.
 
 **Replica detector against the clock at ss_cold.** Over the 200 wm samples at ss_cold, 0.9 V (run of
 commit 835e392, extracted column loads on the replica), the low bitline reaches half of VDDP 9.9 to 10.9 ns
-after CLK rise, but BST rises 22.6 to 34.5 ns after it, because the bitline replica discharges four
+after CLK rise, but BST rises 22.6 to 34.5 ns after CLK rise, because the bitline replica discharges four
 bitline loads. WWLE needs BST while START is still high, and START falls about 3 ns after CLK falls.
 In sample 35 BST rose at 34.5 ns, after START had fallen, so no wordline opened; the bench fails that
 run, as it must when the probe's wordline is missing, and the wm rows get no figure. The other 199

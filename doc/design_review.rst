@@ -267,7 +267,8 @@ Review of the first cut and of the timing change
      - the closed-loop write adds at least 14 gate delays, 33 to 41 ns, and the replica must be restored
        before the next WEN
      - serious
-     - not met: the whole write takes 69 to 83 ns at ss_cold against 40 ns after five attempts
+     - not met: the whole write takes 64.7 to at least 82.7 ns at ss_cold against 40 ns after five
+       attempts
      - checkerboard at ss_cold and sf_cold, crossing at fs, 0 °C
    * - T4
      - a tail detector at 10 % of VDDP cannot be a static gate, and an unarmed reset ends the boost at ff,
