@@ -161,6 +161,50 @@ The first wake deck compared levels with ``>`` inside a ``let``, which ngspice r
 It wrote a stray file named after the threshold and left ``errors`` meaningless. The comparisons now use
 ``gt`` and ``lt``.
 
+**Wake-up one clock late at ss_cold.** With the low-threshold sense pfet the wake bench at ss_cold read
+row 0 correctly at phase 30 but timed it at 201.2 ns, over the 200 ns of wake_time. A run of that
+deck with the internal nodes saved (scratch copy, resistor of RSTART at 20 um) shows VDDP at 0.85 V
+48 ns after PD fell and at 0.89 V after 59 ns, and READY only at 64 ns, with VDDP at 0.895 V (99.4 %):
+the detector's 0.5 mirror ratio waits for the slow last percent of the weak stage's ramp. READY then
+came 6 ns before a CLK rise, too late for the synchroniser, so the read waited one more cycle. The
+mirror's output is now one unit against four (ratio 0.25). On a header-only transient (20 pF and
+20 kOhm on VDDP, scratch deck) READY comes with VDDP at 96.8 % in place of 98.1 % at ss_cold, 0.9 V,
+10 ns earlier. `signoff sim signoff/appvelt.toml wake` (-j 6) then gives at ss_cold 0 bits wrong and
+182.3, 172.3, 162.3, 152.3 and 192.3 ns at phases 0 to 40. Phase 40 misses the earlier CLK rise, so
+READY and the synchroniser's setup take between 60 and 70 ns from the PD fall; a PD fall just after
+that window would give up to about 202 ns (estimated from those two bounds and the 32.6 ns from the
+read's CLK rise to Q, not simulated).
+
+**Wake data lost to the write before power-down.** The same saved run also read 8 bits wrong at phase
+30: RBL never fell, so row 0 did not hold the written data at the read. The bench wrote on every cycle
+from the start, and at ss_cold, 0.9 V a write runs past its cycle (T3), so a write that follows
+another is not taken; the wordlines were not saved, so which write was lost was not seen, and the
+run with a 15 um resistor, which differs only in the read path, held the data. The flip-flop check
+passed, because the write was clocked in. The bench now writes rows 0 and 1 with an idle cycle between them,
+checks that each write opened its wordline and fails the run otherwise, and holds the macro down two
+cycles longer, so that VDDP is below 10 % of VDD at the PD fall (the phases 0 to 20 ran with VDDP at
+95 to 113 mV when PD fell 50 ns after the last write). Back-to-back writes stay judged by the
+checkerboard.
+
+**Write on wake-up at fs_hot.** With those bench changes the wake bench at fs_hot, 1.1 V read every
+odd bit of row 0 as 0. A run with the storage nodes saved (scratch copy) shows row 0 written and held
+through power-down, then overwritten after the wake-up: VDDP came up inside a CLK-high phase, WEN rose
+about 18 ns after READY with no write asked for, BST followed, and at the next CLK rise the wordline of
+row 0 opened with the data flip-flops at 0. The write flip-flop (``ctrl_pulse``) is reset only while CLK
+is low, so it had powered up set, and WACT, which READY holds low, was set as soon as READY rose. The
+flip-flop is now cleared while READY is low. The same hazard was there in the earlier runs; whether a
+run showed it depended on where the flip-flop settled as VDDP rose.
+
+With the clear in place, `signoff sim signoff/appvelt.toml wake` (-j 5) gives 0 bits wrong at every
+corner and phase: 107.3 ns at tt, 103.2 ns at ff_hot, 104.9 ns at fs_hot and 173.0 ns at sf_cold
+(phase 0), and at ss_cold 182.3, 172.3, 162.3, 152.3 and 192.3 ns at phases 0 to 40. The clear loads
+the master node: the write path's setup (benches/clk2q.sp) went from 4.16 to 4.56 ns at ss_cold and
+from 4.56 to 4.96 ns at sf_cold, within the 5 ns row. `signoff sim ... wm --corner ss_cold` (-j 3)
+then wrote all 200 samples, sample 35 included, which before had raised BST 34.5 ns after CLK, after
+START fell, and opened no wordline: mean 591.2 mV, sigma 23.5 mV, mean minus 4 sigma 497.2 mV,
+vbl_clamp at most 0.091 mV. Sample 35 was that close to the end of START; the extra load moved it
+back inside, which says the write at ss_cold still has no margin there (T3).
+
 Whole macro at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -321,9 +365,16 @@ the sense pfet as a pfet_01v8_lvt of 4.2/0.35 um (the kit's shortest low-thresho
 checkerboard at ss_cold, 0.9 V with 0 read errors and a latch margin of 3.97 ns; the 128 write errors
 of T3 remain. The same change at fs_hot, 0.9 V and ff_hot, 1.1 V, where a low-threshold sense pfet
 is most likely to trip on leakage, reads every bit as stored (0 read errors, latch margins 16.9 and
-22.9 ns; fs_hot keeps its write errors). The change is not yet in spice/rsense.sp, because the wake
-and checkerboard runs at the other corners have not been made with it; every other figure in this
-document and in the README is from the standard-threshold sense pfet.
+22.9 ns; fs_hot keeps its write errors). The low-threshold sense pfet is now in spice/rsense.sp.
+
+**Address gap at ff_hot.** RSTART's RC of 15 kOhm and 50 fF held RWLE only 0.97 ns behind the last
+address edge at ff_hot, 1.1 V (row aq_gap, at least 1 ns). A transient of the RSTART path alone
+(flip-flop replica inverter, res_high_po, MIM, detector; schematic, 30 fF load, scratch deck) gives
+0.96, 1.09, 1.17 and 1.26 ns at ff_hot, 1.1 V and 4.90, 5.48, 5.86 and 6.24 ns at ss_cold, 0.9 V
+for a resistor length of 15, 18, 20 and 22 um. The resistor is now 20 um long (about 20 kOhm): with
+the low-threshold sense pfet, `signoff sim signoff/appvelt.toml checkerboard` (-j 1) gives at
+ff_hot, 1.1 V 0 errors, an address gap of 1.19 ns and a latch margin of 22.7 ns, and at ss_cold,
+0.9 V 0 read errors, a latch margin of 3.15 ns and the 128 write errors of T3.
 
 **Read access scored on failed reads.** The checkerboard measurement started the read access at 0 ns
 and took the latest Q edge that matched the data, so a run in which every read failed printed 0 ns

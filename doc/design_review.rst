@@ -214,13 +214,13 @@ Review of the first cut and of the timing change
      - the bit reaches the read latch 28 ns after CLK rise at ss_cold and is caught only because LAT closes
        late
      - serious
-     - the skewed inverter's nfet is 0.42/0.3 um and the latch pass pfet 2.52 um, and the project row
-       latch_margin holds the bit at the latch 2 ns before LAT falls
+     - the skewed inverter's nfet is 0.42/0.3 um, its pfet a low-threshold 4.2/0.35 um, and the latch
+       pass pfet 2.52 um; the project row latch_margin holds the bit at the latch 2 ns before LAT falls
      - checkerboard at ss_cold and sf_cold
    * - F12
      - aq_gap of 0.48 ns at ff_hot, because its replica is a gate chain that scales with the corner
      - serious
-     - RWLE and LAT start from RSTART, a 15 kOhm res_high_po and 50 fF MIM delay after the flip-flop
+     - RWLE and LAT start from RSTART, a 20 kOhm res_high_po and 50 fF MIM delay after the flip-flop
        replica; the write sequence keeps the gate-chain START
      - checkerboard at every corner (row aq_gap)
    * - F13

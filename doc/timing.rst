@@ -52,7 +52,9 @@ their flip-flops. SYNC1 is the value that RDYS takes at the same edge, so RDQ
 and WRQ equal CE_q AND RDYS, and no gate follows clock to Q. RDQ is a ``dffr``
 cleared while READY is low. WRQ is a ``ctrl_pulse`` flip-flop whose output
 returns low while CLK is low, so that every write cycle starts the sequence from
-a rising edge, also in back-to-back writes.
+a rising edge, also in back-to-back writes. It is also cleared while READY is low
+(an nfet on its master node and a pfet on its output stage's input), because VDDP
+can come up inside a CLK-high phase, where nothing else resets it.
 
 The READY synchroniser is two ``dffr`` (cleared while READY is low) with
 D = READY AND NOT STOP. CLK2 is a ``dff`` with an inverter from Q to D.
@@ -61,7 +63,7 @@ Two replicas tell the read and write enables that the address is decoded. START,
 sequence, is the slave and output stage of ``dff`` with a reset pfet (``ctrl_replica``), followed by
 the rowdec address inverter, one more inverter to restore the edge, the predecode NAND, the line driver
 and the gate load of eight row NANDs. RSTART, for RWLE and LAT, is the same flip-flop replica driving
-an RC of the kit's poly resistor (res_high_po, w 0.35 um, l 15 um, about 15 kOhm) and a 5 x 5 um
+an RC of the kit's poly resistor (res_high_po, w 0.35 um, l 20 um, about 20 kOhm) and a 5 x 5 um
 cap_mim_m3_1 (about 50 fF), detected by a 10.08/0.84 um inverter. The resistor and capacitor move by
 about +27 and -24 % over the corners, where a gate chain moves by 13 times, so RSTART can hold RWLE
 1 ns behind the last address edge at ff_hot without costing the read at ss_cold.
@@ -107,8 +109,9 @@ Every step of a write starts from the completion of the step before, seen on a r
    by the timer, which starts only once the replica wordline is up.
 
 The input path of the write flip-flop (``ctrl_pulse``) has a 0.84/3.36 um master pass gate and a
-decode whose output inverter is 10.08/0.42 um, so the setup time is 4.16 ns at ss_cold and 4.56 ns at
-sf_cold (``signoff sim`` of benches/clk2q.sp, schematic).
+decode whose output inverter is 10.08/0.42 um, so the setup time is 4.56 ns at ss_cold and 4.96 ns at
+sf_cold with the READY clear (``signoff sim`` of benches/clk2q.sp, schematic; 4.16 and 4.56 ns before
+the clear was added).
 
 rowdec
 ------
@@ -125,8 +128,9 @@ rsense
 ------
 
 RBL is precharged by a 1.26 um pfet (PRE_N low) and held by a 0.42/1 um keeper gated by the skewed
-inverter output. The skewed inverter is a 4.2 um pfet over a 0.42/0.3 um nfet, so it trips well above
-mid-rail on a falling RBL at every corner. The latch is transparent while LAT is high, and a 0.84 um nfet
+inverter output. The skewed inverter is a low-threshold 4.2/0.35 um pfet (pfet_01v8_lvt) over a
+0.42/0.3 um nfet, so it trips well above mid-rail on a falling RBL at every corner; with a standard
+pfet the two thresholds exceed the 0.9 V supply at ss_cold and it tripped only with RBL near 0.2 V. The latch is transparent while LAT is high, and a 0.84 um nfet
 clears it while ISO is high, so that it leaves power-down holding 0. The output stage is a NOR of the
 latch output and ISO on VDD with 12.6 um series pfets and the ISO pfet at the top, so that Q is held low
 with no current from VDD while ISO is high and VDDP is down.
@@ -206,10 +210,11 @@ wwl_read_peak_pct               0.18         0.09         0.89         0.78     
 Known failures
 --------------
 
-At ss_cold, 0.9 V on the drawn column no read brings its bit to the latch before LAT falls: RWL opens
-17 ns after CLK rise and the latch input rises to at most 0.10 V by LAT's fall at 32.3 ns. The read
-path was sized with 7 fF of estimated read-bitline wiring, where it had 2.3 ns of margin; the drawn
-read bitline carries 14.9 fF.
+With a standard-threshold sense pfet, at ss_cold, 0.9 V on the drawn column no read brought its bit
+to the latch before LAT fell: RWL opened 17 ns after CLK rise and the latch input rose to at most
+0.10 V by LAT's fall at 32.3 ns. The read path was sized with 7 fF of estimated read-bitline wiring,
+where it had 2.3 ns of margin; the drawn read bitline carries 14.9 fF. The low-threshold sense pfet
+reads there with a latch margin of 3.15 ns (doc/design_notes.rst, Read path).
 
 At fs_hot, 0.9 V writes fail a whole row at a time: the written cell and its fast pull-up lift the
 floating low bitline from -150 to +130 mV within the 5 ns wordline, and the cell returns to its old
@@ -219,12 +224,14 @@ The whole write does not fit its 40 ns budget at ss_cold. Measured at nominal ss
 column bench, CLK to WEN takes 5.7 ns, WEN to the replica's trip 13.4 ns, the trip to BST 4.1 ns, BST to
 WWL at 90 % 8.2 ns, WWL to the timer's end 8.5 ns, the timer to the wordline's fall 18.7 ns (about 15 ns
 of it rowdec's old off path, which is now about 6.4 ns), the wordline's fall to BST's fall 10.8 ns and
-BST to WEN falling 4.3 ns, 69 to 83 ns in all over the mismatch samples. A write then runs past the next
+BST to WEN falling 4.3 ns; CLK rise to WEN's fall takes 64.7 to at least 82.7 ns over the 200 samples
+of the wm run (commit 835e392). A write then runs past the next
 CLK rise, and the second of two back-to-back writes is not taken at ss_cold and sf_cold, 0.9 V.
 
-aq_gap is 0.97 ns at ff_hot, 1.1 V, in reads, from RSTART's RC; the writes give 2.49 ns there on the
-drawn column (0.94 ns before the closed-loop write sequence was merged). A larger RC costs the latch margin at ss_cold about
-0.4 ns for each 13 % of R.
+aq_gap was 0.97 ns at ff_hot, 1.1 V, in reads, from RSTART's RC of 15 um of res_high_po; the writes
+gave 2.49 ns there on the drawn column (0.94 ns before the closed-loop write sequence was merged). With
+20 um the reads give 1.19 ns there and the latch margin at ss_cold, 0.9 V is 3.15 ns
+(doc/design_notes.rst, Read path).
 
 The read access is 33.9 ns at ss_cold against the 10 ns stretch row. RWL to the skewed inverter's output
 alone takes about 12 ns, because its pfet waits for RBL to fall below VDDP minus the pfet threshold.

@@ -109,12 +109,14 @@ def power():
     return "\n".join(lines) + "\n"
 
 
-def wake(down_cycle=24):
+def wake(down_cycle=26):
     """Writes rows 0 and 1, enters power-down through seq, wakes pd_phase_ns after a CLK rise, reads row 0."""
+    # an idle cycle between the two writes: at ss_cold, 0.9 V a write runs past its cycle and the
+    # next write is not taken (the checkerboard judges that); this bench judges the data held
     first = patterns.IDLE_CYCLES
     accesses = [patterns.Access(first, True, 0, patterns.checkerboard_word(0, False)),
-                patterns.Access(first + 1, True, 1, patterns.checkerboard_word(1, False))]
-    entry = patterns.rise_ns(first + 1) + patterns.HIGH_NS + SETTLE_NS
+                patterns.Access(first + 2, True, 1, patterns.checkerboard_word(1, False))]
+    entry = patterns.rise_ns(accesses[-1].cycle) + patterns.HIGH_NS + SETTLE_NS
     release = patterns.rise_ns(down_cycle)
     word = accesses[0].word
     lines = ["* appvelt wake-up from power-down with data written by real accesses",
@@ -135,12 +137,12 @@ def wake(down_cycle=24):
                  f"{{tpd + {EDGE_NS:g}n}} 0)")
     lines += ["rpd pd_src PD 1k", "cpd PD 0 10f", ""]
 
-    lines.append("* two writes, inputs low while down, and a read of row 0 held from the PD fall")
-    lines.append(f"vce ce_src 0 pwl(0 {{vdd}} {entry:g}n {{vdd}} {entry + EDGE_NS:g}n 0 "
+    lines.append("* two writes with an idle cycle between, inputs low while down, and a read of row 0 held "
+                 "from the PD fall")
+    lines.append(f"vce ce_src 0 pwl({pwl(levels(accesses, lambda a: 1, 0))} "
                  f"{{tpd}} 0 {{tpd + {EDGE_NS:g}n}} {{vdd}})")
     lines += ["rce ce_src CE 1k", "cce CE 0 10f"]
-    lines.append(f"vwe we_src 0 pwl(0 {{vdd}} {entry:g}n {{vdd}} {entry + EDGE_NS:g}n 0)")
-    lines += ["rwe we_src WE 1k", "cwe WE 0 10f"]
+    lines += drive("WE", levels(accesses, lambda a: int(a.write), 0))
     for bit in range(4):
         lines += drive(f"A{bit}", levels(accesses, lambda a, b=bit: (a.row >> b) & 1, 0))
     for bit in range(patterns.BITS):
@@ -161,7 +163,7 @@ def wake(down_cycle=24):
     lines += [".csparam tpd={tpd}", ".csparam vh={vdd/2}", ".csparam vlo={vdd/10}", ".csparam vhi={0.9*vdd}", "",
               ".option klu", ".control",
               "save v(pd) v(x1.iso) v(x1.sleep) v(x1.xcore.vddp) "
-              "v(x1.xcore.rwl0) v(x1.xcore.rwl1) v(x1.xcore.xctrl.xtiming.wrq) "
+              "v(x1.xcore.rwl0) v(x1.xcore.rwl1) v(x1.xcore.wwl0) v(x1.xcore.wwl1) v(x1.xcore.xctrl.xtiming.wrq) "
               + " ".join(f"v(q{b})" for b in range(patterns.BITS)),
               "",
               "* a read must reach Q within 200 ns, so the run ends once a read taken 205 ns after the PD fall is sampled",
@@ -172,6 +174,8 @@ def wake(down_cycle=24):
               "let fault = 0",
               "let wrq0 = -1",
               "let wrq1 = -1",
+              "let wwl0 = -1",
+              "let wwl1 = -1",
               "let vddp_down = -1",
               "let iso_down = -1",
               "let sleep_down = -1",
@@ -180,6 +184,8 @@ def wake(down_cycle=24):
               "let t_read1 = -1",
               f"meas tran wrq0 find v(x1.xcore.xctrl.xtiming.wrq) at={rise[0] + 10:g}n",
               f"meas tran wrq1 find v(x1.xcore.xctrl.xtiming.wrq) at={rise[1] + 10:g}n",
+              f"meas tran wwl0 max v(x1.xcore.wwl0) from={rise[0]:g}n to={rise[0] + 2 * patterns.PERIOD_NS:g}n",
+              f"meas tran wwl1 max v(x1.xcore.wwl1) from={rise[1]:g}n to={rise[1] + 2 * patterns.PERIOD_NS:g}n",
               "meas tran vddp_down find v(x1.xcore.vddp) at=$&tpd",
               "meas tran iso_down find v(x1.iso) at=$&tpd",
               "meas tran sleep_down find v(x1.sleep) at=$&tpd",
@@ -187,9 +193,13 @@ def wake(down_cycle=24):
               "meas tran t_read0 when v(x1.xcore.rwl0)=$&vh rise=1 from=$&tpd",
               "meas tran t_read1 when v(x1.xcore.rwl1)=$&vh rise=1 from=$&tpd",
               "",
-              "* ctrl took both writes, and the macro was down with VDDP discharged when PD fell",
+              "* ctrl took both writes and opened their wordlines, and the macro was down with VDDP discharged when PD fell",
               "if wrq0 lt vh or wrq1 lt vh",
               '  echo "wake: a write of the set-up was not taken"',
+              "  let fault = 1",
+              "end",
+              "if wwl0 lt vhi or wwl1 lt vhi",
+              '  echo "wake: a write of the set-up opened no wordline"',
               "  let fault = 1",
               "end",
               "if vddp_down lt -0.5 or vddp_down gt vlo or iso_down lt vhi or sleep_down lt vhi",

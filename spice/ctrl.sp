@@ -129,8 +129,13 @@ X5 X Q VDDP VSS ctrl_inv wp=7.56 wn=1.68
 .ends ctrl_replica
 
 * flip-flop whose q returns low while CLK is low, so each cycle starts from a rising edge
-.subckt ctrl_pulse D CLK Q VDDP VSS
+.subckt ctrl_pulse D CLK READY Q VDDP VSS
 X0 CLK CKB VDDP VSS ctrl_inv wp=1.26 wn=0.42
+* clear while READY is low: VDDP can come up inside a CLK-high phase, where nothing else resets x,
+* and a flop that powered up set started a write of row AQ on wake-up (fs_hot, 1.1 V)
+X7 READY RDYN VDDP VSS ctrl_inv wp=0.42 wn=0.42
+XMR M RDYN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XXR X READY VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * wide master pass gate, a rising d through 0.42 um took 8 ns to reach the slave stack at ss_cold
 XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -249,7 +254,7 @@ XCB2 CKN CK VDDP VSS ctrl_inv wp=7.56 wn=2.52
 * sync1 is what rdys takes at the same edge, so rdq and wrq hold exactly ce_q and rdys
 * wrq is a pulse flop, the write sequence starts from its edge without waiting for the replica
 XFRD RDD CLK READY RDQ VDDP VSS dffr
-XFWR WRD CLK WRQ VDDP VSS ctrl_pulse
+XFWR WRD CLK READY WRQ VDDP VSS ctrl_pulse
 
 * ready synchroniser
 XSY0 STOP STOPN VDDP VSS ctrl_inv wp=0.84 wn=0.42
@@ -279,10 +284,12 @@ XRPL1 VSS START VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.89
 XRPL2 VDDP START VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 
 * read start, the flip-flop replica and an rc delay of poly and mim, which holds RWLE 1 ns behind the address at ff_hot
-* 15 kohm and 50 fF vary by about +27 and -24 % over the corners, against 13 times for a gate chain
+* about 20 kohm and 50 fF vary by about +27 and -24 % over the corners, against 13 times for a gate chain
 * a wide nfet drives the rc, so the gate's share of the delay stays small at ss_cold
 XRS1 REPQ RSN VDDP VSS ctrl_inv wp=6.3 wn=4.2
-XRSR RSN RSR VSS sky130_fd_pr__res_high_po w=0.35 l=15
+* l=20, not 15: the gap at ff_hot 1.1 V was 0.97 ns with 15; 20 adds 0.21 ns there and
+* 0.97 ns at ss_cold 0.9 V (a transient of this path alone, schematic), where the latch margin is about 4 ns
+XRSR RSN RSR VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRSC RSR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * RSTART is the detector of the rc node itself, so no gate follows the delay
 XRS2 RSR RSTART VDDP VSS ctrl_inv wp=10.08 wn=0.84

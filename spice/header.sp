@@ -84,13 +84,14 @@ Xrep_vdd mirror bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 Xrep_vddp sense bias VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nmos mirror
-* 4 units in, 2 units out: the 0.5 ratio trips sense at 93 to 95 % of VDD in dc, and near 96 % on a rising rail
+* 4 units in, 1 unit out: the replica runs near threshold, so the 0.25 ratio sets the trip about
+* n*kT/q*ln(4) below VDD, near 95 %; with 2 units out READY came only at 99.4 % of VDD at ss_cold,
+* 64 ns after PD fell, on the slow last percent of the weak stage's ramp
 Xmir_in0 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmir_in1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmir_in2 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmir_in3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmir_out0 sense mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmir_out1 sense mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum clamp, holds sense low while disabled
 Xsense_off sense en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

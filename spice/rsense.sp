@@ -9,8 +9,10 @@ XPC RBL PRE_N VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.365
 XKP RBL SO VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * skewed inverter
-* 10:1 puts the trip point well above mid-rail, so a falling rbl is seen early
-XSP SO RBL VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* 10:1 puts the trip point well above mid-rail, so a falling rbl is seen early;
+* low threshold, because at ss_cold 0.9 V a standard pfet trips only with rbl near
+* 0.2 V on the drawn column's 14.9 fF rbl, after LAT falls; l=0.35 is the lvt minimum
+XSP SO RBL VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * the long nfet keeps the skew at ss_cold, where a minimum one is as strong as the pfet
 XSN SO RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
