@@ -76,6 +76,14 @@ One of the first parallel runs was ended by the kernel's out-of-memory killer wh
 runs and three column runs shared the 24 GB machine. ``make test`` therefore runs signoff on six cores
 (JOBS in the Makefile), so that no more than six whole-macro runs of 3.4 GB are resident at once.
 
+**CI over its 35 minutes.** Three steps cut the run time: KLU with a 1 ns step ceiling (above), a wm
+sample brought from 42 to 7.4 s of one thread (row 0 of rowdec only, the static sweep on the same
+instances with a 1 us ramp), and a checkerboard that ends 46 ns after its last CLK rise. The drawn
+column then doubled a whole-macro run to about 20 minutes of one thread, and the CI of commit 1cfe5cf
+took 101 minutes, six of its checkerboard runs stopped by a 25-minute time-out. With 60-minute
+time-outs the CI of commit 511aa45 took 69 minutes on 8 cores (signoff/appvelt.toml 62, of which the
+twelve checkerboard runs fill two rounds of six; signoff/column.toml about 6). Still open.
+
 Design failures
 ---------------
 

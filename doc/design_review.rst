@@ -343,9 +343,9 @@ for the corner closure.
 Runs of the review of the first cut and of the timing change
 ------------------------------------------------------------
 
-The runs named below are: CI, the ``.ci/run`` of commit 1cfe5cf in a fresh clone (``signoff run -j 6
-signoff/appvelt.toml``, which ended SIGNOFF FAIL with six checkerboard runs stopped by the 25-minute
-time-out); sim, ``signoff sim`` of one bench at one corner on commit 835e392 or 1cfe5cf; crossings,
+The runs named below are: CI, the ``.ci/run`` of commit 511aa45 in a fresh clone (``make test``:
+``signoff run -j 6`` of signoff/appvelt.toml and signoff/column.toml, both SIGNOFF OPEN); sim,
+``signoff sim`` of one bench at one corner on the commit named (835e392, 1cfe5cf or 511aa45); crossings,
 ``make crossings`` on commit 835e392. Whole-macro and assist runs simulate the extracted column inside
 the schematic periphery; wm, hold and clk2q are schematic. F10, F16, F17, P1 and P2 are open and listed
 in signoff/pending.
@@ -360,54 +360,56 @@ in signoff/pending.
      - doc/design_notes.rst reads fs as a slow nfet with a fast pfet (no run).
    * - F2
      - CI, checkerboard at fs_hot, 0.9 V: 216 bits wrong, all from writes, 0 accesses without a
-       wordline. BST now follows the replica: the low bitline is at 0 mV 4 ns before BST and reaches
+       wordline (the same in the CI of 1cfe5cf). BST now follows the replica: the low bitline is at 0 mV 4 ns before BST and reaches
        -150 mV, and the wordline opens 3 ns after BST (sim with internal nodes). The writes now fail
        because the written cell lifts the floating bitline to +130 mV (doc/design_notes.rst). CI,
-       assist: -138.3 to -215.0 mV at every corner where both writes are taken, 2 write errors at
+       assist: -137.8 to -214.6 mV at every corner where both writes are taken, 2 write errors at
        fs_hot, 0.9 V.
    * - F3
-     - CI, checkerboard at sf_cold, 0.9 V: 0 read errors, latch margin 10.9 ns, RWL in writes 0.10 %
+     - CI, checkerboard at sf_cold, 0.9 V: 0 read errors, latch margin 12.4 ns, RWL in writes 0.09 %
        of VDDP (the 128 write errors are T3's).
    * - F4
-     - CI, checkerboard at ss_cold, 0.9 V: RWL in writes 0.18 %, WWL in reads 0.18 % of VDDP; wm at
-       ss_cold over 200 samples: 199 written, sample 35 opened no wordline (T3), so wm_written has no
-       figure.
+     - CI, checkerboard at ss_cold, 0.9 V: RWL in writes 0.16 %, WWL in reads 0.18 % of VDDP; CI, wm at
+       ss_cold over 200 samples: all 200 written (sample 35, which opened no wordline
+       on commit 835e392, now writes; T3).
    * - F5
-     - CI, clk2q: setup of the write flip-flop 4.16 ns at ss_cold and 4.56 ns at sf_cold, 0.9 V. The
-       assist runs at ss_cold and sf_cold, 0.9 V fail on the missing BST, wordline and WEN of write 2,
-       and wm sample 35 fails on its missing wordline, instead of scoring them.
+     - sim, clk2q (commit 511aa45): setup of the write flip-flop 4.56 ns at ss_cold and 4.96 ns at
+       sf_cold, 0.9 V (4.16 and 4.56 ns before its READY clear). The assist runs at ss_cold and sf_cold,
+       0.9 V fail on the missing BST, wordline and WEN of write 2 instead of scoring them, and the wake
+       bench fails a run whose set-up write opens no wordline.
    * - F6
-     - sim wm at ss_cold, 200 samples (commit 835e392): vbl_clamp at most 0.089 mV over the 199 samples
-       with a figure; no sample lost its wordline to a short WWLEN dip. Sample 35 lost it to BST rising
-       after START fell (T3).
+     - CI, wm at ss_cold, 200 samples: vbl_clamp at most 0.091 mV; no sample lost its
+       wordline. On commit 835e392 sample 35 lost it to BST rising after START fell (T3).
    * - F7
-     - same run: the 199 samples give wm_mv mean 592.4 mV and sigma 24.8 mV, all written; the row has
-       no figure while sample 35 fails.
+     - same run: wm_mv mean 591.2 mV, sigma 23.5 mV, mean minus 4 sigma 497.2 mV, all 200 written.
    * - F8
-     - CI, wake: 0 bits wrong at tt, ff_hot, sf_cold and fs_hot (phase 0), wake-up 107.4, 103.2, 225.7
-       and 105.5 ns; at ss_cold 8 bits wrong at all five phases, because reads fail there (F11).
+     - CI, wake at every corner and phase: 0 bits wrong everywhere; wake-up 107.3,
+       103.2, 173.0 and 104.9 ns at tt, ff_hot, sf_cold and fs_hot (phase 0). The rows are written with an
+       idle cycle between them, because a write that follows another is lost at ss_cold (T3), and the
+       write flip-flop is cleared while READY is low, because a spurious write on wake-up overwrote
+       row 0 at fs_hot (doc/design_notes.rst).
    * - F9
      - the unit tests (66 on commit 1cfe5cf), each measurement with known answers in both orders; the
        read access of a run with a wrong bit now has no figure.
    * - F11
-     - CI, checkerboard: latch margin 10.9 ns at sf_cold and 9.9 ns at fs_hot, 0.9 V, but -17.7 ns at
-       ss_cold, 0.9 V, where no read brings its bit to the latch on the drawn column's 14.9 fF read
-       bitline. Not met. A low-threshold sense pfet gives 3.97 ns there in a scratch run
-       (doc/design_notes.rst) and is not yet in the design.
+     - CI, checkerboard: latch margin 3.03 ns at ss_cold, 0.9 V (0 read errors), 12.4 ns at sf_cold and
+       16.6 ns at fs_hot, 0.9 V, at least 18.7 ns at 1.1 V, with the low-threshold sense pfet; with the standard pfet no read brought its bit to the latch on the
+       drawn column's 14.9 fF read bitline (-17.7 ns, CI of 1cfe5cf).
    * - F12
-     - sim, checkerboard at ff_hot, 1.1 V: address gap 0.97 ns in reads (RSTART's RC) and 2.49 ns in
-       writes. Not met.
+     - CI, checkerboard: address gap 1.19 ns at ff_hot, 1.1 V, the least of every corner, with RSTART's
+       resistor at 20 um (0.97 ns with 15 um).
    * - F13
-     - a wm sample takes 7.4 s of one thread at ss_cold (sim, 200 samples). CI took 101 minutes for
-       signoff/appvelt.toml alone, because a whole-macro run with the extracted column takes about
-       20 minutes. Not met.
+     - a wm sample takes 7.4 s of one thread at ss_cold (sim, 200 samples). CI took 69 minutes on
+       8 cores (62 for signoff/appvelt.toml), because a whole-macro run with the extracted column takes
+       about 20 minutes. Not met.
    * - F14
      - this document says what was done (no run).
    * - F15
-     - CI, wake: t_wake_ns is timed to the first read's data; the ss_cold phases give no figure,
-       because that read fails.
+     - CI, wake at ss_cold: t_wake_ns timed to the first read's data, 182.3, 172.3,
+       162.3, 152.3 and 192.3 ns at phases 0 to 40, 0 bits wrong; the detector now trips near 95 % of
+       VDD (doc/design_notes.rst).
    * - T1
-     - CI, assist: the bitline replica is at 100.99 to 101.43 % of VDDP when WEN rises at every corner
+     - CI, assist: the bitline replica is at 101.00 to 101.42 % of VDDP when WEN rises at every corner
        where both writes are taken; the low bitline is within 0.29 mV of VSS at BST at ss_cold.
    * - T2
      - crossings, wm at fs, 0 °C, 0.9 V: 11 of 30 samples written, mean -41.1 mV. Not met.
@@ -416,8 +418,8 @@ in signoff/pending.
        40 ns. Not met after five attempts; the second of two back-to-back writes is lost at ss_cold and
        sf_cold, 0.9 V.
    * - T4
-     - CI, assist at ff_hot: every write taken and held, level -138.3 to -143.1 mV at 0.9 V and -180.0
-       to -186.0 mV at 1.1 V, no cell disturbed; crossings at ff, 70 °C, MIM high: -188.2 to -192.6 mV
+     - CI, assist at ff_hot: every write taken and held, level -137.8 to -142.4 mV at 0.9 V and -178.7
+       to -185.7 mV at 1.1 V, no cell disturbed; crossings at ff, 70 °C, MIM high: -188.2 to -192.6 mV
        and -231.7 to -236.5 mV, no write error.
    * - T5
      - crossings at ss, 0 °C, MIM low: -155.4 to -160.8 mV at 1.1 V, no write error; at 0.9 V write 2

@@ -207,6 +207,9 @@ rwl_write_peak_pct              0.18         0.10         0.85         0.80     
 wwl_read_peak_pct               0.18         0.09         0.89         0.78         0.58
 =============================== ============ ============ ============ ============ ======
 
+The figures of commit 511aa45 (low-threshold sense pfet, RSTART's resistor at 20 um) are in the
+README's per-corner table, from the CI run of that commit.
+
 Known failures
 --------------
 

@@ -288,7 +288,8 @@ XRPL2 VDDP START VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.
 * a wide nfet drives the rc, so the gate's share of the delay stays small at ss_cold
 XRS1 REPQ RSN VDDP VSS ctrl_inv wp=6.3 wn=4.2
 * l=20, not 15: the gap at ff_hot 1.1 V was 0.97 ns with 15; 20 adds 0.21 ns there and
-* 0.97 ns at ss_cold 0.9 V (a transient of this path alone, schematic), where the latch margin is about 4 ns
+* 0.97 ns at ss_cold 0.9 V (a transient of this path alone, schematic), where the latch margin
+* goes from 3.97 to about 3 ns
 XRSR RSN RSR VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRSC RSR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * RSTART is the detector of the rc node itself, so no gate follows the delay

@@ -85,8 +85,9 @@ Xrep_vddp sense bias VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 
 * nmos mirror
 * 4 units in, 1 unit out: the replica runs near threshold, so the 0.25 ratio sets the trip about
-* n*kT/q*ln(4) below VDD, near 95 %; with 2 units out READY came only at 99.4 % of VDD at ss_cold,
-* 64 ns after PD fell, on the slow last percent of the weak stage's ramp
+* n*kT/q*ln(4) below VDD; on a header-only ramp at ss_cold READY came at 96.8 % of VDD against 98.1 %
+* with 2 units out, and in the macro 2 units out gave READY only at 99.4 %, 64 ns after PD fell,
+* on the slow last percent of the weak stage's ramp
 Xmir_in0 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmir_in1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmir_in2 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -30,18 +30,18 @@ detector ends the wake-up. The macro runs from one supply of 0.9 to 1.1 V betwee
 
 ## Results
 
-The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 1cfe5cf on 2026-12-25. That run ended SIGNOFF FAIL: six checkerboard runs (tt at 1.0 V, and tt, ss_cold, sf_cold, ff_hot and fs_hot at 1.1 V) were stopped by the configuration's 25-minute time-out, so every checkerboard row shows no figure, and `make test` stopped before signoff/column.toml. The time-outs are now 60 minutes; the whole CI has not been run again since. The whole-macro runs simulate the extracted column inside the schematic periphery; signoff labels them "on the schematic" because most of their cells are schematics. The hold and clock-to-Q rows are schematic only. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending.
+The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 511aa45 on 2026-12-25, which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and `make test` passed. The whole-macro runs simulate the extracted column inside the schematic periphery; signoff labels them "on the schematic" because most of their cells are schematics. The wm, hold and clock-to-Q rows are schematic only. No figure comes from the model yet. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending.
 
 The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, the failures met and their causes in doc/design_notes.rst, and the review findings with their runs in doc/design_review.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| checkerboard and inverse, 20 MHz, whole macro, typical corner | at most 0 |  | bits |  |  |  | not measured |
-| checkerboard and inverse, 20 MHz, 0.9 to 1.1 V, every corner, with the extracted column | at most 0 |  | bits |  |  |  | not measured |
+| checkerboard and inverse, 20 MHz, whole macro, typical corner | at most 0 | 0 | bits | tt vdd=1.0 | 0 | 0 | met on the schematic |
+| checkerboard and inverse, 20 MHz, 0.9 to 1.1 V, every corner, with the extracted column | at most 0 | 216 | bits | fs_hot vdd=0.9 | 0 | 216 | missed on the schematic |
 | stretch: checkerboard and inverse at 0.8 V, slow, 0 C | at most 0 |  | bits |  |  |  | not measured (stretch) |
 | stretch: CLK rise to the last Q bit valid, worst read of the run, 0.9 V, slow, with the extracted column | at most 10 |  | ns |  |  |  | not measured (stretch) |
-| signed write margin of the cell that the column writes, with the bitline level it held, mean of 200 samples (the goal wm_mean_minus_4sigma_mv binds) | at least 50 |  | mV |  |  |  | not measured |
-| write margin with the assist, sigma of the same 200 samples; measured for the goal wm_mean_minus_4sigma_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| signed write margin of the cell that the column writes, with the bitline level it held, mean of 200 samples (the goal wm_mean_minus_4sigma_mv binds) | at least 50 | 591.17 | mV | ss_cold vdd=0.9, mean of 200 samples | 591.17 | 591.17 | met on the schematic |
+| write margin with the assist, sigma of the same 200 samples; measured for the goal wm_mean_minus_4sigma_mv | no limit | 23.501 | mV | ss_cold vdd=0.9, sigma of 200 samples | 23.501 | 23.501 | measured on the schematic (stretch) |
 | hold margin at 0.9 V, tt, mean of 200 samples (the goal hm_tt_mean_minus_4sigma_mv binds) | at least 60 | 384.15 | mV | tt vdd=0.9, mean of 200 samples | 384.15 | 384.15 | met |
 | hold margin at 0.9 V, tt, sigma of the same samples; measured for the goal | no limit | 8.4637 | mV | tt vdd=0.9, sigma of 200 samples | 8.4637 | 8.4637 | measured (stretch) |
 | hold margin at 0.9 V, ss_cold, mean of 200 samples (the goal hm_ss_cold_mean_minus_4sigma_mv binds) | at least 60 | 390.02 | mV | ss_cold vdd=0.9, mean of 200 samples | 390.02 | 390.02 | met |
@@ -54,17 +54,17 @@ The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, th
 | hold margin at 0.9 V, fs_hot, sigma of the same samples; measured for the goal | no limit | 13.851 | mV | fs_hot vdd=0.9, sigma of 200 samples | 13.851 | 13.851 | measured (stretch) |
 | deepest level of the low write bitline during the boost, with the timing and rail of the macro, every corner, 0.9 and 1.1 V, extracted column | at least -250, at most -80 |  | mV |  |  |  | not measured |
 | cells in unselected rows of the written column that lose their data under repeated boosted writes | at most 0 |  | cells |  |  |  | not measured |
-| PD release, pd_phase_ns after a CLK rise, to the first valid read, whole macro; worst of the phases | at most 200 |  | ns |  |  |  | not measured |
-| bits of the data held through power-down that read back wrong after wake-up, every corner | at most 0 | 8 | bits | ss_cold pd_phase_ns=0 | 0 | 8 | missed on the schematic |
-| supply current in power-down, whole macro, data held, bench clock running | at most 2 | 0.75512 | uA | ff_hot vdd=1.1 | 0.75512 | 0.75512 | met on the schematic |
-| average power at 20 MHz, alternating writes and reads, whole macro | at most 80 | 57.196 | uW | tt vdd=1.0 | 57.196 | 57.196 | met on the schematic |
+| PD release, pd_phase_ns after a CLK rise, to the first valid read, whole macro; worst of the phases | at most 200 | 192.31 | ns | ss_cold pd_phase_ns=40 | 152.31 | 192.31 | met on the schematic |
+| bits of the data held through power-down that read back wrong after wake-up, every corner | at most 0 | 0 | bits | tt pd_phase_ns=0 | 0 | 0 | met on the schematic |
+| supply current in power-down, whole macro, data held, bench clock running | at most 2 | 0.75515 | uA | ff_hot vdd=1.1 | 0.75515 | 0.75515 | met on the schematic |
+| average power at 20 MHz, alternating writes and reads, whole macro | at most 80 | 57.409 | uW | tt vdd=1.0 | 57.409 | 57.409 | met on the schematic |
 | model: mean write margin at tt; measured for the goal model_wm_error_tt_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| schematic: mean write margin at tt over 30 samples; measured for the goal model_wm_error_tt_mv | no limit | 513.75 | mV | tt, mean of 30 samples | 513.75 | 513.75 | measured on the schematic (stretch) |
+| schematic: mean write margin at tt over 30 samples; measured for the goal model_wm_error_tt_mv | no limit | 513.46 | mV | tt, mean of 30 samples | 513.46 | 513.46 | measured on the schematic (stretch) |
 | model: mean write margin at ss_cold; measured for the goal model_wm_error_ss_cold_mv | no limit |  | mV |  |  |  | not measured (stretch) |
 | model: mean write margin at ff_hot; measured for the goal model_wm_error_ff_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
 | schematic: mean write margin at ff_hot over 30 samples; measured for the goal model_wm_error_ff_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
 | model: mean write margin at sf_cold; measured for the goal model_wm_error_sf_cold_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| schematic: mean write margin at sf_cold over 30 samples; measured for the goal model_wm_error_sf_cold_mv | no limit | 474.56 | mV | sf_cold, mean of 30 samples | 474.56 | 474.56 | measured on the schematic (stretch) |
+| schematic: mean write margin at sf_cold over 30 samples; measured for the goal model_wm_error_sf_cold_mv | no limit | 478.16 | mV | sf_cold, mean of 30 samples | 478.16 | 478.16 | measured on the schematic (stretch) |
 | model: mean write margin at fs_hot; measured for the goal model_wm_error_fs_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
 | schematic: mean write margin at fs_hot over 30 samples; measured for the goal model_wm_error_fs_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
 | self-checking bench of the sequencer around the macro's model: failed checks | at most 0 |  | checks |  |  |  | not measured |
@@ -72,42 +72,42 @@ The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, th
 | stock OpenROAD flow, worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | stock OpenROAD flow, worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | stock OpenROAD flow, violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| last address edge from ctrl to the wordline enable, every access of the checkerboard | at least 1 |  | ns |  |  |  | not measured |
-| highest write wordline of any row during reads | at most 10 |  | % of VDDP |  |  |  | not measured |
-| highest read wordline of any row during writes | at most 10 |  | % of VDDP |  |  |  | not measured |
-| time from a read 1 reaching the read latch to LAT falling, worst bit of every read of the checkerboard; 2 ns is the latch's own setup at ss_cold (L to LB to LF in about 1.5 ns, and the 0.5 ns LAT edge) | at least 2 |  | ns |  |  |  | not measured |
-| bits of the first read after wake-up that differ from the data written before power-down, every PD phase | at most 0 | 8 | bits | ss_cold pd_phase_ns=0 | 8 | 8 | missed on the schematic |
-| every probe holds the new word after its wordline falls, whatever its static curves give | at least 1 |  | samples |  |  |  | not measured |
-| distance of the low write bitline from VSS when BST rises, every sample of the write-margin run | at most 5 |  | mV |  |  |  | not measured |
+| last address edge from ctrl to the wordline enable, every access of the checkerboard | at least 1 | 1.186 | ns | ff_hot vdd=1.1 | 1.186 | 9.1242 | met on the schematic |
+| highest write wordline of any row during reads | at most 10 | 0.84736 | % of VDDP | fs_hot vdd=1.1 | 0.098112 | 0.84736 | met on the schematic |
+| highest read wordline of any row during writes | at most 10 | 0.86711 | % of VDDP | fs_hot vdd=1.1 | 0.093349 | 0.86711 | met on the schematic |
+| time from a read 1 reaching the read latch to LAT falling, worst bit of every read of the checkerboard; 2 ns is the latch's own setup at ss_cold (L to LB to LF in about 1.5 ns, and the 0.5 ns LAT edge) | at least 2 | 3.0263 | ns | ss_cold vdd=0.9 | 3.0263 | 22.693 | met on the schematic |
+| bits of the first read after wake-up that differ from the data written before power-down, every PD phase | at most 0 | 0 | bits | ss_cold pd_phase_ns=0 | 0 | 0 | met on the schematic |
+| every probe holds the new word after its wordline falls, whatever its static curves give | at least 1 | 1 | samples | ss_cold vdd=0.9 sample 1 | 1 | 1 | met on the schematic |
+| distance of the low write bitline from VSS when BST rises, every sample of the write-margin run | at most 5 | 0.091434 | mV | ss_cold vdd=0.9 sample 66 | 0.027325 | 0.091434 | met on the schematic |
 | writes of the assist run after which row 0 does not hold the new data once WEN has fallen | at most 0 |  | writes |  |  |  | not measured |
 | lowest bitline replica level at the rise of WEN in back-to-back writes | at least 90 |  | % of VDDP |  |  |  | not measured |
 | power-down current with CLK held low; measured for the goal pd_clock_share_ua | no limit | 0.75269 | uA | ff_hot vdd=1.1 | 0.75269 | 0.75269 | measured on the schematic (stretch) |
 | clock to Q of ctrl's flip-flop of project transistors | at most 2 | 1.4713 | ns | ss_cold vdd=0.9 | 1.2642 | 1.4713 | met on the schematic |
-| setup of CE before CLK through the write decode into the WRQ flip-flop | at most 5 | 4.5624 | ns | sf_cold vdd=0.9 | 4.1621 | 4.5624 | met on the schematic |
+| setup of CE before CLK through the write decode into the WRQ flip-flop | at most 5 | 4.9625 | ns | sf_cold vdd=0.9 | 4.5622 | 4.9625 | met on the schematic |
 | clock to Q of ctrl's flip-flop at 0.8 V | no limit |  | ns |  |  |  | not measured (stretch) |
 | clock to Q of sky130_fd_sc_hd__dfxtp_1, for comparison | no limit |  | ns |  |  |  | not measured (stretch) |
 | clock to Q of sky130_fd_sc_hd__dfrtp_1, the flip-flop of seq | at most 100 | 52.898 | ns | sf_cold vdd=0.9 | 44.407 | 52.898 | met on the schematic |
 | rise time of sky130_fd_sc_hd__inv_1 at fan-out 4 | no limit |  | ns |  |  |  | not measured (stretch) |
 | rise time of an inverter of pfet_01v8 and nfet_01v8 at fan-out 4 | no limit |  | ns |  |  |  | not measured (stretch) |
 
-The checkerboard at each corner, one run per corner, periphery schematic with the extracted column: the 0.9 V runs are those of the CI run above (commit 1cfe5cf), tt at 1.0 V and ff_hot at 1.1 V are `signoff sim signoff/appvelt.toml checkerboard --corner C --at vdd=V` on commit 835e392 (the same circuits), and the other 1.1 V runs are the same command on commit 1cfe5cf with the 60-minute time-out. The read access is given only for runs with no wrong bit.
+The checkerboard at each corner, one run per corner, from the CI run above (commit 511aa45): the periphery's schematic with the extracted column. The read access is given only for runs with no wrong bit.
 
 | Corner | Errors (read, write) | Read access (ns) | Latch margin (ns) | Address gap (ns) | RWL in writes (%) | WWL in reads (%) |
 |---|---|---|---|---|---|---|
-| tt 0.9 V | 0, 0 | 14.34 | 14.86 | 3.71 | 0.43 | 0.47 |
-| tt 1.0 V | 0, 0 | 7.91 | 19.33 | 2.42 | 0.46 | 0.58 |
-| ff_hot 0.9 V | 0, 0 | 7.05 | 20.19 | 1.59 | 0.53 | 0.76 |
-| ff_hot 1.1 V | 0, 0 | 3.52 | 22.69 | 0.97 | 0.80 | 0.78 |
-| fs_hot 0.9 V | 0, 216 | none | 9.88 | 1.12 | 0.85 | 0.89 |
-| sf_cold 0.9 V | 0, 128 | none | 10.93 | 7.68 | 0.10 | 0.09 |
-| ss_cold 0.9 V | 128, 128 | none | -17.71 | 8.10 | 0.18 | 0.18 |
+| tt 0.9 V | 0, 0 | 12.67 | 16.59 | 4.23 | 0.42 | 0.48 |
+| tt 1.0 V | 0, 0 | 7.55 | 19.89 | 2.89 | 0.46 | 0.55 |
+| ff_hot 0.9 V | 0, 0 | 6.34 | 20.85 | 1.86 | 0.61 | 0.66 |
+| ff_hot 1.1 V | 0, 0 | 3.51 | 22.69 | 1.19 | 0.74 | 0.72 |
+| fs_hot 0.9 V | 0, 216 | none | 16.57 | 1.49 | 0.84 | 0.82 |
+| sf_cold 0.9 V | 0, 128 | none | 12.43 | 8.44 | 0.09 | 0.10 |
+| ss_cold 0.9 V | 0, 128 | none | 3.03 | 9.12 | 0.16 | 0.18 |
 | ss_cold 0.8 V | the run fails: ctrl did not take the read of row 0 at 960 ns | | | | | |
-| tt 1.1 V | 0, 0 | 5.60 | 21.00 | 1.88 | 0.70 | 0.63 |
-| ss_cold 1.1 V | 0, 0 | 8.90 | 18.59 | 3.02 | 0.49 | 0.48 |
-| sf_cold 1.1 V | 0, 0 | 6.26 | 20.97 | 2.62 | 0.40 | 0.41 |
-| fs_hot 1.1 V | 0, 0 | 5.79 | 20.71 | 1.21 | 0.87 | 0.85 |
+| tt 1.1 V | 0, 0 | 5.61 | 21.05 | 2.29 | 0.69 | 0.48 |
+| ss_cold 1.1 V | 0, 0 | 8.77 | 18.68 | 3.68 | 0.51 | 0.45 |
+| sf_cold 1.1 V | 0, 0 | 6.61 | 20.57 | 3.17 | 0.40 | 0.34 |
+| fs_hot 1.1 V | 0, 0 | 5.16 | 21.41 | 1.49 | 0.87 | 0.85 |
 
-The drawn column, `signoff run -j 2 signoff/column.toml` on commit 1cfe5cf with the time-outs raised (its configuration unchanged), 2026-12-25: SIGNOFF OPEN. Magic DRC and the kit's KLayout deck pass with no error, netgen LVS matches, capacitance-only extraction passes, and the area is 1,874.8 um² (22.42 by 83.62 um). The assist bench on the extracted column gives -138.3 to -215.0 mV at every corner and voltage where both of its boosted writes are taken; at ss_cold and sf_cold, 0.9 V the second write is lost (the write runs past the cycle), so column_nbl_level has no figure, and at fs_hot, 0.9 V two writes fail. The planted missing MIM via is caught by LVS; the quarter-area boost capacitor cannot be judged while column_nbl_level fails without it. Both open items are in signoff/pending.
+The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (commit 511aa45): SIGNOFF OPEN. Magic DRC and the kit's KLayout deck pass with no error, netgen LVS matches, capacitance-only extraction passes, and the area is 1,874.8 um² (22.42 by 83.62 um). The assist bench on the extracted column gives -137.8 to -214.6 mV at every corner and voltage where both of its boosted writes are taken; at ss_cold and sf_cold, 0.9 V the second write is lost (the write runs past the cycle), so column_nbl_level has no figure. The planted missing MIM via is caught by LVS; the quarter-area boost capacitor cannot be judged while column_nbl_level fails without it. Both open items are in signoff/pending.
 
 ## Ports
 
@@ -165,4 +165,4 @@ Figures that are not met yet, and parts that are not built yet, are listed in si
 
 ## Run time
 
-The `.ci/run` of commit 1cfe5cf took 101 minutes (6,051 s) on 8 cores for signoff/appvelt.toml alone, against a target of 35 minutes, with signoff limited to six runs at once because each whole-macro ngspice process holds 3.4 GB. With the extracted column a whole-macro checkerboard run takes about 20 minutes of one thread alone (twice the schematic column's 10), and more than 25 minutes with six at once. signoff/column.toml (DRC, LVS, extraction and the assist bench at every corner, with its two planted faults) took about 35 minutes on its own while it was brought up. Bringing the CI back under 35 minutes is open.
+The `.ci/run` of commit 511aa45 took 69 minutes (4,150 s) on 8 cores: signoff/appvelt.toml 62 minutes (its spec group 3,720 s) and signoff/column.toml about 6 minutes, against a target of 35 minutes for the whole. signoff runs six runs at once, because each whole-macro ngspice process holds 3.4 GB; a whole-macro checkerboard run with the extracted column takes about 20 minutes of one thread, and the twelve of them fill two rounds of six. Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
