@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env seq gds picture netlist tables sim crossings unit test clean
+.PHONY: all env seq gds picture netlist tables sim crossings review-pd datasheet seqbench seqreset seqflow unit test clean
 
 all: seq
 
@@ -48,9 +48,26 @@ tables: env
 sim: seq gds
 	$(SIGNOFF) sim signoff/appvelt.toml checkerboard --corner tt --at vdd=1.0
 
+seqbench:
+	bash tests/seq/seqbench.sh
+
+seqreset:
+	bash tests/seq/seqreset.sh
+
+seqflow:
+	bash scripts/seqflow.sh
+
+# power-down and power-up cases on the whole macro, outside CI, one run at a time; results go into doc/power.rst
+review-pd: seq gds
+	$(SIGNOFF) run -j 1 benches/review_pd.toml
+
 # the crossings of the supply, temperature and MIM ranges, outside CI; results go into doc/
 crossings: seq gds
 	$(SIGNOFF) run -j $(JOBS) benches/crossings.toml
+
+# the datasheet's plots, each from the simulations that scripts/datasheet.py runs; results go into doc/
+datasheet: seq gds picture
+	$(PYTHON) scripts/datasheet.py doc/plots --jobs $(JOBS)
 
 unit: env
 	$(PYTHON) -m pytest -q tests

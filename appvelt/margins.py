@@ -20,6 +20,10 @@ MAXIMUM_RISE = 0.5
 
 MINIMUM_POINTS = 20
 
+# the wm bench traces its curves with a ramp whose time steps bunch to fractions of a millivolt,
+# where the output's sub-millivolt ripple would read as a rise, so every curve is resampled first
+RESAMPLE_POINTS = 501
+
 GRID_POINTS = 4001
 
 GRID_PAD = 0.01
@@ -41,6 +45,8 @@ def _curve(curve, vdd, name):
         raise ValueError(f"{name}: the input voltage is not monotonic")
     if vin[0] > SPAN_TOLERANCE * vdd or vin[-1] < (1 - SPAN_TOLERANCE) * vdd:
         raise ValueError(f"{name}: the sweep runs from {vin[0]:.4g} to {vin[-1]:.4g} V, not 0 to {vdd:.4g} V")
+    uniform = np.linspace(vin[0], vin[-1], RESAMPLE_POINTS)
+    vin, vout = uniform, np.interp(uniform, vin, vout)
     if np.any(np.diff(vout) > MAXIMUM_RISE * np.diff(vin)):
         raise ValueError(f"{name}: the output rises along the sweep, so it is no inverter curve")
     if vout.min() < -0.5 * vdd or vout.max() > 1.5 * vdd:

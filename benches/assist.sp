@@ -153,6 +153,7 @@ rrblhold rbl vddp 100k
 .control
 save wbl wblb neg bst wen wwl0 vddp supply clk xctrl.xtiming.wrq xctrl.xtiming.wrep xcol.xr0.Q xcol.xr0.QB xcol.xr1.Q xcol.xr1.QB xcol.xr2.Q xcol.xr2.QB xcol.xr3.Q xcol.xr3.QB xcol.xr4.Q xcol.xr4.QB xcol.xr5.Q xcol.xr5.QB xcol.xr6.Q xcol.xr6.QB xcol.xr7.Q xcol.xr7.QB xcol.xr8.Q xcol.xr8.QB xcol.xr9.Q xcol.xr9.QB xcol.xr10.Q xcol.xr10.QB xcol.xr11.Q xcol.xr11.QB xcol.xr12.Q xcol.xr12.QB xcol.xr13.Q xcol.xr13.QB xcol.xr14.Q xcol.xr14.QB xcol.xr15.Q xcol.xr15.QB
 tran 0.1n 236n 21n 0.1n
+wrdata assist_wave.txt v(wbl) v(wblb) v(neg) v(bst) v(wwl0)
 let vmax = v(supply)[0]
 let half = 0.5 * vmax
 let high = 0.9 * vmax

@@ -92,7 +92,8 @@ rcolwwl p_wwl wwl0 {rloop}
 
 * sweep sources, on the probe only while the loop is open
 * the curves are traced by a slow ramp, because dc sweeps of the whole bench each need gmin stepping
-vsweep sweep 0 pwl(0 0 50n 0 1.05u {vdd})
+* at ss_cold a 10 ms ramp lies within 0.2 mV of the dc sweep, where a 1 us ramp read 87 mV high
+vsweep sweep 0 pwl(0 0 100u 0 10.1m {vdd})
 rsweepq sweep p_qi {rdrive}
 rsweepqb sweep p_qbi {rdrive}
 vbldc bldc 0 {vbl_dc}
@@ -189,9 +190,9 @@ alter rwwldc = 1e-3
 alter vbldc dc = $&vbl_use
 alter vblbdc dc = $&vddp_use
 alter vwwldc dc = $&vddp_use
-alter @vce[pwl] = [ 0 0 1e-6 0 ]
+alter @vce[pwl] = [ 0 0 1e-1 0 ]
 save p_q p_qb vdd sweep
-tran 4n 1.05u 50n
+tran 50u 10.1m 100u
 let ramp = v(sweep)
 setscale ramp
 wrdata wm_curves.txt v(p_q) v(p_qb) v(vdd)

@@ -156,8 +156,9 @@ assist            column with ctrl, rowdec and header, four writes of 0, 1, 0, 1
 ================  =================================================================  =======================================================
 
 The wm bench builds the probe from the same ``halfcell`` subcircuit, with its loop closed through
-1 mOhm for the transient and opened through 1 TOhm for the curves, which are traced by a 1 us ramp of
-both half-cell inputs on the same instances, so the sample's mismatch draw is kept. The bench drives a
+1 mOhm for the transient and opened through 1 TOhm for the curves, which are traced by a 10 ms ramp of
+both half-cell inputs on the same instances, so the sample's mismatch draw is kept. The ramp lies within
+0.2 mV of a dc sweep at ss_cold, where a 1 us ramp read 87 mV high. The bench drives a
 column built from the schematic cells from ``ctrl_timing`` and one data flip-flop, with row 0 of rowdec
 and the enable loads of the other 15 rows. The macro starts ready and idle, because a cleared ready
 latch waited up to 19 ns at ss_cold for the rail detector. One CLK rise with CE low loads the ready

@@ -103,7 +103,7 @@ Column and margins
 
 **Write channel without a dip.** At ss_cold the pass gate holds the written node at the bitline level for every input, so the write-mode curves form a straight channel and the gap in the rotated frame has no local minimum after the new-state lobe. A search for the first minimum past the lobe's peak then returned the far end of the grid (968 mV at 0.9 V). The channel is now measured on the old state's side of the diagonal only, which gives 511 mV for the same curves.
 
-**Slow write-mode sweep.** Run through signoff with mismatch at ss_cold, most points of the write-mode dc sweep needed gmin stepping (about 6 s a point), so a wm sample took about 10 minutes. The sweep solved the whole bench (ctrl, rowdec, header and column) at every point. The curves are now traced in a second transient by a 10 us ramp of the probe inputs, with the probe isolated from the column through 1 TOhm, and the bench uses ctrl_timing with one data flip-flop in place of the whole ctrl. A sample now takes about 30 s of one thread. The ramp lags the static curve by well under 1 mV, because the slowest node constant of the half-cell is a few ns against a ramp of 0.09 mV/ns.
+**Slow write-mode sweep.** Run through signoff with mismatch at ss_cold, most points of the write-mode dc sweep needed gmin stepping (about 6 s a point), so a wm sample took about 10 minutes. The sweep solved the whole bench (ctrl, rowdec, header and column) at every point. The curves are now traced in a second transient by a 10 us ramp of the probe inputs, with the probe isolated from the column through 1 TOhm, and the bench uses ctrl_timing with one data flip-flop in place of the whole ctrl. A sample then took about 30 s of one thread. The ramp was later shortened to 1 us, and its lag turned out to be large (see "Write-mode curves traced too fast" below).
 
 **Wordline that never rises.** In some mismatch samples at ss_cold the self-timed write of ctrl never raised WWL, or WEN fell before WWL, and the bench stopped on a failed measure without a figure. Such a sample is now scored at the end of the run, so it prints written = 0 and a negative wm_mv, and counts against the row.
 
@@ -256,7 +256,12 @@ write. The inputs are now set 20 ns ahead, and every bench checks that its acces
 
 **Figures missing from two benches.** One of the 30 wm samples at fs_hot stopped in the post script,
 because its traced high-side curve rose by more than the 0.5 slope that margins.py accepts, so the
-stretch row wm_mean_fs_hot had no figure. That run fails as it should.
+stretch row wm_mean_fs_hot had no figure. The rise was not the cell's. The ramp's first time steps are
+0.07 to 0.15 mV apart, and a ripple of about 0.1 mV on an output at the rail exceeded half of such a
+step. The same check stopped every ff_hot sample and 3 of 30 fs_hot samples at 1.1 V in the CI run of
+commit 511aa45. margins.py now resamples each curve onto 501 even points before its checks, which gives
+464 to 520 mV for those ff_hot samples and leaves the 0.9 V samples unchanged; a test with a real
+30 mV rise still fails.
 
 **Old-state lobe measured to the grid's edge.** When a write-mode sweep leaves only the old state, its
 lobe is open toward the new state, and write_margin took the largest gap out to the end of the rotated
@@ -292,7 +297,17 @@ substituted nothing, so clk2q uses 25 parallel copies of the write decode and fl
 
 **wm sample time.** Most of a wm sample's 28 s was the set-up of 15 idle rowdec rows. The bench now has
 row 0 of rowdec and the enable loads of the other rows, and the sweep reuses the transient's instances
-with a 1 us ramp, so a sample takes 7.4 s of one thread on average at ss_cold.
+with a 1 us ramp, so a sample took 7.4 s of one thread on average at ss_cold. With the 10 ms ramp below
+a nominal sample takes about 11 s.
+
+**Write-mode curves traced too fast.** The model's margins at ss_cold came out 87.5 mV below the wm
+bench's, and matched a dc sweep of the same probe within 0.5 mV. At ss_cold the high half-cell near
+its trip is moved only by subthreshold currents, so a curve traced by the 1 us ramp lagged the static
+curve and tripped up to 0.1 V late, and the bench overstated the write margin (591.2 mV mean over 200
+samples in the CI run of commit 511aa45). On the nominal ss_cold sample at 0.9 V (`signoff sim ... wm
+--samples 0`) a dc sweep gives 504.21 mV but needs gmin stepping at 150 of 181 points (192 s), and
+ramps of 100 us, 1 ms and 10 ms give 510.64, 505.13 and 504.42 mV in about 11 s each. The curves are now
+traced by the 10 ms ramp.
 
 **Whole write past the cycle.** At ss_cold, 0.9 V a write took 69 to 83 ns from CLK rise to WEN's fall
 over the mismatch samples of the write sequence's own runs, against the 40 ns budget; the wm run of
@@ -415,3 +430,66 @@ each driver chain beside its bitline brought it to 4.7 ns.
 **Row judged on the schematic.** With ctrl, rowdec and header listed in the column's configuration,
 signoff judged column_nbl_level on the schematic. The configuration lists only the column and its
 children, and the assist deck includes the other blocks itself.
+
+Sequencer logic
+~~~~~~~~~~~~~~~
+
+**Accesses taken while RDY was low in reset.** With STOP = PD and step 2, holding RST_N low while
+the macro ran forced RDY low, but ctrl's synchroniser stayed high and ctrl took an access at every
+CLK rise, against the RDY rule (25 failed checks in seqbench). STOP is now also raised while RST_N is
+low, so SYNC clears at the next CLK rise. Because RST_N is asynchronous, the first CLK rise after it
+falls can still take an access while RDY is low; seqbench allows that one rise and doc/logic.rst
+states it.
+
+**A check that expected the wrong ISO.** A seqbench check expected ISO to stay high when PD fell 5 ns
+after SLEEP rose. SLEEP had only just started to discharge the rail, VDDP was still above 95 %, and
+READY rose again at once, so ISO fell as it should. The check now requires ISO to follow READY.
+
+**seq stalled at 0.9 V on the slow corners.** With seq's hd cells extracted from the kit's layouts,
+the macro did not enter power-down at ss_cold, 0.9 V (the wake bench found VDDP at 0.901 V with ISO
+and SLEEP low when PD fell). The hd cells' pull-ups are high-threshold pfets of 0.42 to 0.84 um, nearly
+off at ss and sf, 0 °C, 0.9 V. The SLEEP clock gate (nor2b_1) reached only 0.58 V (ss_cold) and 0.43 V
+(sf_cold) in CLK2's 50 ns high phase, and without it dfrtp_1 still takes 62 to 81 ns from clock to Q,
+which leaves the next flip-flop 19 to 38 ns in a 100 ns period. In seq alone (working decks, not kept)
+it skipped every other CLK2 rise at ss_cold and stepped irregularly at sf_cold with a 100 ns period,
+stepped on every rise from 120 ns, and no longer depended on the period from 150 ns. dfrtp_2,
+dfrtp_4, dfrbp_1, dfstp_1, dfxtp_1, dfxtp_4 and dfrtn_1 chains did no better at 100 ns, because every
+size shares the same inner transistors. ctrl now divides CLK by 4 for seq (200 ns), and seq's
+flip-flops take CLK2 directly. That is safe because once SLEEP is high every step holds 1 and takes 1,
+so the late edges of CLK2 while VDDP discharges change nothing. The kit's schematic cells, without
+junction areas, had hidden this.
+
+**RDY slow to fall.** RDY mapped to and4_1, whose small inner stage rises slowly at 0.9 V, and fell 44
+ns (ss_cold) and 70 ns (sf_cold) after SYNC, later than the next CLK rise in the second case. seq's logic
+now maps only to nand and inv cells of drive 2 and up, and RDY falls 21 to 23 ns after SYNC there.
+
+**Wake bench entered power-down too late.** With seq at CLK/4, ISO rose at 928 ns and SLEEP at 1110 ns
+in the wake bench at ss_cold, 0.9 V, and the weak rail discharge brought VDDP only to 124 mV by the PD
+fall at 1610 ns, so the bench reported that the macro was not down. PD now falls at cycle 36 (1810 ns).
+PD's fall to SLEEP's fall takes 16.9 ns there through aon's gates, against a 15 ns step of the wake-up
+budget.
+
+**Input setup past 5 ns.** The address and data flip-flops' master pass pfet was 0.42 um, and a rising
+D needed 12 to 15 ns of setup at sf_cold, 0.9 V, unseen because wrq_setup covers CE only. With 1.68 um
+it needed about 3 ns from the pin, but the input gate added for power-down brought it to 6 to 8 ns,
+and a falling CE had to arrive 7.5 ns ahead to cancel a write, because the write decode's nand3 pulled
+its output up through 0.84 um pfets into the 10 um inverter and that inverter pulled WRD down through
+0.42 um. The benches/inputs.sp rows now measure every edge. Recorded steps at ss_cold, 0.9 V: nand3
+pfets at 2.52 um gave a CE fall setup of 5.53 ns; nand3 pfets at 5.04 um with the pass pfet at 3.36 um
+gave 5.24 ns and a data setup of 5.99 ns; the decode inverter's nfet at 1.26 um and the input gate at
+nand2 1.68 um nfets and an inverter of 7.56 um pfet gave 2.74 and 4.74 ns. With the input inverter's
+pfet at 10.08 um the data setup is 4.49 ns at ss_cold and 4.74 ns at sf_cold, the falling data setup
+3.89 and 4.09 ns, the CE fall setup 2.74 and 3.25 ns, wrq_setup 4.96 ns at both, and the pd current at
+ff_hot, 1.1 V with every input high 1.450 uA (1.106 uA with the first gate sizes).
+
+**Hold beyond the swept range.** The first input bench swept a data fall from 1 ns before the CLK rise
+and found the old data kept at every point, because the input gate delays the data by more than the
+flip-flop's hold. The sweep starts 6 ns before the rise (7 ns for CE's, which sees the decode), and a
+hold at the first point of the sweep stops the run instead of printing a figure.
+
+**Power-on term not holding at ss_cold.** On a supply ramp at ss_cold (review_ramp), RDY reached 70.5 %
+of VDD and SLEEP fell to 24.1 % while VDD was low. In aon, seq and the header alone, POR followed VDD
+(0.61 V at 0.63 V) while ISO stayed at 45 mV and SLEEP at 0.43 V until VDD passed about 0.7 V, because
+every high level in aon comes from a pfet_01v8, nearly off there. A safe state that an nfet holds
+directly from the power-on signal (RDY's last stage a nor2 with it, and an nfet from VDDP to VSS on it)
+is the likely fix. It is not built.

@@ -28,14 +28,13 @@ Findings
      - serious
      - every per-access path (input flip-flops, READY synchroniser, wordline and boost timing, output
        stage) is made of nfet_01v8 and pfet_01v8 in ctrl and rsense; seq keeps only the power-down
-       supervision at CLK/2
+       supervision at CLK/4
      - clk2q at ss_cold and sf_cold, 0.9 and 0.8 V (rows own_clk2q, seq_clk2q); checkerboard prints
        aq_gap_ns at every corner (row aq_gap); run, see below
    * - R2
      - hd flip-flops toggling on the running CLK draw 5 to 8 uA in power-down at ff_hot, 1.1 V
      - serious
-     - no always-on gate sees CLK; seq runs on ctrl's CLK/2, which stops when VDDP is discharged, and
-       seq gates it low while SLEEP is high
+     - no always-on gate sees CLK; seq runs on ctrl's CLK/4, which stops when VDDP is discharged
      - pd at ff_hot, 1.1 V, with CLK running and held low (rows pd_current, pd_current_clk_low and the
        goal pd_clock_share_ua)
    * - R3
@@ -104,14 +103,16 @@ Findings
      - serious
      - seq's entry flip-flops are cleared asynchronously while PD is low, so every PD rise starts at
        the first entry step
-     - waits for seqbench (PD low pulses of swept length) and one whole-macro case
+     - seqbench (PD-low pulses of swept length, each ending in a wake-up); the whole-macro case
+       review_again is built but not run
    * - C2
      - the access stop reaches ctrl unsynchronised, so an aborted power-down can start a write that ISO
        then clamps, and RDY and ctrl can disagree about an access
      - serious
-     - ctrl's two synchroniser flip-flops take READY AND NOT STOP, accesses are taken only on their
-       output RDYS, and seq derives RDY from RDYS
-     - waits for seqbench and one whole-macro case
+     - ctrl's synchroniser flip-flop takes READY AND NOT STOP and is cleared while READY is low,
+       accesses are taken only on its output SYNC, and seq derives RDY from SYNC (P1)
+     - seqbench (power-down aborted at every entry step, the RDY rule); the whole-macro case
+       review_abort is built but not run
    * - C3
      - a probe that has not flipped when WWL falls scores a positive margin from DC curves that allow
        unlimited time
@@ -208,8 +209,13 @@ Review of the first cut and of the timing change
      - seq's hd cells carry no junction areas and ISO, SLEEP, READY and RDYS no wire load; PD to SLEEP
        takes 20 ns against 15
      - minor
-     - open, with the model, logic and datasheet
-     - wake at ss_cold, once built
+     - seq's cells are the kit's layouts extracted by ``signoff extract`` (junctions and wiring), and
+       ISO, SLEEP, READY and SYNC carry 27, 8, 15 and 8 fF. With junctions the hd flip-flops take 62 to
+       81 ns from clock to Q at ss_cold and sf_cold, 0.9 V, so ctrl now divides CLK by 4 for seq, seq's
+       clock is no longer gated by SLEEP, and its logic maps to nand2_2, nand4_2 and inv_2 only. PD to
+       SLEEP is 16.9 ns at ss_cold through aon's gates, still over the 15 ns step, within the 200 ns
+       wake-up
+     - wake at ss_cold
    * - F11
      - the bit reaches the read latch 28 ns after CLK rise at ss_cold and is caught only because LAT closes
        late
@@ -226,8 +232,9 @@ Review of the first cut and of the timing change
    * - F13
      - CI took 48 minutes; a wm sample took 42 s of one thread
      - minor
-     - a wm sample takes 7.4 s of one thread at ss_cold (row 0 of rowdec only, the sweep on the same
-       instances with a 1 us ramp), and the checkerboard ends 46 ns after its last rise
+     - a wm sample takes about 11 s of one thread at ss_cold (row 0 of rowdec only, the curves traced on
+       the same instances by a 10 ms ramp, which lies within 0.2 mV of a dc sweep), and the checkerboard
+       ends 46 ns after its last rise
      - CI on 8 cores, timed in the README
    * - F14
      - this document said who worked the findings through
@@ -243,14 +250,18 @@ Review of the first cut and of the timing change
    * - F16
      - ISO rises after SLEEP at ss_cold, from a nand2_1 into about 161 um of gate
      - serious
-     - open, with the model, logic and datasheet
-     - a power-down entry at ss_cold printing the order of STOP, ISO and SLEEP, once built
+     - ISO is driven by a nor2 and three inverters on VDD (last stage 32/8 um) in aon, and SLEEP is a
+       nand2 of seq's SLEEP with the driven ISO, whose input trips high, so SLEEP cannot rise first
+     - wake at ss_cold (the entry through seq)
    * - F17
      - inputs held high feed VDDP in power-down through each input flip-flop's pass-gate pfet, 48.2 uA at
        ff_hot, 1.1 V
      - serious
-     - open, with the model, logic and datasheet
-     - pd at ff_hot, 1.1 V with every input high, once built
+     - A and D enter through a nand2 with ISO_N and an inverter on VDD, so a high pin sees only gates;
+       CE, WE and CLK already drove only gates. The flip-flops' master pass pfet is 3.36 um and the
+       input gates are sized so that every input's setup stays within 5 ns (rows data_setup,
+       data_fall_setup, ce_fall_setup and wrq_setup)
+     - pd at ff_hot, 1.1 V with every input high; inputs and clk2q at ss_cold and sf_cold
    * - T1
      - a quarter-width replica trips 5.5 to 10.8 ns late at ss, 0 °C and 44 mV early at sf, 0 °C
      - serious
@@ -286,14 +297,18 @@ Review of the first cut and of the timing change
    * - P1
      - RDY reports acceptance one CLK rise late
      - serious
-     - open, with the model, logic and datasheet
-     - seqbench and the power-down cases, once built
+     - ctrl's second synchroniser flip-flop is removed; seq makes RDY from SYNC, the very value on which
+       ctrl decodes an access, gated by ISO and RST_N, and STOP is also raised while RST_N is low. A
+       CLK rise takes an access exactly when RDY is high at it (the datasheet's host rule)
+     - seqbench (the RDY rule at every CLK rise); seq alone at ss_cold and sf_cold
    * - P2
      - during a supply ramp at ss_cold seq and the header are undefined below 0.77 V and RDY is falsely
        high until 875 ns
      - serious
-     - open, with the model, logic and datasheet (the rsense latch is cleared while ISO is high)
-     - a ramp bench at ss_cold and ff_hot, once built
+     - partly: a power-on term on VDD in aon holds ISO and SLEEP high, RDY low and seq in reset until
+       it releases, RST_N holds RDY low, and the rsense latch is cleared while ISO is high. At ss_cold
+       the term's pfet-driven outputs are not held below about 0.7 V (open)
+     - review_ramp at ss_cold and ff_hot (make review-pd)
 
 Runs of the serious findings
 ----------------------------

@@ -47,9 +47,10 @@ falling Q at ss_cold whatever its sizes, because its rising node must pass a
 pfet pass gate in series with a pfet pull-up.
 
 Two of the 22 flip-flops hold the decoded access type instead of CE and WE.
-RDD = CE AND NOT WE AND SYNC1 and WRD = CE AND WE AND SYNC1 are formed ahead of
-their flip-flops. SYNC1 is the value that RDYS takes at the same edge, so RDQ
-and WRQ equal CE_q AND RDYS, and no gate follows clock to Q. RDQ is a ``dffr``
+RDD = CE AND NOT WE AND SYNC and WRD = CE AND WE AND SYNC are formed ahead of
+their flip-flops, so no gate follows clock to Q. SYNC is the READY synchroniser's
+flip-flop, and seq shows the same value to the host as RDY, so a CLK rise takes
+an access exactly when RDY is high at that rise. RDQ is a ``dffr``
 cleared while READY is low. WRQ is a ``ctrl_pulse`` flip-flop whose output
 returns low while CLK is low, so that every write cycle starts the sequence from
 a rising edge, also in back-to-back writes. It is also cleared while READY is low
@@ -142,7 +143,7 @@ Ports
 Subcircuit  Ports
 =========== ==============================================================================
 ctrl        CLK CE WE A0 A1 A2 A3 D0 ... D15 READY STOP AQ0 ... AQ3 DQ0 ... DQ15 WWLE RWLE
-            WEN BST PRE_N LAT CLK2 RDYS VDDP VSS
+            WEN BST PRE_N LAT CLK2 SYNC VDDP VSS
 rowdec      A0 A1 A2 A3 WWLE RWLE ISO WWL0 ... WWL15 RWL0 ... RWL15 VDDP VDD VSS
 rsense      RBL PRE_N LAT ISO Q VDDP VDD VSS
 dff         D CLK Q VDDP VSS

@@ -3,7 +3,7 @@ module seq (
     input  logic PD,
     input  logic RST_N,
     input  logic READY,
-    input  logic RDYS,
+    input  logic SYNC,
     output logic STOP,
     output logic ISO,
     output logic SLEEP,
@@ -12,26 +12,27 @@ module seq (
 
     // entry steps: sync, stop, iso, sleep
     logic [3:0] step;
-    logic clock;
     logic clear_n;
-
-    // CLK2 comes from VDDP and stops once SLEEP has discharged it
-    assign clock = CLK2 & ~SLEEP;
 
     // a PD fall clears every step, so the next PD rise restarts at the first one
     assign clear_n = PD & RST_N;
 
-    always_ff @(posedge clock or negedge clear_n)
+    // CLK2 is not gated by SLEEP. It runs on, with falling swing, until SLEEP has discharged VDDP,
+    // but by then every step holds 1 and takes 1, so those edges change nothing.
+    always_ff @(posedge CLK2 or negedge clear_n)
         if (!clear_n)
             step <= '0;
         else
             step <= {step[2:0], 1'b1};
 
     // blocking outputs
-    assign STOP = PD & step[1];
+    // STOP is also raised by reset, so ctrl stops taking accesses while RDY is held low
+    assign STOP = (PD & step[1]) | ~RST_N;
     assign ISO = (PD & step[2]) | ~READY;
     assign SLEEP = PD & step[3];
 
-    assign RDY = RDYS & ~ISO;
+    // SYNC is the synchronised READY that ctrl takes accesses on, so RDY high at a CLK rise means
+    // that rise takes the access
+    assign RDY = SYNC & ~ISO & RST_N;
 
 endmodule

@@ -109,7 +109,7 @@ def power():
     return "\n".join(lines) + "\n"
 
 
-def wake(down_cycle=26):
+def wake(down_cycle=36):
     """Writes rows 0 and 1, enters power-down through seq, wakes pd_phase_ns after a CLK rise, reads row 0."""
     # an idle cycle between the two writes: at ss_cold, 0.9 V a write runs past its cycle and the
     # next write is not taken (the checkerboard judges that); this bench judges the data held
@@ -162,13 +162,14 @@ def wake(down_cycle=26):
     rise = [patterns.rise_ns(a.cycle) for a in accesses]
     lines += [".csparam tpd={tpd}", ".csparam vh={vdd/2}", ".csparam vlo={vdd/10}", ".csparam vhi={0.9*vdd}", "",
               ".option klu", ".control",
-              "save v(pd) v(x1.iso) v(x1.sleep) v(x1.xcore.vddp) "
+              "save v(pd) v(x1.iso) v(x1.sleep) v(x1.xcore.vddp) v(x1.ready) v(rdy) "
               "v(x1.xcore.rwl0) v(x1.xcore.rwl1) v(x1.xcore.wwl0) v(x1.xcore.wwl1) v(x1.xcore.xctrl.xtiming.wrq) "
               + " ".join(f"v(q{b})" for b in range(patterns.BITS)),
               "",
               "* a read must reach Q within 200 ns, so the run ends once a read taken 205 ns after the PD fall is sampled",
               "let stop = tpd + 251e-9",
               "tran 1n $&stop",
+              "wrdata wake_wave.txt v(pd) v(x1.sleep) v(x1.iso) v(x1.xcore.vddp) v(x1.ready) v(rdy) v(q0)",
               "",
               "* every measure starts from -1, below any level or time that it can find, to mark it as not made",
               "let fault = 0",
@@ -269,7 +270,331 @@ def wake(down_cycle=26):
     return "\n".join(lines) + "\n"
 
 
+PINS = ["CLK CE WE", " ".join(f"A{b}" for b in range(4)), " ".join(f"D{b}" for b in range(patterns.BITS)),
+        "PD RST_N RDY", " ".join(f"Q{b}" for b in range(patterns.BITS)), "VDD 0"]
+
+
+def access_inputs(word, write_until, row=0):
+    """CE and A held for row, WE and D holding a write of word until write_until, then a read."""
+    lines = drive("CE", [(0.0, 1)])
+    if write_until is None:
+        lines += drive("WE", [(0.0, 0)])
+    else:
+        lines += drive("WE", [(0.0, 1), (write_until, 1), (write_until + EDGE_NS, 0)])
+    for bit in range(4):
+        lines += drive(f"A{bit}", [(0.0, (row >> bit) & 1)])
+    for bit in range(patterns.BITS):
+        lines += drive(f"D{bit}", [(0.0, (word >> bit) & 1)])
+    return lines
+
+
+def array_ic(inverse=False):
+    """Initial condition of the array, the checkerboard or its inverse."""
+    lines = []
+    for bit in range(patterns.BITS):
+        terms = []
+        for row in range(patterns.ROWS):
+            one = (patterns.checkerboard_word(row, inverse) >> bit) & 1
+            high, low = ("{vdd}", "0") if one else ("0", "{vdd}")
+            terms.append(f"v(x1.xcore.xcol{bit}.xr{row}_Q)={high} v(x1.xcore.xcol{bit}.xr{row}_QB)={low}")
+        lines.append(".ic " + " ".join(terms))
+    return lines
+
+
+def down_ic():
+    lines = [".ic v(x1.xseq.step_0)={vdd} v(x1.xseq.step_1)={vdd} v(x1.xseq.step_2)={vdd} "
+             "v(x1.xseq.step_3)={vdd} v(x1.xcore.vddp)=0"]
+    for step in range(4):
+        lines.append(f".ic v(x1.xseq.x_step_{step}.a_1108_47)={{vdd}} v(x1.xseq.x_step_{step}.a_1283_21)=0")
+    return lines
+
+
+def read_check(word, start, name):
+    """Errors of the first read of row 0 after the time in variable start, sampled 45 ns after its CLK rise."""
+    ones = " ".join(str(b) for b in range(patterns.BITS) if (word >> b) & 1)
+    zeros = " ".join(str(b) for b in range(patterns.BITS) if not (word >> b) & 1)
+    return [f"let t_read_{name} = -1",
+            f"meas tran t_read_{name} when v(x1.xcore.rwl0)=$&vh rise=1 from=$&{start}",
+            f"if t_read_{name} lt 0",
+            f'  echo "no read of row 0 after {start}"',
+            "  let fault = 1",
+            "else",
+            f"  let sample = {patterns.FIRST_RISE_NS:g}e-9 + {patterns.PERIOD_NS:g}e-9*floor((t_read_{name} - "
+            f"{patterns.FIRST_RISE_NS:g}e-9)/{patterns.PERIOD_NS:g}e-9) + {SAMPLE_NS_WAKE:g}e-9",
+            "  if sample gt stop",
+            f'    echo "the read after {start} comes too late to be sampled"',
+            "    let fault = 1",
+            "    let sample = stop",
+            "  end",
+            f"  let errors_{name} = 0",
+            f"  foreach bit {ones}",
+            "    let level = -1",
+            "    meas tran level find v(q$bit) at=$&sample",
+            "    if level lt vhi",
+            f"      let errors_{name} = errors_{name} + 1",
+            "    end",
+            "  end",
+            f"  foreach bit {zeros}",
+            "    let level = -1",
+            "    meas tran level find v(q$bit) at=$&sample",
+            "    if level lt -0.5 or level gt vlo",
+            f"      let errors_{name} = errors_{name} + 1",
+            "    end",
+            "  end",
+            "end"]
+
+
+def entry_order(start, name):
+    """ISO at 90 % against SLEEP at 10 % after the time in variable start."""
+    return [f"let t_iso_{name} = -1",
+            f"let t_sleep_{name} = -1",
+            f"meas tran t_iso_{name} when v(x1.iso)=$&vhi rise=1 from=$&{start}",
+            f"meas tran t_sleep_{name} when v(x1.sleep)=$&vlo rise=1 from=$&{start}",
+            f"if t_iso_{name} lt 0 or t_sleep_{name} lt 0",
+            f'  echo "no power-down entry after {start}"',
+            "  let fault = 1",
+            "end",
+            f"let iso_sleep_{name}_ns = (t_sleep_{name} - t_iso_{name})*1e9"]
+
+
+def review_header(title, params):
+    return [f"* appvelt {title}", "* generated by scripts/benches.py from appvelt/patterns.py", "",
+            ".include spice/appvelt.sp", ""] + params + [""]
+
+
+def clock_lines():
+    return ["* clock, 20 MHz, 0.5 ns edges",
+            f"vclk clk_src 0 pulse(0 {{vdd}} {patterns.FIRST_RISE_NS - EDGE_NS / 2:g}n {EDGE_NS}n {EDGE_NS}n "
+            f"{patterns.HIGH_NS - EDGE_NS:g}n {patterns.PERIOD_NS:g}n)",
+            "rclk clk_src CLK 1k", "cclk CLK 0 10f", ""]
+
+
+def outputs():
+    lines = ["* read outputs loaded with 10 fF"]
+    lines += [f"cq{bit} Q{bit} 0 10f" for bit in range(patterns.BITS)]
+    lines += ["", "x1 " + " ".join(PINS) + " appvelt", ""]
+    return lines
+
+
+def control(save, stop, body, figures):
+    lines = [".csparam vh={vdd/2}", ".csparam vlo={vdd/10}", ".csparam vhi={0.9*vdd}", "",
+             ".option klu", ".control",
+             "save " + " ".join(save) + " " + " ".join(f"v(q{b})" for b in range(patterns.BITS)),
+             f"let stop = {stop:g}e-9",
+             "tran 1n $&stop", "", "let fault = 0"]
+    lines += body
+    lines += ["", "if fault eq 0"] + [f'  echo "{figure} = $&{figure}"' for figure in figures] + ["end",
+              "rusage cputime", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def review_ramp(ramp_ns=1000, read_cycle=52):
+    """First power-up on a supply ramp with RST_N following the supply, a write of row 0, then its read."""
+    word = patterns.checkerboard_word(0, False)
+    read_rise = patterns.rise_ns(read_cycle)
+    write_until = patterns.rise_ns(read_cycle - 1) + patterns.HIGH_NS + SETTLE_NS
+    stop = read_rise + patterns.PERIOD_NS + 5.0
+    lines = review_header("first power-up on a supply ramp, then a write and a read of row 0",
+                          [f".param ramp_ns={ramp_ns}", ".csparam ramp_ns={ramp_ns}"])
+    lines += ["* supply ramp through 1 ohm", "vsupply vdd_src 0 pwl(0 0 {ramp_ns*1n} {vdd})",
+              "rsupply vdd_src VDD 1", ""]
+    lines += clock_lines()
+    lines += ["* RST_N follows the supply, so only the power-on term resets seq, and PD is held low",
+              "vrst_n rst_n_src 0 pwl(0 0 {ramp_ns*1n} {vdd})", "rrst_n rst_n_src RST_N 1k", "crst_n RST_N 0 10f"]
+    lines += drive("PD", [(0.0, 0)])
+    lines += ["", "* a write of row 0 held from the start, then a read of row 0"]
+    lines += access_inputs(word, write_until)
+    lines += outputs()
+    rows = " ".join(str(r) for r in range(patterns.ROWS))
+    body = ["* the power-on release, the first RDY and the write that it took",
+            "let t_release = -1",
+            "let t_rdy = -1",
+            "let t_write = -1",
+            "meas tran t_release when v(x1.sleep)=$&vh fall=1",
+            "meas tran t_rdy when v(rdy)=$&vh rise=1",
+            "if t_release lt 0 or t_rdy lt 0",
+            '  echo "review_ramp: SLEEP never fell or RDY never rose"',
+            "  let fault = 1",
+            "  let t_rdy = stop",
+            "end",
+            "meas tran t_write when v(x1.xcore.xctrl.xtiming.wrq)=$&vh rise=1 from=$&t_rdy",
+            f"if t_write lt 0 or t_write gt {write_until:g}e-9",
+            '  echo "review_ramp: no write of row 0 was taken before the read"',
+            "  let fault = 1",
+            "end",
+            "",
+            "* RDY and SLEEP as fractions of the supply from half the ramp to the power-on release",
+            "let half = ramp_ns*0.5e-9",
+            "let held = t_release - 2e-9",
+            "if held lt half",
+            '  echo "review_ramp: the power-on term released before half the ramp"',
+            "  let fault = 1",
+            "  let held = stop",
+            "end",
+            "let rdy_ratio = v(rdy)/(v(vdd) + 1e-3)*100",
+            "let sleep_ratio = v(x1.sleep)/(v(vdd) + 1e-3)*100",
+            "let rdy_ramp_pct = -1",
+            "let sleep_ramp_pct = -1",
+            "meas tran rdy_ramp_pct max rdy_ratio from=$&half to=$&held",
+            "meas tran sleep_ramp_pct min sleep_ratio from=$&half to=$&held",
+            "",
+            "* every write wordline until the first write",
+            "let wwl_ramp_mv = -1",
+            f"foreach row {rows}",
+            "  let peak = -1",
+            "  meas tran peak max v(x1.xcore.wwl$row) from=0 to=$&t_write",
+            "  if peak*1e3 gt wwl_ramp_mv",
+            "    let wwl_ramp_mv = peak*1e3",
+            "  end",
+            "end",
+            "let vdd_release = -1",
+            "meas tran vdd_release find v(vdd) at=$&t_release",
+            "let vdd_release_mv = vdd_release*1e3",
+            "let t_release_ns = t_release*1e9",
+            "let t_rdy_ns = t_rdy*1e9",
+            "",
+            f"let t_read_from = {write_until + EDGE_NS:g}e-9"]
+    body += read_check(word, "t_read_from", "read")
+    body += ["let errors = errors_read"]
+    save = ["v(rdy)", "v(vdd)", "v(x1.sleep)", "v(x1.iso)", "v(x1.xcore.rwl0)", "v(x1.xcore.xctrl.xtiming.wrq)"]
+    save += [f"v(x1.xcore.wwl{r})" for r in range(patterns.ROWS)]
+    return "\n".join(lines) + control(save, stop, body, ["t_release_ns", "vdd_release_mv", "rdy_ramp_pct", "sleep_ramp_pct",
+                                                          "wwl_ramp_mv", "t_rdy_ns", "errors"])
+
+
+def review_again(release_cycle=4, again_ns=220, down_ns=700):
+    """Wake-up from the down state, PD raised again again_ns after the PD fall, then a second wake-up."""
+    word = patterns.checkerboard_word(0, False)
+    first = patterns.rise_ns(release_cycle)
+    again = first + again_ns
+    second = again + down_ns
+    stop = second + 251.0
+    lines = review_header("second PD rise soon after a wake-up, with a read of row 0 after each PD fall", [])
+    lines += ["* supply through 1 ohm", "vsupply vdd_src 0 {vdd}", "rsupply vdd_src VDD 1", ""]
+    lines += clock_lines()
+    lines += drive("RST_N", [(0.0, 1)])
+    lines.append(f"* down from the start, PD falls at {first:g} ns, rises {again_ns:g} ns later and falls again "
+                 f"after {down_ns:g} ns")
+    lines += drive("PD", [(0.0, 1), (first, 1), (first + EDGE_NS, 0), (again, 0), (again + EDGE_NS, 1),
+                          (second, 1), (second + EDGE_NS, 0)])
+    lines += ["", "* a read of row 0 held throughout"]
+    lines += access_inputs(word, None)
+    lines += outputs()
+    lines += ["* down state with the checkerboard held"] + down_ic() + array_ic() + [""]
+    body = [f"let t_first = {first:g}e-9", f"let t_again = {again:g}e-9", f"let t_second = {second:g}e-9",
+            "let vddp_down = -1",
+            "let sleep_down = -1",
+            "meas tran vddp_down find v(x1.xcore.vddp) at=$&t_second",
+            "meas tran sleep_down find v(x1.sleep) at=$&t_second",
+            "if vddp_down gt vlo or sleep_down lt vhi",
+            '  echo "review_again: the macro was not down at the second PD fall"',
+            "  let fault = 1",
+            "end"]
+    body += read_check(word, "t_first", "first")
+    body += entry_order("t_again", "again")
+    body += read_check(word, "t_second", "second")
+    body += ["let t_wake2_ns = (t_read_second - t_second)*1e9"]
+    save = ["v(x1.sleep)", "v(x1.iso)", "v(x1.xcore.vddp)", "v(x1.xcore.rwl0)"]
+    return "\n".join(lines) + control(save, stop, body, ["errors_first", "iso_sleep_again_ns", "errors_second", "t_wake2_ns"])
+
+
+def review_abort(pd_cycle=8, pd_width_ns=250):
+    """A PD pulse that ends during the entry steps, with a read of row 0 held before and after it."""
+    word = patterns.checkerboard_word(0, False)
+    rise = patterns.rise_ns(pd_cycle) + 2.0
+    fall = rise + pd_width_ns
+    stop = fall + 251.0
+    reset_end = patterns.rise_ns(patterns.RESET_CYCLES) - 20.0
+    lines = review_header("power-down aborted by a PD pulse during the entry steps, with a read of row 0",
+                          [f".param pd_width_ns={pd_width_ns}"])
+    lines += ["* supply through 1 ohm", "vsupply vdd_src 0 {vdd}", "rsupply vdd_src VDD 1", ""]
+    lines += clock_lines()
+    lines += drive("RST_N", [(0.0, 0), (reset_end, 0), (reset_end + EDGE_NS, 1)])
+    lines.append(f"vpd pd_src 0 pwl(0 0 {rise:g}n 0 {rise + EDGE_NS:g}n {{vdd}} {{{rise:g}n + pd_width_ns*1n}} {{vdd}} "
+                 f"{{{rise + EDGE_NS:g}n + pd_width_ns*1n}} 0)")
+    lines += ["rpd pd_src PD 1k", "cpd PD 0 10f", ""]
+    lines += ["* a read of row 0 held throughout"]
+    lines += access_inputs(word, None)
+    lines += outputs()
+    lines += ["* the checkerboard held in the array"] + array_ic() + [""]
+    body = [f"let t_rise = {rise:g}e-9",
+            f"let t_fall = {rise:g}e-9 + {pd_width_ns:g}e-9",
+            "let stop_peak = -1",
+            "let sleep_peak = -1",
+            "let iso_peak = -1",
+            "meas tran stop_peak max v(x1.stop) from=$&t_rise to=$&stop",
+            "meas tran sleep_peak max v(x1.sleep) from=$&t_rise to=$&stop",
+            "meas tran iso_peak max v(x1.iso) from=$&t_rise to=$&stop",
+            "if stop_peak lt vhi",
+            '  echo "review_abort: the PD pulse did not start the entry"',
+            "  let fault = 1",
+            "end",
+            "let sleep_peak_pct = sleep_peak/(2*vh)*100",
+            "let iso_peak_pct = iso_peak/(2*vh)*100"]
+    body += read_check(word, "t_fall", "after")
+    body += ["let t_read_ns = (t_read_after - t_fall)*1e9"]
+    save = ["v(x1.stop)", "v(x1.sleep)", "v(x1.iso)", "v(x1.xcore.rwl0)"]
+    return "\n".join(lines) + control(save, stop, body, ["iso_peak_pct", "sleep_peak_pct", "errors_after",
+                                                          "t_read_ns"])
+
+
+def review_write(write_cycle=6, pd_delay_ns=2.0, down_ns=700):
+    """PD raised 2 ns after the CLK rise of a write, held down, then released, and row 0 read."""
+    old = patterns.checkerboard_word(0, False)
+    word = patterns.checkerboard_word(0, True)
+    write_rise = patterns.rise_ns(write_cycle)
+    rise = write_rise + pd_delay_ns
+    fall = rise + down_ns
+    stop = fall + 251.0
+    reset_end = patterns.rise_ns(patterns.RESET_CYCLES) - 20.0
+    lines = review_header("PD raised during a write, then a wake-up and a read of row 0", [])
+    lines += ["* supply through 1 ohm", "vsupply vdd_src 0 {vdd}", "rsupply vdd_src VDD 1", ""]
+    lines += clock_lines()
+    lines += drive("RST_N", [(0.0, 0), (reset_end, 0), (reset_end + EDGE_NS, 1)])
+    lines += drive("PD", [(0.0, 0), (rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)])
+    lines += ["", f"* a write of the inverse word into row 0 at the rise of cycle {write_cycle}, then a read of row 0"]
+    change = patterns.rise_ns(write_cycle - 1) + patterns.HIGH_NS + SETTLE_NS
+    lines += drive("CE", [(0.0, 0), (change, 0), (change + EDGE_NS, 1)])
+    after = write_rise + patterns.HIGH_NS + SETTLE_NS
+    lines += drive("WE", [(0.0, 0), (change, 0), (change + EDGE_NS, 1), (after, 1), (after + EDGE_NS, 0)])
+    for bit in range(4):
+        lines += drive(f"A{bit}", [(0.0, 0)])
+    for bit in range(patterns.BITS):
+        lines += drive(f"D{bit}", [(0.0, (word >> bit) & 1)])
+    lines += outputs()
+    lines += ["* the checkerboard held in the array"] + array_ic() + [""]
+    body = [f"let t_write = {write_rise:g}e-9", f"let t_rise = {rise:g}e-9", f"let t_fall = {fall:g}e-9",
+            "let wrq = -1",
+            "let wwl = -1",
+            "let vddp_down = -1",
+            "meas tran wrq find v(x1.xcore.xctrl.xtiming.wrq) at=$&t_rise",
+            "meas tran wwl max v(x1.xcore.wwl0) from=$&t_write to=$&t_fall",
+            "meas tran vddp_down find v(x1.xcore.vddp) at=$&t_fall",
+            "if wrq lt vh or wwl lt vhi",
+            '  echo "review_write: the write was not under way when PD rose"',
+            "  let fault = 1",
+            "end",
+            "if vddp_down gt vlo",
+            '  echo "review_write: the macro was not down at the PD fall"',
+            "  let fault = 1",
+            "end"]
+    body += entry_order("t_rise", "write")
+    body += read_check(word, "t_fall", "after")
+    body += ["let errors = errors_after"]
+    save = ["v(x1.sleep)", "v(x1.iso)", "v(x1.xcore.vddp)", "v(x1.xcore.rwl0)", "v(x1.xcore.wwl0)",
+            "v(x1.xcore.xctrl.xtiming.wrq)"]
+    if old == word:
+        raise ValueError("the write must change row 0")
+    return "\n".join(lines) + control(save, stop, body, ["iso_sleep_write_ns", "errors"])
+
+
+REVIEW = {"review_ramp": review_ramp, "review_again": review_again, "review_abort": review_abort,
+          "review_write": review_write}
+
+
 if __name__ == "__main__":
     Path("benches/checkerboard.sp").write_text(checkerboard())
     Path("benches/power.sp").write_text(power())
     Path("benches/wake.sp").write_text(wake())
+    for name, build in REVIEW.items():
+        Path(f"benches/{name}.sp").write_text(build())

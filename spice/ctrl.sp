@@ -65,7 +65,7 @@ X0 CLK CKB VDDP VSS ctrl_inv wp=1.26 wn=0.42
 
 * master, transparent while CLK is low
 XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 X1 M MB VDDP VSS ctrl_inv wp=1.26 wn=0.84
 X2 MB MF VDDP VSS ctrl_inv wp=0.42 wn=0.42
 XN2 MF CLK M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,7 +94,7 @@ X0 CLK CKB VDDP VSS ctrl_inv wp=1.26 wn=0.42
 X6 CLRN CLR VDDP VSS ctrl_inv wp=0.84 wn=0.42
 
 XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 X1 M CLRN MB VDDP VSS ctrl_nand2 wp=1.26 wn=0.84
 * mf drives a slave stack, so it is no longer a minimum keeper
 X2 MB MF VDDP VSS ctrl_inv wp=1.26 wn=0.42
@@ -242,7 +242,7 @@ XPB Y B M VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62
 .ends ctrl_oai21
 
 * access timing without the address and data flip-flops, also used alone by the column benches
-.subckt ctrl_timing CLK CE WE READY STOP WWLE RWLE WEN BST PRE_N LAT CLK2 RDYS VDDP VSS
+.subckt ctrl_timing CLK CE WE READY STOP WWLE RWLE WEN BST PRE_N LAT CLK2 SYNC VDDP VSS
 
 * clock buffer for the timing gates
 * the input flip-flops take CLK itself, a buffer in front of them would cost 1.5 ns of the 2 ns clock to AQ
@@ -251,7 +251,7 @@ XCB1 CLK CKN VDDP VSS ctrl_inv wp=3.78 wn=1.26
 XCB2 CKN CK VDDP VSS ctrl_inv wp=7.56 wn=2.52
 
 * access type, decoded ahead of its flip-flop so that no gate follows clock to q
-* sync1 is what rdys takes at the same edge, so rdq and wrq hold exactly ce_q and rdys
+* rdq and wrq are taken on sync, the value that seq shows the host as RDY before the same edge
 * wrq is a pulse flop, the write sequence starts from its edge without waiting for the replica
 XFRD RDD CLK READY RDQ VDDP VSS dffr
 XFWR WRD CLK READY WRQ VDDP VSS ctrl_pulse
@@ -260,16 +260,15 @@ XFWR WRD CLK READY WRQ VDDP VSS ctrl_pulse
 XSY0 STOP STOPN VDDP VSS ctrl_inv wp=0.84 wn=0.42
 XSY1 READY STOPN SYNDN VDDP VSS ctrl_nand2 wp=0.84 wn=0.84
 XSY2 SYNDN SYND VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XSY3 SYND CLK READY SYNC1 VDDP VSS dffr
-XSY4 SYNC1 CLK READY RDYS VDDP VSS dffr
+XSY3 SYND CLK READY SYNC VDDP VSS dffr
 
 * access decode
 XDE0 WE WEB VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XDE1 CE WEB SYNC1 RDDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
-XDE2 CE WE SYNC1 WRDN VDDP VSS ctrl_nand3 wp=0.84 wn=2.52
+XDE1 CE WEB SYNC RDDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
+XDE2 CE WE SYNC WRDN VDDP VSS ctrl_nand3 wp=5.04 wn=2.52
 XDE3 RDDN RDD VDDP VSS ctrl_inv wp=0.84 wn=0.42
 * wide, it charges the master of the WRQ flip-flop within the 5 ns setup at sf_cold
-XDE4 WRDN WRD VDDP VSS ctrl_inv wp=10.08 wn=0.42
+XDE4 WRDN WRD VDDP VSS ctrl_inv wp=10.08 wn=1.26
 
 * replica of flip-flop and predecoder, START for the write sequence
 XRP0 CLK REPQ VDDP VSS ctrl_replica
@@ -368,17 +367,20 @@ XEN0 TD WLLOW ENDN VDDP VSS ctrl_nand2 wp=0.84 wn=2.52
 * wen falls two gates after bst
 XEN1 TD WLLOW BSTN WENDN VDDP VSS ctrl_nand3 wp=0.84 wn=3.78
 
-* clk/2 for seq
+* clk/4 for seq
+* its hd flip-flops take 62 to 81 ns from clock to q at ss_cold and sf_cold, 0.9 V, too long for a 100 ns period
 XC20 C2N CLK C2Q VDDP VSS dff
 XC21 C2Q C2N VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XC22 C2N CLK2 VDDP VSS ctrl_inv wp=2.52 wn=0.84
+XC23 C4N C2Q C4Q VDDP VSS dff
+XC24 C4Q C4N VDDP VSS ctrl_inv wp=0.84 wn=0.42
+XC22 C4N CLK2 VDDP VSS ctrl_inv wp=2.52 wn=0.84
 
 .ends ctrl_timing
 
-.subckt ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY STOP AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 WWLE RWLE WEN BST PRE_N LAT CLK2 RDYS VDDP VSS
+.subckt ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY STOP AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 WWLE RWLE WEN BST PRE_N LAT CLK2 SYNC VDDP VSS
 
 * access type, ready synchroniser and self-timed enables
-XTIMING CLK CE WE READY STOP WWLE RWLE WEN BST PRE_N LAT CLK2 RDYS VDDP VSS ctrl_timing
+XTIMING CLK CE WE READY STOP WWLE RWLE WEN BST PRE_N LAT CLK2 SYNC VDDP VSS ctrl_timing
 
 * address and data flip-flops
 XFA0 A0 CLK AQ0 VDDP VSS dff

@@ -21,3 +21,12 @@ crwl RWL VSS 12f
 * control or data line from ctrl across the array, about 100 um
 cbus NET VSS 15f
 .ends
+
+.subckt seqwires ISO SLEEP READY SYNC VSS
+* ISO from aon across the 16 read outputs and along rowdec, about 180 um
+ciso ISO VSS 27f
+* SLEEP to the header, READY from the header to seq and ctrl, SYNC from ctrl to seq
+csleep SLEEP VSS 8f
+cready READY VSS 15f
+csync SYNC VSS 8f
+.ends

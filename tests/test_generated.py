@@ -21,3 +21,14 @@ def test_access_benches_match_their_generator():
     benches = script("benches")
     assert (ROOT / "benches" / "checkerboard.sp").read_text() == benches.checkerboard()
     assert (ROOT / "benches" / "power.sp").read_text() == benches.power()
+
+
+def test_wake_and_review_benches_match_their_generator():
+    benches = script("benches")
+    assert (ROOT / "benches" / "wake.sp").read_text() == benches.wake()
+    for name, build in benches.REVIEW.items():
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == build()
+
+
+def test_input_bench_matches_its_generator():
+    assert (ROOT / "benches" / "inputs.sp").read_text() == script("input_bench").deck()

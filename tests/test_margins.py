@@ -154,3 +154,33 @@ def test_only_the_old_state_left_both_orders():
     narrow = write_margin(inverter(0.30, low=0.5), inverter(0.45), VDD)
     assert wide == pytest.approx(-0.45, abs=0.004)
     assert narrow == pytest.approx(-0.30, abs=0.004)
+
+
+# curves traced by a ramp
+
+def ramp_traced(curve, ripple=1e-4):
+    # the ramp's first steps bunch to a tenth of a millivolt, with sub-millivolt ripple on the output
+    dense = np.linspace(0.0, 0.01, 41)
+    vin = np.concatenate((dense, curve[:, 0][curve[:, 0] > 0.01]))
+    vout = np.interp(vin, curve[:, 0], curve[:, 1])
+    vout[:41] += ripple * np.where(np.arange(41) % 2, 1.0, -1.0)
+    return np.column_stack((vin, vout))
+
+
+def test_ramp_ripple_keeps_the_known_margin():
+    margin = write_margin(inverter(0.45, high=0.2), ramp_traced(inverter(0.45, high=VDD - 0.001)), VDD)
+    assert margin == pytest.approx(0.25, abs=0.004)
+
+
+def test_ramp_ripple_in_both_curves_and_orders():
+    low, high = ramp_traced(inverter(0.45, high=0.2)), ramp_traced(inverter(0.45, high=VDD - 0.001))
+    assert write_margin(low, high, VDD) == pytest.approx(0.25, abs=0.004)
+    assert write_margin(high, low, VDD) < 0
+
+
+def test_real_rise_still_fails():
+    # a 30 mV bump over 20 mV of input is no ripple, so the curve is refused
+    bumped = inverter(0.45)
+    bumped[(bumped[:, 0] > 0.70) & (bumped[:, 0] < 0.72), 1] += 0.03
+    with pytest.raises(ValueError):
+        write_margin(inverter(0.45, high=0.2), bumped, VDD)

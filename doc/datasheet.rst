@@ -1,0 +1,208 @@
+Appvelt datasheet
+=================
+
+Appvelt is a 256-bit synchronous SRAM hard macro on SKY130, organised as 16
+words of 16 bits. It is the sample buffer of a wearable biosignal chip, and it
+writes and reads at 0.9 V on the slow corner at 0 °C. The cell is an 8T cell
+with a decoupled read port. Each write column carries a negative-bitline
+generator of transistors and a cap_mim_m3_1 boost capacitor, which pulls the
+low write bitline below ground during the write. In power-down a PMOS header
+removes the periphery supply while the array keeps its data on VDD.
+
+========================= ==================================================
+Organisation              16 words of 16 bits, one port, synchronous
+Supply                    one supply, VDD 0.9 to 1.1 V
+Temperature               0 to 70 °C
+Clock                     20 MHz (50 ns cycle)
+Process                   SKY130 (nfet_01v8, pfet_01v8, pfet_01v8_lvt, cap_mim_m3_1,
+                          res_high_po, sky130_fd_sc_hd for the supervisor)
+Power-down                data retained, periphery supply removed
+========================= ==================================================
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 0.9 to 1.1 V
+   * - CLK
+     - input
+     - clock; an access starts at CLK rise and ends before the next rise
+   * - CE, WE
+     - input
+     - access enable and write enable, sampled at CLK rise
+   * - A[3:0]
+     - input
+     - word address, sampled at CLK rise
+   * - D[15:0]
+     - input
+     - write data, sampled at CLK rise
+   * - Q[15:0]
+     - output
+     - read data, valid after CLK rise and held until the next read; low while the macro is
+       isolated
+   * - PD
+     - input
+     - power-down request, level-sensitive and asynchronous to CLK
+   * - RST_N
+     - input
+     - asynchronous reset of the supervisor, active low
+   * - RDY
+     - output
+     - high when the next CLK rise takes an access
+
+Access
+------
+
+CE, WE, A and D are captured at CLK rise. A read (CE high, WE low) drives Q
+with the addressed word after the read access time and latches it at CLK fall,
+so Q holds until the next read. A write (CE and WE high) writes D into the
+addressed word within the cycle. A cycle with CE low is idle and leaves Q
+unchanged.
+
+The host rule for RDY is exact: an access presented at a CLK rise is taken if
+and only if RDY is high at that rise. RDY is the first stage of the READY
+synchroniser, the very value on which the access decode acts, passed through an
+AND with the supervisor's isolation and RST_N. It settles after the CLK rise
+that changes it and well before the next one. An access presented while RDY is
+low is dropped and must be presented again; an access held at the inputs
+through a wake-up is taken at the first rise with RDY high.
+
+The input timing below is measured by benches/inputs.sp and benches/clk2q.sp on
+the schematic: each input path (the always-on input gate and ctrl's flip-flop
+for A and D, the write decode and the write flip-flop for CE and WE) is copied
+with its input edge stepped against CLK, from a 1 kOhm, 10 fF source with
+0.5 ns edges. A setup is the shortest lead from which every longer one still
+gives Q within 10 % of its own clock to Q. A hold is the latest input change
+after the CLK rise that still leaves the old value; a negative hold means that
+the input may change that long before the rise. The figures are those of the
+electrical table below, at the slow corners for setup and at ff_hot for hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Requirement
+     - Row
+   * - setup of A and D, rising and falling, before CLK rise
+     - 5 ns
+     - data_setup, data_fall_setup
+   * - setup of CE and WE before CLK rise through the write decode, rising and falling
+     - 5 ns
+     - wrq_setup (CE rising), ce_fall_setup (CE falling)
+   * - setup of CE and WE before CLK rise through the read decode
+     - 5 ns
+     - not measured
+   * - hold of A, D, CE and WE after CLK rise
+     - 0 ns
+     - data_hold, ce_hold
+   * - CLK rise to Q valid (read access)
+     - within the cycle; under 10 ns at ss, 0 °C is a stretch goal
+     - read_access (stretch)
+   * - CLK frequency
+     - 20 MHz, duty cycle 50 %
+     - function
+
+A write runs past CLK fall at the slow corners (the whole write takes 64.7 to
+82.7 ns from CLK rise at ss_cold, 0.9 V against its 40 ns budget), so at 0.9 V
+on the slow corners a write must be followed by an idle cycle; two
+back-to-back writes lose the second one there. This is listed below as a row
+not met.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and every project row is listed below with the
+figure of the named run, its worst corner, and its source. "Schematic periphery,
+extracted column" is a whole-macro run in which the drawn write column is
+simulated from its capacitance-only extraction and the rest from its schematic
+with estimated wire loads. Corners are tt (27 °C), ss_cold and sf_cold (0 °C),
+ff_hot and fs_hot (70 °C); in the kit's naming fs is a slow nfet with a fast
+pfet and sf a fast nfet with a slow pfet.
+
+.. include:: electrical.rst
+
+Margins
+-------
+
+The hold margin is the largest square between the butterfly lobes of the
+half-cells, found in a frame rotated by 45 degrees; the smaller lobe is
+reported. The write margin is signed and taken on the cell that the
+transistor column writes: the probe's write-mode curves are swept with the low
+bitline at the level it held when the storage nodes crossed, and the margin
+is the side of the smallest square between the curves where one crossing
+remains, or minus the largest square in the surviving lobe otherwise.
+
+.. image:: plots/margins_ss_cold.png
+
+The write-margin spread at ss_cold, 0.9 V comes from 200 fixed-seed mismatch
+samples of the column bench (schematic). The model of doc/model.rst predicts
+the mean and the spread from the cell's own device sweeps at the corner and
+the kit's mismatch.
+
+.. image:: plots/wm_histogram_ss_cold.png
+
+The model's figures at each corner, beside the schematic's, are in
+doc/model.rst. The model puts the write-margin tail (mean minus 4 sigma) at
+397 mV at ss_cold, 0.9 V (project row model_wm_tail, at least 50 mV), and the
+hold-margin tails at 256 mV (sf_cold) or more.
+
+Write assist
+------------
+
+.. image:: plots/nbl_transient.png
+
+The plot shows four boosted writes on the extracted column. WEN pulls the low
+bitline to VSS through the clamp, a replica discharge raises BST, the MIM
+capacitor pulls NEG and the low bitline below ground, and the write wordline
+opens two gates later. The wordline's fall, seen on a replica, ends the boost.
+
+Power-down and wake-up
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Sequence
+   * - PD rises
+     - RDY falls and ctrl takes no more accesses (STOP), then ISO rises one CLK/2 cycle later
+       (wordlines clamped low, Q low), then SLEEP opens the header one cycle after that and a
+       weak NMOS discharges the periphery rail. CLK/2 stops.
+   * - PD falls
+     - SLEEP falls at once, the header charges the periphery rail with limited inrush, the rail
+       detector raises READY near 95 % of VDD, READY releases ISO, and the synchroniser raises
+       RDY. The first CLK rise with RDY high takes the access held at the inputs.
+   * - power-on
+     - a power-on term on VDD holds SLEEP and ISO high and RDY low until VDD is above its trip,
+       and holds the supervisor in reset, so the first power-up runs as a wake-up.
+
+PD may rise and fall at any time: a PD pulse of any length ends in a wake-up,
+and a power-down aborted during entry returns to normal operation. The
+supervisor's timing at 0.9 V rests on the whole-macro transistor runs,
+because the kit's hd Liberty corners begin at 1.28 V.
+
+.. image:: plots/wake_ss_cold.png
+
+Layout
+------
+
+The write column is drawn in gdstk under the kit's logic rules: 16 cell8t,
+the write driver, the negative-bitline generator and its cap_mim_m3_1 with the
+top plate on NEG. It is clean in Magic DRC and the kit's KLayout deck, matches
+its schematic in netgen LVS, and is simulated from its capacitance-only
+extraction. Its area is 1,874.8 um² (22.42 by 83.62 um). The periphery is not
+drawn yet, so the macro's area is not given.
+
+.. image:: column_layout.png
+
+.. include:: unmet.rst

@@ -1,0 +1,190 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from appvelt.margins import hold_margin
+from appvelt.model import Device, read_delay, stack_current, threshold_sigma, transfer_curve
+from appvelt.model_bench import device_line, read_tables, subcircuits
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.0
+GRID = np.linspace(-0.3, 1.3, 81)
+
+
+def bilinear(conductance, gate_term, node_term):
+    # current into the node, conductance * gate_term(vg) * node_term(vn), exact for a bicubic spline
+    current = conductance * np.outer(gate_term(GRID), node_term(GRID))
+    return Device(GRID, GRID, current)
+
+
+def linear_cell(up, down):
+    pull_up = bilinear(up, lambda vg: VDD - vg, lambda vn: VDD - vn)
+    pull_down = bilinear(-down, lambda vg: vg, lambda vn: vn)
+    no_pass = Device(GRID, GRID, np.zeros((len(GRID), len(GRID))))
+    return pull_up, pull_down, no_pass
+
+
+def trip_point(curve):
+    return float(np.interp(0.0, curve[:, 0] - curve[:, 1], curve[:, 0]))
+
+
+# transfer curve
+
+def test_matched_linear_devices_give_a_straight_line():
+    # up (1 - vin)(1 - vout) = down vin vout with up = down gives vout = 1 - vin
+    curve = transfer_curve(*linear_cell(2e-6, 2e-6), VDD, 0.0)
+    assert np.allclose(curve[:, 1], VDD - curve[:, 0], atol=1e-6)
+    assert trip_point(curve) == pytest.approx(0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("ratio, trip", [(4.0, 2 / 3), (0.25, 1 / 3)])
+def test_unequal_devices_trip_at_the_closed_form(ratio, trip):
+    # the trip point of a pull-up ratio times the pull-down is sqrt(r) / (1 + sqrt(r))
+    curve = transfer_curve(*linear_cell(ratio * 1e-6, 1e-6), VDD, 0.0)
+    assert trip_point(curve) == pytest.approx(trip, abs=1e-4)
+
+
+def test_threshold_shift_moves_the_curve_by_its_size():
+    # a pull-down weakened by 50 mV sees its gate 50 mV lower
+    pull_up, pull_down, no_pass = linear_cell(1e-6, 1e-6)
+    pull_up_only = bilinear(1e-6, lambda vg: np.full_like(vg, 0.5), lambda vn: VDD - vn)
+    shifted = transfer_curve(pull_up_only, pull_down, no_pass, VDD, 0.0, (0.0, 0.05, 0.0))
+    vin = shifted[:, 0]
+    expected = 0.5 / (0.5 + (vin - 0.05))
+    inside = vin > 0.2
+    assert np.allclose(shifted[inside, 1], expected[inside], atol=1e-5)
+
+
+def test_sample_rows_match_single_curves():
+    devices = linear_cell(3e-6, 1e-6)
+    shifts = np.array([[0.0, 0.02, -0.03], [0.01, -0.04, 0.0], [0.0, 0.0, 0.0]])
+    vin, rows = transfer_curve(*devices, VDD, 0.0, tuple(shifts))
+    for index in range(3):
+        single = transfer_curve(*devices, VDD, 0.0, tuple(shifts[:, index]))
+        assert np.allclose(rows[index], single[:, 1], atol=1e-9)
+
+
+def test_unequal_half_cells_in_both_orders():
+    # the weaker half-cell sets the hold margin whichever side it is on
+    devices = linear_cell(1e-6, 1e-6)
+    weak = transfer_curve(*devices, VDD, 0.0, (0.0, 0.1, 0.0))
+    strong = transfer_curve(*devices, VDD, 0.0)
+    first = hold_margin(weak, strong, VDD)
+    second = hold_margin(strong, weak, VDD)
+    assert first == pytest.approx(second, abs=1e-3)
+    assert first < hold_margin(strong, strong, VDD)
+
+
+def test_no_balance_inside_the_table_fails():
+    # a leak into the node that nothing inside the table's range can sink
+    _, _, no_pass = linear_cell(1e-6, 1e-6)
+    leak = Device(GRID, GRID, np.full((len(GRID), len(GRID)), 1e-9))
+    with pytest.raises(ValueError):
+        transfer_curve(leak, no_pass, no_pass, VDD, 0.0)
+
+
+# read delay
+
+def test_constant_current_discharge():
+    # 20 fF through 0.3 V at 1 uA takes 6 ns
+    levels = np.linspace(0.2, 1.0, 9)
+    delay = read_delay(levels, np.full(9, 1e-6), 20e-15, 0.7, 1.0)
+    assert delay == pytest.approx(6e-9, rel=1e-6)
+
+
+def test_resistive_discharge():
+    # a current g V gives C / g ln(precharge / trip)
+    levels = np.linspace(0.2, 1.0, 801)
+    delay = read_delay(levels, 1e-6 * levels, 20e-15, 0.5, 1.0)
+    assert delay == pytest.approx(20e-9 * np.log(2), rel=1e-4)
+
+
+def test_stack_of_linear_devices():
+    # access g (vbl - vn) and driver g vn split the bitline level, so the stack carries g vbl / 2
+    access = [Device(GRID, GRID, 1e-6 * np.outer(np.ones_like(GRID), level - GRID)) for level in (0.5, 1.0)]
+    driver = Device(GRID, GRID, -1e-6 * np.outer(np.ones_like(GRID), GRID))
+    current = stack_current(access, driver, [0.5, 1.0], 1.0, 1.0)
+    assert np.allclose(current, [[0.25e-6, 0.5e-6]], rtol=1e-6)
+
+
+def test_delay_needs_the_trip_inside_the_table():
+    with pytest.raises(ValueError):
+        read_delay(np.linspace(0.5, 1.0, 6), np.full(6, 1e-6), 20e-15, 0.3, 1.0)
+    with pytest.raises(ValueError):
+        read_delay(np.linspace(0.2, 1.0, 9), np.zeros(9), 20e-15, 0.5, 1.0)
+
+
+# threshold fit
+
+def subthreshold_copies(sigma, copies=400, seed=3):
+    gate = np.linspace(0.0, 1.0, 201)
+    shifts = np.random.default_rng(seed).normal(0.0, sigma, copies)
+    return gate, 1e-7 * np.exp((gate[:, None] - 0.5 - shifts) / 0.04), np.std(shifts, ddof=1)
+
+
+def test_threshold_sigma_recovers_the_draw():
+    gate, currents, drawn = subthreshold_copies(0.03)
+    assert threshold_sigma(gate, currents, 0.7) == pytest.approx(drawn, rel=1e-3)
+
+
+def test_threshold_sigma_refuses_a_dead_copy():
+    gate, currents, _ = subthreshold_copies(0.03)
+    currents[:, 5] = 1e-12
+    with pytest.raises(ValueError):
+        threshold_sigma(gate, currents, 0.7)
+
+
+# tables from the device sweep
+
+def write_table(path, names, gate, node):
+    rows = []
+    for vg in gate:
+        for vn in node:
+            currents = [-(index + 1) * 1e-6 * vg * (1 - vn) for index in range(len(names))]
+            values = [vg, vn] + currents
+            rows.append([item for value in values for item in (vn, value)])
+    np.savetxt(path, rows)
+
+
+def test_table_reads_back(tmp_path):
+    gate, node = np.linspace(0, 1, 6), np.linspace(-0.1, 1, 5)
+    write_table(tmp_path / "tables.txt", ["a", "b"], gate, node)
+    devices = read_tables(tmp_path / "tables.txt", ["a", "b"])
+    assert devices["b"](np.array([0.6]), np.array([0.175]))[0] == pytest.approx(2e-6 * 0.6 * 0.825, rel=1e-6)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        read_tables(tmp_path / "tables.txt", ["a", "b"])
+
+
+@pytest.mark.parametrize("case", ["model_tables_garbled.txt", "model_tables_truncated.txt",
+                                  "model_tables_columns.txt"])
+def test_garbled_table_fails(case):
+    with pytest.raises(ValueError):
+        read_tables(CASES / case, ["a", "b"])
+
+
+# devices taken from the netlist
+
+NETLIST = """.subckt halfcell IN OUT BL WWL VDD VSS
+XPU OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPD OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+RX OUT VSS 1
+.ends halfcell
+"""
+
+
+def test_device_keeps_its_sizes_on_new_nodes():
+    line = device_line(subcircuits(NETLIST), "halfcell", "XPU", "xpull_up", "d", "g", "s", "b")
+    assert line == "xpull_up d g s b sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
+
+
+def test_missing_device_fails():
+    with pytest.raises(ValueError):
+        device_line(subcircuits(NETLIST), "halfcell", "XPG", "xpass", "d", "g", "s", "b")
+    with pytest.raises(ValueError):
+        device_line(subcircuits(NETLIST), "cell8t", "XRA", "xaccess", "d", "g", "s", "b")
+

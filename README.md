@@ -13,7 +13,7 @@ detector ends the wake-up. The macro runs from one supply of 0.9 to 1.1 V betwee
  +v----v----------------------------+   +----v----v---------------+--+   |
  | ctrl: input flip-flops, READY    |   | seq (hd cells): entry steps, |   |
  | synchroniser, WWLE RWLE WEN BST  |<--+ STOP, ISO, SLEEP, RDY        |   |
- | PRE_N LAT timing, CLK/2 for seq  +-->| clocked at CLK/2 from ctrl   |   |
+ | PRE_N LAT timing, CLK/4 for seq  +-->| clocked at CLK/4 from ctrl   |   |
  +--+------+---------+--------------+   +------+------+----------------+   |
     |AQ    |WWLE RWLE|WEN BST         SLEEP ISO |      | READY              |
  +--v------v-+  +----v---------------+ +--------v------+----------+        |
@@ -117,7 +117,7 @@ The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (com
 | CLK | input | clock, 20 MHz; the access runs while CLK is high |
 | RST_N | input | asynchronous reset of seq, active low |
 | PD | input | power-down request, level-sensitive; the array keeps its data while the macro is down |
-| RDY | output | high while accesses are taken |
+| RDY | output | high at a CLK rise exactly when that rise takes the access presented |
 | CE, WE | input | access enable and write enable, sampled at CLK rise |
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
@@ -131,23 +131,30 @@ The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (com
 | spice/wdrv.sp, spice/nbl.sp, spice/column.sp | write driver, negative-bitline generator, one column of 16 cells |
 | spice/rowdec.sp, spice/ctrl.sp, spice/rsense.sp | row decoder, timing and input flip-flops, read sensing |
 | spice/header.sp | periphery header, rail discharge and replica rail detector |
+| spice/aon.sp | always-on gates on VDD: ISO driver, SLEEP gated by ISO, power-on term, A and D input gates |
 | spice/wires.sp | wire loads on the leaf blocks' ports: the column's from its extracted layout, the others estimated |
 | spice/core.sp, spice/appvelt.sp | the wired macro, typed out by scripts/netlist.py |
-| rtl/seq.sv | power-down supervisor, mapped to sky130_fd_sc_hd by scripts/seq.ys and scripts/seq_spice.py at build time |
+| rtl/seq.sv | power-down supervisor, mapped to sky130_fd_sc_hd by scripts/seq.ys and scripts/seq_spice.py at build time, with each hd cell extracted from the kit's layout |
+| tests/seq/ | seq's self-checking Verilator bench with a behavioural model of the core, and its Icarus reset test |
+| scripts/seqflow.sh, scripts/seqflow/ | the stock OpenROAD flow on seq and its timing at ss_n40C_1v28 and ff_n40C_1v95 |
+| appvelt/model.py, appvelt/model_bench.py | the margin and read-delay model and its command bench (doc/model.rst) |
+| scripts/datasheet.py, scripts/datasheet_table.py | the datasheet's plots and its electrical table |
+| scripts/input_bench.py | types out benches/inputs.sp, the setup and hold bench of the inputs |
 | scripts/column_layout.py | the write column drawn in gdstk (16 cell8t, wdrv, nbl with its cap_mim_m3_1) into build/gds/column.gds |
 | scripts/column_picture.py | doc/column_layout.png from build/gds/column.gds |
-| benches/ | ngspice testbenches; checkerboard.sp and power.sp are typed out by scripts/benches.py; crossings.toml runs the crossings of the ranges outside CI |
+| benches/ | ngspice testbenches; checkerboard.sp, power.sp, wake.sp and the review decks are typed out by scripts/benches.py; crossings.toml and review_pd.toml run the crossings of the ranges and the power-down review cases outside CI |
 | appvelt/ | device tables, margin measurements and the benches' post scripts |
 | signoff/ | sign-off configurations (appvelt.toml for the macro, column.toml for the drawn column), the locked limits and the pending list |
 | tests/ | unit tests of the measurements; tests/cases holds their inputs, tests/faults the planted faults that signoff applies to a copy |
-| doc/ | block notes, design notes, the design review and the column's layout picture |
+| doc/ | the datasheet (doc/datasheet.rst) with its plots in doc/plots, block notes, the model, the logic, design notes, the design review and the column's layout picture |
 
 ## Use
 
 The project needs the `signoff` command, which judges the benches against the specification's limits
 at every corner and runs DRC, LVS and extraction on the drawn column. Only a run whose last line is
-SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Magic, Netgen, KLayout, the SKY130 PDK under
-`PDK_ROOT` and Python 3.11 with the venv module. Every make target that runs Python first installs the
+SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Magic, Netgen, KLayout, Verilator, Icarus
+Verilog, OpenROAD with the flow scripts under `FLOW_HOME`, the SKY130 PDK under `PDK_ROOT` and Python
+3.11 with the venv module. Every make target that runs Python first installs the
 packages of requirements.txt into build/venv, so `make sim` and `make test` work in a fresh clone.
 
 | Command | Does |
@@ -159,6 +166,9 @@ packages of requirements.txt into build/venv, so `make sim` and `make test` work
 | `make gds` | draws the write column into build/gds/column.gds (never committed) |
 | `make picture` | draws doc/column_layout.png from the column's GDS |
 | `make crossings` | the assist and write-margin benches at the crossings of the supply, temperature and MIM ranges, outside CI |
+| `make review-pd` | the whole-macro power-down review cases (second PD rise, aborted entry, PD during a write, supply ramp), outside CI |
+| `make datasheet` | the datasheet's plots in doc/plots, each from the simulations that it runs |
+| `make seqbench`, `make seqreset`, `make seqflow` | seq's Verilator bench, Icarus reset test and OpenROAD flow alone |
 
 Figures that are not met yet, and parts that are not built yet, are listed in signoff/pending, which
 `make test` prints at the end.
