@@ -120,8 +120,9 @@ not met.
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every project row is listed below with the
-figure of the named run, its worst corner, and its source. "Schematic periphery,
+Every row of the specification and every project row is listed below with its
+figure from the ``.ci/run`` of commit 162fc7a in a fresh clone, its worst
+corner, and its source. "Schematic periphery,
 extracted column" is a whole-macro run in which the drawn write column is
 simulated from its capacitance-only extraction and the rest from its schematic
 with estimated wire loads. Corners are tt (27 °C), ss_cold and sf_cold (0 °C),
@@ -143,10 +144,16 @@ remains, or minus the largest square in the surviving lobe otherwise.
 
 .. image:: plots/margins_ss_cold.png
 
+The curves are those of the nominal probe at ss_cold, 0.9 V from the hold and
+wm benches (``make datasheet`` on commit 162fc7a, schematic).
+
 The write-margin spread at ss_cold, 0.9 V comes from 200 fixed-seed mismatch
-samples of the column bench (schematic). The model of doc/model.rst predicts
-the mean and the spread from the cell's own device sweeps at the corner and
-the kit's mismatch.
+samples of the column bench (``make datasheet`` on commit 162fc7a, schematic).
+Sample 168 opens no wordline within the bench's window and has no margin (a
+row not met, below); the other 199 give a mean of 505.8 mV and a sigma of
+22.0 mV. The model of doc/model.rst predicts the mean and the spread from the
+cell's own device sweeps at the corner and the kit's mismatch: 502.9 mV and
+26.4 mV in the same run.
 
 .. image:: plots/wm_histogram_ss_cold.png
 
@@ -160,7 +167,8 @@ Write assist
 
 .. image:: plots/nbl_transient.png
 
-The plot shows four boosted writes on the extracted column. WEN pulls the low
+The plot shows four boosted writes on the extracted column at tt, 0.9 V (the
+assist bench of signoff/column.toml, ``make datasheet`` on commit 162fc7a). WEN pulls the low
 bitline to VSS through the clamp, a replica discharge raises BST, the MIM
 capacitor pulls NEG and the low bitline below ground, and the write wordline
 opens two gates later. The wordline's fall, seen on a replica, ends the boost.
@@ -175,9 +183,9 @@ Power-down and wake-up
    * - Event
      - Sequence
    * - PD rises
-     - RDY falls and ctrl takes no more accesses (STOP), then ISO rises one CLK/2 cycle later
+     - RDY falls and ctrl takes no more accesses (STOP), then ISO rises one CLK/4 cycle (200 ns) later
        (wordlines clamped low, Q low), then SLEEP opens the header one cycle after that and a
-       weak NMOS discharges the periphery rail. CLK/2 stops.
+       weak NMOS discharges the periphery rail. CLK/4 stops.
    * - PD falls
      - SLEEP falls at once, the header charges the periphery rail with limited inrush, the rail
        detector raises READY near 95 % of VDD, READY releases ISO, and the synchroniser raises
@@ -185,6 +193,16 @@ Power-down and wake-up
    * - power-on
      - a power-on term on VDD holds SLEEP and ISO high and RDY low until VDD is above its trip,
        and holds the supervisor in reset, so the first power-up runs as a wake-up.
+
+The plot below is the wake bench at ss_cold, 0.9 V, PD phase 0 (``make
+datasheet`` on commit 162fc7a; schematic periphery with the extracted column).
+Rows 0 and 1 are written, PD rises at 290 ns, RDY falls at 787 ns, ISO rises
+at 928 ns and SLEEP at 1110 ns, and the rail discharges. PD falls at 1810 ns,
+SLEEP falls 16.9 ns later, READY rises at 1865 ns and releases ISO, RDY rises
+at 1926 ns, and the read of row 0 held at the inputs returns every bit 182.6
+ns after PD fell (bit 0 of row 0 holds 0, so Q0 stays low). The limit is 200
+ns at the worst PD phase, and the electrical table gives the worst of five
+phases.
 
 PD may rise and fall at any time: a PD pulse of any length ends in a wake-up,
 and a power-down aborted during entry returns to normal operation. The
@@ -205,4 +223,37 @@ drawn yet, so the macro's area is not given.
 
 .. image:: column_layout.png
 
-.. include:: unmet.rst
+Rows not met
+------------
+
+Every row that fails, and every part not yet built, is listed with its reason
+in signoff/pending, which the sign-off run prints. In short:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - State
+   * - function at ss_cold and sf_cold, 0.9 V
+     - writes back to back lose the second one, because a write takes 64.7 to 82.7 ns from CLK rise
+       against its 40 ns budget (five recorded attempts); a write followed by an idle cycle is held
+   * - function at fs_hot, 0.9 V; assist_writes
+     - the written cell lifts the floating low bitline above ground while the wordline is open
+       (three recorded boost-capacitor widths)
+   * - nbl_level, half_select, replica_restored and the column's nbl level at ss_cold and sf_cold,
+       0.9 V
+     - no figure, because the assist bench's second write is lost there (the same cause as function)
+   * - wm_mean, wm_written, vbl_clamp and the goal wm_mean_minus_4sigma_mv
+     - one of the 200 samples at ss_cold opens no wordline within the bench's window (a race in the
+       closed-loop write at ss_cold); the other 199 are written
+   * - model agreement at fs_hot (and at ss_cold while the schematic mean has no figure)
+     - the model applies one low-bitline level at the flip to every sample (doc/model.rst)
+   * - power-on hold at ss_cold
+     - the always-on outputs are not held while VDD is below about 0.7 V
+   * - PD fall to SLEEP fall
+     - 16.9 ns against the 15 ns step; the wake-up is within 200 ns
+   * - setup through the read decode
+     - not measured
+   * - CI time
+     - over its 35 minute target

@@ -362,8 +362,8 @@ The runs named below are: CI, the ``.ci/run`` of commit 511aa45 in a fresh clone
 ``signoff run -j 6`` of signoff/appvelt.toml and signoff/column.toml, both SIGNOFF OPEN); sim,
 ``signoff sim`` of one bench at one corner on the commit named (835e392, 1cfe5cf or 511aa45); crossings,
 ``make crossings`` on commit 835e392. Whole-macro and assist runs simulate the extracted column inside
-the schematic periphery; wm, hold and clk2q are schematic. F10, F16, F17, P1 and P2 are open and listed
-in signoff/pending.
+the schematic periphery; wm, hold and clk2q are schematic. The rows F10, F16, F17, P1 and P2 name sims
+of the circuits of commit 162fc7a; what they leave open is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -396,7 +396,11 @@ in signoff/pending.
      - CI, wm at ss_cold, 200 samples: vbl_clamp at most 0.091 mV; no sample lost its
        wordline. On commit 835e392 sample 35 lost it to BST rising after START fell (T3).
    * - F7
-     - same run: wm_mv mean 591.2 mV, sigma 23.5 mV, mean minus 4 sigma 497.2 mV, all 200 written.
+     - same run: wm_mv mean 591.2 mV, sigma 23.5 mV, mean minus 4 sigma 497.2 mV, all 200 written. Those
+       curves were traced by a 1 us ramp that read 87 mV high at ss_cold; with the 10 ms ramp, in the CI of
+       commit 162fc7a, sample 168 opens no wordline within the bench's window, so wm_mean and wm_written
+       have no figure (listed); the other 199 samples give 505.8 mV mean and 22.0 mV sigma (make
+       datasheet on the same commit).
    * - F8
      - CI, wake at every corner and phase: 0 bits wrong everywhere; wake-up 107.3,
        103.2, 173.0 and 104.9 ns at tt, ff_hot, sf_cold and fs_hot (phase 0). The rows are written with an
@@ -439,3 +443,21 @@ in signoff/pending.
    * - T5
      - crossings at ss, 0 °C, MIM low: -155.4 to -160.8 mV at 1.1 V, no write error; at 0.9 V write 2
        is lost (T3) after the first reached -125.7 mV.
+   * - F10
+     - sim, wake at ss_cold, 0.9 V, phases 0 and 40 ns, with seq's extracted hd cells at CLK/4 and the
+       wire loads: 182.6 and 192.6 ns, 0 bits wrong; PD's fall to SLEEP's fall 16.9 ns (over the 15 ns
+       step, listed). At CLK/2 the same bench found the macro not down, because seq did not step.
+   * - F16
+     - same run at phase 0: ISO rises at 928 ns and SLEEP at 1110 ns after PD rose at 290 ns.
+   * - F17
+     - sim, pd at ff_hot, 1.1 V with every input pin high: 1.450 uA with CLK running and 1.436 uA with
+       CLK low, 0.0054 uA from the pins, VDDP at most 25.9 mV (before: 48.2 uA from the pins). sim,
+       clk2q: wrq_setup 4.96 ns at ss_cold and sf_cold; inputs: data setup 4.49 and 4.74 ns, CE fall
+       setup 2.74 and 3.25 ns at ss_cold and sf_cold, 0.9 V.
+   * - P1
+     - seqbench: 0 failed checks of 5,295,805, including the RDY rule at every CLK rise; the planted
+       early ISO release fails 14,815. seq alone at ss_cold and sf_cold, 0.9 V (working deck, not
+       kept): RDY falls 20.9 and 22.7 ns after SYNC, so it is settled well before the next CLK rise.
+   * - P2
+     - review_ramp (before CLK/4): the first read after the ramp returns 0 bits wrong at ss_cold and
+       ff_hot; at ss_cold RDY reaches 70.5 % of VDD and SLEEP falls to 24.1 % while VDD is low. Not met.

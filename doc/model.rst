@@ -69,7 +69,7 @@ Parameters
      - DC sweep of the skewed sense inverter, where its output crosses VDDP / 2
    * - Threshold sigmas
      - 200 copies of each device with the kit's mismatch on (seed 7), each copy's threshold taken as the
-       gate voltage at which it carries the median copy's current at 70 % of VDD and |V_DS| = VDD
+       gate voltage at which it carries the median copy's current at 70 % of VDD and a drain-source voltage of VDD in magnitude
 
 Because the tables come from the netlist of the run, a change of a device in spice/cell8t.sp reaches
 the model. The planted fault tests/faults/pullup_double.patch, which doubles the pull-up width, is
@@ -284,3 +284,25 @@ for attempt 0. At fs_hot the transient with the pull-down 1.5 sigma stronger sto
 too small in the write driver, so it was rerun with a shift 0.8 times smaller. At fs_hot, 0.9 V
 the probe with the pull-up 1.5 sigma stronger was not written. Attempt 0 is held because attempt 1
 closes 3.0 mV of the 51.8 mV miss at five times the run time.
+
+Agreement in the sign-off run
+-----------------------------
+
+The ``.ci/run`` of commit 162fc7a, with the wm curves traced by the 10 ms ramp, compares the model's
+mean write margin with the schematic's as the locked goals do (schematic means over 30 samples, and
+over 200 at ss_cold):
+
+=============== =========== ================ ================= =====================
+Corner          Model (mV)  Schematic (mV)   Difference (mV)   Goal (at most 15 mV)
+=============== =========== ================ ================= =====================
+tt, 1.0 V       491.3       497.2            5.9               met
+ss_cold, 0.9 V  502.9       no figure        --                no figure
+ff_hot, 1.1 V   479.8       481.6            1.9               met
+sf_cold, 0.9 V  463.8       455.7            8.1               met
+fs_hot, 1.1 V   360.8       311.0            49.8              missed
+=============== =========== ================ ================= =====================
+
+At ss_cold one of the 200 schematic samples (168) opens no wordline within the wm bench's window, so
+the schematic mean has no figure; the other 199 give 505.8 mV (``make datasheet`` on the same
+commit), 2.9 mV from the model. The model's own write-margin tail at ss_cold is 397.3 mV (row
+model_wm_tail), and the planted doubled pull-up brought it below 50 mV in the same run's fault check.

@@ -63,7 +63,7 @@ def main(argv):
         config, table = item.split("=", 1)
         rows = rows_of(config)
         for entry in read_table(table):
-            about = entry["Row"].removeprefix("stretch: ")
+            about = entry["Row"] if entry["Row"] in rows else entry["Row"].removeprefix("stretch: ")
             if about not in rows:
                 raise ValueError(f"{table}: row not in {config}: {about}")
             figure = rows[about]["figure"]

@@ -30,84 +30,100 @@ detector ends the wake-up. The macro runs from one supply of 0.9 to 1.1 V betwee
 
 ## Results
 
-The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 511aa45 on 2026-12-25, which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, and `make test` passed. The whole-macro runs simulate the extracted column inside the schematic periphery; signoff labels them "on the schematic" because most of their cells are schematics. The wm, hold and clock-to-Q rows are schematic only. No figure comes from the model yet. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending.
+The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 162fc7a on 2026-12-26, which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, the planted faults of the cell (doubled pull-up, caught by the model's tail) and of seq (ISO released before READY, caught by seqbench) were caught, and `make test` passed. The whole-macro runs simulate the extracted column inside the schematic periphery; signoff labels them "on the schematic" because most of their cells are schematics. The wm, hold, clock-to-Q and input rows are schematic only. The rows that begin "model:" and model_wm_tail come from the model (appvelt/model.py, doc/model.rst), which signoff also labels "on the schematic"; the seq rows come from its RTL (Verilator and Icarus) and from the routed netlist of the stock OpenROAD flow. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending.
 
-The blocks are described in doc/column.rst, doc/timing.rst and doc/power.rst, the failures met and their causes in doc/design_notes.rst, and the review findings with their runs in doc/design_review.rst.
+The datasheet is doc/datasheet.rst. The blocks are described in doc/column.rst, doc/timing.rst, doc/power.rst, doc/logic.rst and doc/model.rst, the failures met and their causes in doc/design_notes.rst, and the review findings with their runs in doc/design_review.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse, 20 MHz, whole macro, typical corner | at most 0 | 0 | bits | tt vdd=1.0 | 0 | 0 | met on the schematic |
-| checkerboard and inverse, 20 MHz, 0.9 to 1.1 V, every corner, with the extracted column | at most 0 | 216 | bits | fs_hot vdd=0.9 | 0 | 216 | missed on the schematic |
+| checkerboard and inverse, 20 MHz, 0.9 to 1.1 V, every corner, with the extracted column | at most 0 | 256 | bits | fs_hot vdd=0.9 | 0 | 256 | missed on the schematic |
 | stretch: checkerboard and inverse at 0.8 V, slow, 0 C | at most 0 |  | bits |  |  |  | not measured (stretch) |
 | stretch: CLK rise to the last Q bit valid, worst read of the run, 0.9 V, slow, with the extracted column | at most 10 |  | ns |  |  |  | not measured (stretch) |
-| signed write margin of the cell that the column writes, with the bitline level it held, mean of 200 samples (the goal wm_mean_minus_4sigma_mv binds) | at least 50 | 591.17 | mV | ss_cold vdd=0.9, mean of 200 samples | 591.17 | 591.17 | met on the schematic |
-| write margin with the assist, sigma of the same 200 samples; measured for the goal wm_mean_minus_4sigma_mv | no limit | 23.501 | mV | ss_cold vdd=0.9, sigma of 200 samples | 23.501 | 23.501 | measured on the schematic (stretch) |
-| hold margin at 0.9 V, tt, mean of 200 samples (the goal hm_tt_mean_minus_4sigma_mv binds) | at least 60 | 384.15 | mV | tt vdd=0.9, mean of 200 samples | 384.15 | 384.15 | met |
-| hold margin at 0.9 V, tt, sigma of the same samples; measured for the goal | no limit | 8.4637 | mV | tt vdd=0.9, sigma of 200 samples | 8.4637 | 8.4637 | measured (stretch) |
-| hold margin at 0.9 V, ss_cold, mean of 200 samples (the goal hm_ss_cold_mean_minus_4sigma_mv binds) | at least 60 | 390.02 | mV | ss_cold vdd=0.9, mean of 200 samples | 390.02 | 390.02 | met |
-| hold margin at 0.9 V, ss_cold, sigma of the same samples; measured for the goal | no limit | 9.0237 | mV | ss_cold vdd=0.9, sigma of 200 samples | 9.0237 | 9.0237 | measured (stretch) |
-| hold margin at 0.9 V, ff_hot, mean of 200 samples (the goal hm_ff_hot_mean_minus_4sigma_mv binds) | at least 60 | 366.56 | mV | ff_hot vdd=0.9, mean of 200 samples | 366.56 | 366.56 | met |
-| hold margin at 0.9 V, ff_hot, sigma of the same samples; measured for the goal | no limit | 9.1277 | mV | ff_hot vdd=0.9, sigma of 200 samples | 9.1277 | 9.1277 | measured (stretch) |
-| hold margin at 0.9 V, sf_cold, mean of 200 samples (the goal hm_sf_cold_mean_minus_4sigma_mv binds) | at least 60 | 316.26 | mV | sf_cold vdd=0.9, mean of 200 samples | 316.26 | 316.26 | met |
-| hold margin at 0.9 V, sf_cold, sigma of the same samples; measured for the goal | no limit | 14.554 | mV | sf_cold vdd=0.9, sigma of 200 samples | 14.554 | 14.554 | measured (stretch) |
-| hold margin at 0.9 V, fs_hot, mean of 200 samples (the goal hm_fs_hot_mean_minus_4sigma_mv binds) | at least 60 | 300 | mV | fs_hot vdd=0.9, mean of 200 samples | 300 | 300 | met |
-| hold margin at 0.9 V, fs_hot, sigma of the same samples; measured for the goal | no limit | 13.851 | mV | fs_hot vdd=0.9, sigma of 200 samples | 13.851 | 13.851 | measured (stretch) |
+| signed write margin of the cell that the column writes, with the bitline level it held, mean of 200 samples (the goal wm_mean_minus_4sigma_mv binds) | at least 50 |  | mV |  |  |  | not measured |
+| write margin with the assist, sigma of the same 200 samples; measured for the goal wm_mean_minus_4sigma_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| hold margin at 0.9 V, tt, mean of 200 samples (the goal hm_tt_mean_minus_4sigma_mv binds) | at least 60 | 384.11 | mV | tt vdd=0.9, mean of 200 samples | 384.11 | 384.11 | met |
+| hold margin at 0.9 V, tt, sigma of the same samples; measured for the goal | no limit | 8.4702 | mV | tt vdd=0.9, sigma of 200 samples | 8.4702 | 8.4702 | measured (stretch) |
+| hold margin at 0.9 V, ss_cold, mean of 200 samples (the goal hm_ss_cold_mean_minus_4sigma_mv binds) | at least 60 | 389.97 | mV | ss_cold vdd=0.9, mean of 200 samples | 389.97 | 389.97 | met |
+| hold margin at 0.9 V, ss_cold, sigma of the same samples; measured for the goal | no limit | 9.0245 | mV | ss_cold vdd=0.9, sigma of 200 samples | 9.0245 | 9.0245 | measured (stretch) |
+| hold margin at 0.9 V, ff_hot, mean of 200 samples (the goal hm_ff_hot_mean_minus_4sigma_mv binds) | at least 60 | 366.52 | mV | ff_hot vdd=0.9, mean of 200 samples | 366.52 | 366.52 | met |
+| hold margin at 0.9 V, ff_hot, sigma of the same samples; measured for the goal | no limit | 9.1339 | mV | ff_hot vdd=0.9, sigma of 200 samples | 9.1339 | 9.1339 | measured (stretch) |
+| hold margin at 0.9 V, sf_cold, mean of 200 samples (the goal hm_sf_cold_mean_minus_4sigma_mv binds) | at least 60 | 316.24 | mV | sf_cold vdd=0.9, mean of 200 samples | 316.24 | 316.24 | met |
+| hold margin at 0.9 V, sf_cold, sigma of the same samples; measured for the goal | no limit | 14.546 | mV | sf_cold vdd=0.9, sigma of 200 samples | 14.546 | 14.546 | measured (stretch) |
+| hold margin at 0.9 V, fs_hot, mean of 200 samples (the goal hm_fs_hot_mean_minus_4sigma_mv binds) | at least 60 | 299.97 | mV | fs_hot vdd=0.9, mean of 200 samples | 299.97 | 299.97 | met |
+| hold margin at 0.9 V, fs_hot, sigma of the same samples; measured for the goal | no limit | 13.845 | mV | fs_hot vdd=0.9, sigma of 200 samples | 13.845 | 13.845 | measured (stretch) |
 | deepest level of the low write bitline during the boost, with the timing and rail of the macro, every corner, 0.9 and 1.1 V, extracted column | at least -250, at most -80 |  | mV |  |  |  | not measured |
 | cells in unselected rows of the written column that lose their data under repeated boosted writes | at most 0 |  | cells |  |  |  | not measured |
-| PD release, pd_phase_ns after a CLK rise, to the first valid read, whole macro; worst of the phases | at most 200 | 192.31 | ns | ss_cold pd_phase_ns=40 | 152.31 | 192.31 | met on the schematic |
+| PD release, pd_phase_ns after a CLK rise, to the first valid read, whole macro; worst of the phases | at most 200 | 192.61 | ns | ss_cold pd_phase_ns=40 | 152.31 | 192.61 | met on the schematic |
 | bits of the data held through power-down that read back wrong after wake-up, every corner | at most 0 | 0 | bits | tt pd_phase_ns=0 | 0 | 0 | met on the schematic |
-| supply current in power-down, whole macro, data held, bench clock running | at most 2 | 0.75515 | uA | ff_hot vdd=1.1 | 0.75515 | 0.75515 | met on the schematic |
-| average power at 20 MHz, alternating writes and reads, whole macro | at most 80 | 57.409 | uW | tt vdd=1.0 | 57.409 | 57.409 | met on the schematic |
-| model: mean write margin at tt; measured for the goal model_wm_error_tt_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| schematic: mean write margin at tt over 30 samples; measured for the goal model_wm_error_tt_mv | no limit | 513.46 | mV | tt, mean of 30 samples | 513.46 | 513.46 | measured on the schematic (stretch) |
-| model: mean write margin at ss_cold; measured for the goal model_wm_error_ss_cold_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| model: mean write margin at ff_hot; measured for the goal model_wm_error_ff_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| schematic: mean write margin at ff_hot over 30 samples; measured for the goal model_wm_error_ff_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| model: mean write margin at sf_cold; measured for the goal model_wm_error_sf_cold_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| schematic: mean write margin at sf_cold over 30 samples; measured for the goal model_wm_error_sf_cold_mv | no limit | 478.16 | mV | sf_cold, mean of 30 samples | 478.16 | 478.16 | measured on the schematic (stretch) |
-| model: mean write margin at fs_hot; measured for the goal model_wm_error_fs_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| schematic: mean write margin at fs_hot over 30 samples; measured for the goal model_wm_error_fs_hot_mv | no limit |  | mV |  |  |  | not measured (stretch) |
-| self-checking bench of the sequencer around the macro's model: failed checks | at most 0 |  | checks |  |  |  | not measured |
-| reset test in Icarus: outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| stock OpenROAD flow, worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| stock OpenROAD flow, worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| stock OpenROAD flow, violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| last address edge from ctrl to the wordline enable, every access of the checkerboard | at least 1 | 1.186 | ns | ff_hot vdd=1.1 | 1.186 | 9.1242 | met on the schematic |
-| highest write wordline of any row during reads | at most 10 | 0.84736 | % of VDDP | fs_hot vdd=1.1 | 0.098112 | 0.84736 | met on the schematic |
-| highest read wordline of any row during writes | at most 10 | 0.86711 | % of VDDP | fs_hot vdd=1.1 | 0.093349 | 0.86711 | met on the schematic |
-| time from a read 1 reaching the read latch to LAT falling, worst bit of every read of the checkerboard; 2 ns is the latch's own setup at ss_cold (L to LB to LF in about 1.5 ns, and the 0.5 ns LAT edge) | at least 2 | 3.0263 | ns | ss_cold vdd=0.9 | 3.0263 | 22.693 | met on the schematic |
+| supply current in power-down, whole macro, data held, bench clock running | at most 2 | 1.4499 | uA | ff_hot vdd=1.1 | 1.4499 | 1.4499 | met on the schematic |
+| average power at 20 MHz, alternating writes and reads, whole macro | at most 80 | 60.964 | uW | tt vdd=1.0 | 60.964 | 60.964 | met on the schematic |
+| model: mean write margin at tt; measured for the goal model_wm_error_tt_mv | no limit | 491.32 | mV | tt | 491.32 | 491.32 | measured on the schematic (stretch) |
+| schematic: mean write margin at tt over 30 samples; measured for the goal model_wm_error_tt_mv | no limit | 497.21 | mV | tt, mean of 30 samples | 497.21 | 497.21 | measured on the schematic (stretch) |
+| model: mean write margin at ss_cold; measured for the goal model_wm_error_ss_cold_mv | no limit | 502.89 | mV | ss_cold | 502.89 | 502.89 | measured on the schematic (stretch) |
+| model: mean write margin at ff_hot; measured for the goal model_wm_error_ff_hot_mv | no limit | 479.78 | mV | ff_hot | 479.78 | 479.78 | measured on the schematic (stretch) |
+| schematic: mean write margin at ff_hot over 30 samples; measured for the goal model_wm_error_ff_hot_mv | no limit | 481.64 | mV | ff_hot, mean of 30 samples | 481.64 | 481.64 | measured on the schematic (stretch) |
+| model: mean write margin at sf_cold; measured for the goal model_wm_error_sf_cold_mv | no limit | 463.81 | mV | sf_cold | 463.81 | 463.81 | measured on the schematic (stretch) |
+| schematic: mean write margin at sf_cold over 30 samples; measured for the goal model_wm_error_sf_cold_mv | no limit | 455.67 | mV | sf_cold, mean of 30 samples | 455.67 | 455.67 | measured on the schematic (stretch) |
+| model: mean write margin at fs_hot; measured for the goal model_wm_error_fs_hot_mv | no limit | 360.81 | mV | fs_hot | 360.81 | 360.81 | measured on the schematic (stretch) |
+| schematic: mean write margin at fs_hot over 30 samples; measured for the goal model_wm_error_fs_hot_mv | no limit | 311.01 | mV | fs_hot, mean of 30 samples | 311.01 | 311.01 | measured on the schematic (stretch) |
+| self-checking bench of the sequencer around the macro's model: failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| reset test in Icarus: outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| stock OpenROAD flow, worst setup slack over the slow and fast corners, 5% derate | at least 0 | 34.596 | ns | tt | 34.596 | 34.596 | met |
+| stock OpenROAD flow, worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.3846 | ns | tt | 0.3846 | 0.3846 | met |
+| stock OpenROAD flow, violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| last address edge from ctrl to the wordline enable, every access of the checkerboard | at least 1 | 1.1776 | ns | ff_hot vdd=1.1 | 1.1776 | 9.1733 | met on the schematic |
+| highest write wordline of any row during reads | at most 10 | 0.88314 | % of VDDP | fs_hot vdd=0.9 | 0.096801 | 0.88314 | met on the schematic |
+| highest read wordline of any row during writes | at most 10 | 0.85013 | % of VDDP | fs_hot vdd=1.1 | 0.10804 | 0.85013 | met on the schematic |
+| time from a read 1 reaching the read latch to LAT falling, worst bit of every read of the checkerboard; 2 ns is the latch's own setup at ss_cold (L to LB to LF in about 1.5 ns, and the 0.5 ns LAT edge) | at least 2 | 3.0775 | ns | ss_cold vdd=0.9 | 3.0775 | 22.729 | met on the schematic |
 | bits of the first read after wake-up that differ from the data written before power-down, every PD phase | at most 0 | 0 | bits | ss_cold pd_phase_ns=0 | 0 | 0 | met on the schematic |
-| every probe holds the new word after its wordline falls, whatever its static curves give | at least 1 | 1 | samples | ss_cold vdd=0.9 sample 1 | 1 | 1 | met on the schematic |
-| distance of the low write bitline from VSS when BST rises, every sample of the write-margin run | at most 5 | 0.091434 | mV | ss_cold vdd=0.9 sample 66 | 0.027325 | 0.091434 | met on the schematic |
+| every probe holds the new word after its wordline falls, whatever its static curves give | at least 1 |  | samples |  |  |  | not measured |
+| distance of the low write bitline from VSS when BST rises, every sample of the write-margin run | at most 5 |  | mV |  |  |  | not measured |
 | writes of the assist run after which row 0 does not hold the new data once WEN has fallen | at most 0 |  | writes |  |  |  | not measured |
 | lowest bitline replica level at the rise of WEN in back-to-back writes | at least 90 |  | % of VDDP |  |  |  | not measured |
-| power-down current with CLK held low; measured for the goal pd_clock_share_ua | no limit | 0.75269 | uA | ff_hot vdd=1.1 | 0.75269 | 0.75269 | measured on the schematic (stretch) |
-| clock to Q of ctrl's flip-flop of project transistors | at most 2 | 1.4713 | ns | ss_cold vdd=0.9 | 1.2642 | 1.4713 | met on the schematic |
-| setup of CE before CLK through the write decode into the WRQ flip-flop | at most 5 | 4.9625 | ns | sf_cold vdd=0.9 | 4.5622 | 4.9625 | met on the schematic |
+| model: write margin mean minus 4 sigma of the cell at 0.9 V, slow, 0 C, from its devices' sweeps and fitted threshold sigmas | at least 50 | 397.3 | mV | ss_cold vdd=0.9 | 397.3 | 397.3 | met on the schematic |
+| power-down current with CLK held low; measured for the goal pd_clock_share_ua | no limit | 1.4365 | uA | ff_hot vdd=1.1 | 1.4365 | 1.4365 | measured on the schematic (stretch) |
+| clock to Q of ctrl's flip-flop of project transistors | at most 2 | 1.413 | ns | ss_cold vdd=0.9 | 1.2462 | 1.413 | met on the schematic |
+| setup of CE before CLK through the write decode into the WRQ flip-flop | at most 5 | 4.9596 | ns | sf_cold vdd=0.9 | 4.9592 | 4.9596 | met on the schematic |
+| setup of a rising A or D before CLK, through the input gate into ctrl's flip-flop | at most 5 | 4.9868 | ns | sf_cold vdd=0.9 | 4.4869 | 4.9868 | met |
+| setup of a falling A or D before CLK, through the input gate into ctrl's flip-flop | at most 5 | 4.6927 | ns | ss_cold vdd=0.9 | 4.4935 | 4.6927 | met |
+| setup of a falling CE before CLK, by which the write decode drops the write | at most 5 | 3.2497 | ns | sf_cold vdd=0.9 | 2.7445 | 3.2497 | met |
+| hold of A and D after CLK, the latest fall that still leaves the old data (negative: before the rise) | no limit | -0.72562 | ns | ff_hot vdd=0.9 | -0.72562 | -0.33668 | measured (stretch) |
+| hold of CE after CLK, the latest fall that still leaves the write taken (negative: before the rise) | no limit | -0.2747 | ns | ff_hot vdd=0.9 | -0.28401 | -0.2747 | measured (stretch) |
 | clock to Q of ctrl's flip-flop at 0.8 V | no limit |  | ns |  |  |  | not measured (stretch) |
 | clock to Q of sky130_fd_sc_hd__dfxtp_1, for comparison | no limit |  | ns |  |  |  | not measured (stretch) |
-| clock to Q of sky130_fd_sc_hd__dfrtp_1, the flip-flop of seq | at most 100 | 52.898 | ns | sf_cold vdd=0.9 | 44.407 | 52.898 | met on the schematic |
+| clock to Q of sky130_fd_sc_hd__dfrtp_1, the flip-flop of seq | at most 100 | 52.895 | ns | sf_cold vdd=0.9 | 44.391 | 52.895 | met on the schematic |
 | rise time of sky130_fd_sc_hd__inv_1 at fan-out 4 | no limit |  | ns |  |  |  | not measured (stretch) |
 | rise time of an inverter of pfet_01v8 and nfet_01v8 at fan-out 4 | no limit |  | ns |  |  |  | not measured (stretch) |
 
-The checkerboard at each corner, one run per corner, from the CI run above (commit 511aa45): the periphery's schematic with the extracted column. The read access is given only for runs with no wrong bit.
+The model against the schematic in the same run, as the locked goals compare them (mean write margin; the schematic's mean is over 30 samples, and over 200 at ss_cold):
+
+| Corner | Model (mV) | Schematic (mV) | Difference (mV) | Goal |
+|---|---|---|---|---|
+| tt, 1.0 V | 491.3 | 497.2 | 5.9 | met |
+| ss_cold, 0.9 V | 502.9 | no figure (sample 168 opens no wordline) | | open |
+| ff_hot, 1.1 V | 479.8 | 481.6 | 1.9 | met |
+| sf_cold, 0.9 V | 463.8 | 455.7 | 8.1 | met |
+| fs_hot, 1.1 V | 360.8 | 311.0 | 49.8 | missed |
+
+The checkerboard at each corner, one run per corner, from the CI run above (commit 162fc7a): the periphery's schematic with the extracted column. The read access is given only for runs with no wrong bit.
 
 | Corner | Errors (read, write) | Read access (ns) | Latch margin (ns) | Address gap (ns) | RWL in writes (%) | WWL in reads (%) |
 |---|---|---|---|---|---|---|
-| tt 0.9 V | 0, 0 | 12.67 | 16.59 | 4.23 | 0.42 | 0.48 |
-| tt 1.0 V | 0, 0 | 7.55 | 19.89 | 2.89 | 0.46 | 0.55 |
-| ff_hot 0.9 V | 0, 0 | 6.34 | 20.85 | 1.86 | 0.61 | 0.66 |
-| ff_hot 1.1 V | 0, 0 | 3.51 | 22.69 | 1.19 | 0.74 | 0.72 |
-| fs_hot 0.9 V | 0, 216 | none | 16.57 | 1.49 | 0.84 | 0.82 |
-| sf_cold 0.9 V | 0, 128 | none | 12.43 | 8.44 | 0.09 | 0.10 |
-| ss_cold 0.9 V | 0, 128 | none | 3.03 | 9.12 | 0.16 | 0.18 |
+| tt 0.9 V | 0, 0 | 12.71 | 16.60 | 4.26 | 0.40 | 0.48 |
+| tt 1.0 V | 0, 0 | 7.73 | 19.79 | 2.89 | 0.56 | 0.59 |
+| ff_hot 0.9 V | 0, 0 | 6.46 | 20.85 | 1.85 | 0.63 | 0.63 |
+| ff_hot 1.1 V | 0, 0 | 3.55 | 22.73 | 1.18 | 0.82 | 0.78 |
+| fs_hot 0.9 V | 0, 256 | none | 16.52 | 1.46 | 0.81 | 0.88 |
+| sf_cold 0.9 V | 0, 128 | none | 12.47 | 8.46 | 0.11 | 0.10 |
+| ss_cold 0.9 V | 0, 128 | none | 3.08 | 9.17 | 0.18 | 0.18 |
 | ss_cold 0.8 V | the run fails: ctrl did not take the read of row 0 at 960 ns | | | | | |
-| tt 1.1 V | 0, 0 | 5.61 | 21.05 | 2.29 | 0.69 | 0.48 |
-| ss_cold 1.1 V | 0, 0 | 8.77 | 18.68 | 3.68 | 0.51 | 0.45 |
-| sf_cold 1.1 V | 0, 0 | 6.61 | 20.57 | 3.17 | 0.40 | 0.34 |
-| fs_hot 1.1 V | 0, 0 | 5.16 | 21.41 | 1.49 | 0.87 | 0.85 |
+| tt 1.1 V | 0, 0 | 5.68 | 21.05 | 2.30 | 0.67 | 0.54 |
+| ss_cold 1.1 V | 0, 0 | 8.82 | 18.71 | 3.66 | 0.46 | 0.45 |
+| sf_cold 1.1 V | 0, 0 | 6.64 | 20.66 | 3.15 | 0.42 | 0.38 |
+| fs_hot 1.1 V | 0, 0 | 5.25 | 21.39 | 1.44 | 0.85 | 0.85 |
 
-The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (commit 511aa45): SIGNOFF OPEN. Magic DRC and the kit's KLayout deck pass with no error, netgen LVS matches, capacitance-only extraction passes, and the area is 1,874.8 um² (22.42 by 83.62 um). The assist bench on the extracted column gives -137.8 to -214.6 mV at every corner and voltage where both of its boosted writes are taken; at ss_cold and sf_cold, 0.9 V the second write is lost (the write runs past the cycle), so column_nbl_level has no figure. The planted missing MIM via is caught by LVS; the quarter-area boost capacitor cannot be judged while column_nbl_level fails without it. Both open items are in signoff/pending.
+The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (commit 162fc7a): SIGNOFF OPEN. Magic DRC and the kit's KLayout deck pass with no error, netgen LVS matches, capacitance-only extraction passes, and the area is 1,874.8 um² (22.42 by 83.62 um). The assist bench on the extracted column loses its second write at ss_cold and sf_cold, 0.9 V (the write runs past the cycle), so column_nbl_level has no figure. The planted missing MIM via is caught by LVS; the quarter-area boost capacitor cannot be judged while column_nbl_level fails without it. Both open items are in signoff/pending.
 
 ## Ports
 
@@ -175,4 +191,4 @@ Figures that are not met yet, and parts that are not built yet, are listed in si
 
 ## Run time
 
-The `.ci/run` of commit 511aa45 took 69 minutes (4,150 s) on 8 cores: signoff/appvelt.toml 62 minutes (its spec group 3,720 s) and signoff/column.toml about 6 minutes, against a target of 35 minutes for the whole. signoff runs six runs at once, because each whole-macro ngspice process holds 3.4 GB; a whole-macro checkerboard run with the extracted column takes about 20 minutes of one thread, and the twelve of them fill two rounds of six. Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
+The `.ci/run` of commit 162fc7a took 74 minutes (4,411 s) on 8 cores: signoff/appvelt.toml about 66 minutes (its spec group 3,867 s) and signoff/column.toml about 7 minutes, against a target of 35 minutes for the whole. signoff runs six runs at once, because each whole-macro ngspice process holds 3.4 GB; a whole-macro checkerboard run with the extracted column takes about 20 minutes of one thread, and the twelve of them fill two rounds of six. Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
