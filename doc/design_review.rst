@@ -452,8 +452,8 @@ of the circuits of commit 162fc7a; what they leave open is listed in signoff/pen
    * - F17
      - sim, pd at ff_hot, 1.1 V with every input pin high: 1.450 uA with CLK running and 1.436 uA with
        CLK low, 0.0054 uA from the pins, VDDP at most 25.9 mV (before: 48.2 uA from the pins). sim,
-       clk2q: wrq_setup 4.96 ns at ss_cold and sf_cold; inputs: data setup 4.49 and 4.74 ns, CE fall
-       setup 2.74 and 3.25 ns at ss_cold and sf_cold, 0.9 V.
+       CI of 162fc7a: wrq_setup 4.96 ns at ss_cold and sf_cold; data setup 4.49 and 4.99 ns, falling data
+       setup 4.69 and 4.49 ns, CE fall setup 2.74 and 3.25 ns at ss_cold and sf_cold, 0.9 V.
    * - P1
      - seqbench: 0 failed checks of 5,295,805, including the RDY rule at every CLK rise; the planted
        early ISO release fails 14,815. seq alone at ss_cold and sf_cold, 0.9 V (working deck, not

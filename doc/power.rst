@@ -134,8 +134,8 @@ VDDP, so every high pin fed VDDP. The gate is a nand2 with 1.68 um nfets and
 an inverter with a 10.08 um pfet, and the pass gate pfet of ctrl's dff is
 3.36 um wide, because with 0.42 um a rising D needed 12 to 15 ns of setup at
 sf_cold, 0.9 V even from the 1 kohm bench source. With these sizes the input
-bench (benches/inputs.sp) gives a data setup of 4.49 ns at ss_cold and 4.74 ns
-at sf_cold, 0.9 V.
+bench (benches/inputs.sp) gives a data setup of 4.49 ns at ss_cold and 4.99 ns
+at sf_cold, 0.9 V (CI of commit 162fc7a).
 
 Header
 ------
