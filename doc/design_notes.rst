@@ -315,7 +315,8 @@ commit 835e392 with the drawn column's loads gives 64.7 to at least 82.7 ns over
 111 ns window cuts the slowest). The second of two back-to-back writes is therefore not taken at
 ss_cold and sf_cold, 0.9 V. Five attempts (wider driver banks, single-gate latches for write active and
 WWLE, a light copy of WEN for the sequence, wider end pull-ups, a one-delay timer) saved about 9 ns.
-The stage figures are in doc/timing.rst.
+A sixth (the low-threshold replica detector and the light copy of BST below) saved 6.6 ns more on the
+nominal sample. The stage figures are in doc/timing.rst.
 
 **Replica detector against the clock at ss_cold.** Over the 200 wm samples at ss_cold, 0.9 V (run of
 commit 835e392, extracted column loads on the replica), the low bitline reaches half of VDDP 9.9 to 10.9 ns
@@ -325,6 +326,32 @@ In sample 35 BST rose at 34.5 ns, after START had fallen, so no wordline opened;
 run, as it must when the probe's wordline is missing, and the wm rows get no figure. The other 199
 samples were all written (mean 592.4 mV, sigma 24.8 mV, vbl_clamp at most 0.089 mV). The cause is the
 same as that of the whole write past the cycle.
+
+**Replica detector tripping near ground, and a wordline lost after START fell.** In the CI run of
+commit 162fc7a sample 168 of the 200 wm samples at ss_cold, 0.9 V raised BST 32.7 ns after CLK rise and
+opened no wordline. A timeline of the nominal sample (`signoff sim ... wm --samples 0`, schematic, every
+node of the write sequence saved in a scratch copy of the deck) shows where the time goes: the real low
+bitline is within 1 mV of VSS 3.3 ns after the driver's gate rises, but the replica's detector output
+rose only with the replica at 26 mV, 3 % of VDDP, because its standard pfet at ss, 0 °C conducts only
+with its gate far below the rail. BST followed 6.8 ns later, 25.6 ns after CLK rise. WWLE needs BST
+while START is high, and START falls about 12 ns after CLK falls. The scratch deck with extra load on
+the replica, which moved BST to 62.3 ns, opened no wordline, and with a latched address term the same
+deck wrote the probe.
+
+Three changes were made. The detector's pfet is a low-threshold 2.52/0.35 um pfet_01v8_lvt, which
+trips with the replica at about 37 % of VDDP at ss_cold (widening the standard pfet to 2.52 or 5.04 um
+gained at most 1 ns). WWLE takes a light copy of BST from one inverter on the NAND3's output, so it
+does not wait for the four BST drivers. The address term of WWLE is DEC, which START sets and the next
+CLK rise clears, so a write whose replica is slow still opens its wordline within its own cycle. On
+the nominal sample at ss_cold, 0.9 V BST now rises 20.8 ns after CLK and WEN falls 61.5 ns after it
+(25.8 and 68.1 ns before); sf_cold gives 60.2 ns. Over the first 30 samples at ss_cold BST rises 19.8 to
+23.7 ns after CLK and the write takes 59.9 to 69.6 ns, all 30 written, wm mean 497.3 mV, vbl_clamp at
+most 0.075 mV (`signoff sim ... wm --samples 30`). The nominal write margins moved by at most 10 mV
+against the tree before the change (tt 501.7 against 491.6 mV, ff_hot 1.1 V 476.3 against 479.3 mV,
+fs_hot 1.1 V 372.7 against 364.6 mV, fs_hot 0.9 V -105.8 against -101.1 mV, ss_cold 506.4 against
+505.1 mV). The assist bench on the extracted column gives -180.1 to -173.7 mV at ff_hot, 1.1 V
+(-186.1 to -180.1 mV before, because the wordline now opens sooner after the kick) and -214.5 to
+-210.3 mV at ss_cold, 1.1 V, with no write error and no cell disturbed.
 
 **Written cell lifts the floating bitline at fs_hot, 0.9 V.** In the checkerboard at fs_hot, 0.9 V on the
 extracted column 216 bits are wrong, all from writes, and a write fails for a whole row at a time. A

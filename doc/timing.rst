@@ -94,13 +94,17 @@ Every step of a write starts from the completion of the step before, seen on a r
 2. The bitline replica (``ctrl_wrep``) is exactly the write driver's gate path and output nfet (1.0 um)
    in series with the clamp (2.0 um, gate at VDDP), into the load of four bitlines: 64 pass-gate drains
    as one 26.88 um off nfet and 4 x 13.2 fF of wire as a 4.95 x 4.95 um MIM capacitor, from the drawn
-   column's extraction. Its detector is a 1.26/4.2 um inverter that trips near 50 % of VDDP, followed by
-   two light stages. A long-channel pfet brings the trip near 30 %, but its output took more than 16 ns
-   to rise at ss_cold. A 6.3 um pfet gated by WEN restores the replica after the write, and a
-   4.2/0.42 um inverter gives RRDY once it is charged again.
+   column's extraction. Its detector is a low-threshold 2.52/0.35 um pfet (pfet_01v8_lvt) over a
+   4.2 um nfet, followed by two light stages, and it trips with the replica at about 37 % of VDDP at
+   ss_cold. A standard 1.26 um pfet there tripped only with the replica at 3 % of VDDP, 5 ns later.
+   A 6.3 um pfet gated by WEN restores the replica after the write, and a 4.2/0.42 um inverter gives
+   RRDY once it is charged again.
 3. BST rises from the replica's detector (a NAND3 into four 6.3/2.52 um inverters). WWLE rises two
-   gates after BST once START is high, from ``ctrl_wwl``, which is held by its own output, so that a
-   short overlap of its inputs cannot pass without a wordline.
+   gates after a light copy of BST (one 2.52/0.84 um inverter from the NAND3), from ``ctrl_wwl``, which
+   is held by its own output, so that a short overlap of its inputs cannot pass without a wordline.
+   The address term of ``ctrl_wwl`` is DEC, which START sets and the next CLK rise clears (an AOI21
+   latch on CKN). START itself falls soon after CLK falls, and a write whose BST came later lost its
+   wordline.
 4. The replica wordline (``ctrl_wlrep``) is a ``rowdec_port`` with the load of a whole row (32 pass-gate
    gates and 12 fF of wire). Its rise starts the pulse timer, one ``ctrl_delay`` into an OAI21 latch. At
    fs, 0 °C, where the cell is slowest to write against the gate delays, the gates from the replica
@@ -229,8 +233,11 @@ column bench, CLK to WEN takes 5.7 ns, WEN to the replica's trip 13.4 ns, the tr
 WWL at 90 % 8.2 ns, WWL to the timer's end 8.5 ns, the timer to the wordline's fall 18.7 ns (about 15 ns
 of it rowdec's old off path, which is now about 6.4 ns), the wordline's fall to BST's fall 10.8 ns and
 BST to WEN falling 4.3 ns; CLK rise to WEN's fall takes 64.7 to at least 82.7 ns over the 200 samples
-of the wm run (commit 835e392). A write then runs past the next
-CLK rise, and the second of two back-to-back writes is not taken at ss_cold and sf_cold, 0.9 V.
+of the wm run (commit 835e392). With the low-threshold replica detector and the light copy of BST the
+nominal write takes 61.5 ns at ss_cold and 60.2 ns at sf_cold, 0.9 V, and 59.9 to 69.6 ns over the first
+30 samples at ss_cold (``signoff sim`` of benches/wm.sp, schematic, doc/design_notes.rst). A write then
+still runs past the next CLK rise, and the second of two back-to-back writes is not taken at ss_cold and
+sf_cold, 0.9 V.
 
 aq_gap was 0.97 ns at ff_hot, 1.1 V, in reads, from RSTART's RC of 15 um of res_high_po; the writes
 gave 2.49 ns there on the drawn column (0.94 ns before the closed-loop write sequence was merged). With

@@ -173,9 +173,10 @@ XWIRE REP VSS sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
 * restore between writes, off while WEN is high so it never fights the discharge
 XRS REP WEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
-* detector, 3.3:1 for a trip at about 50 % of VDDP, then two light stages into bst's gate
-* a long pfet brings the trip near 30 % but then takes over 10 ns to rise at ss_cold
-XDP DA REP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* detector, then two light stages into bst's gate
+* low-threshold pfet: the standard 1.26 um pfet tripped with the replica at 3 % of VDDP at ss_cold,
+* this one at about 37 %, 5 ns earlier
+XDP DA REP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XDN DA REP VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 XD2 DA DB VDDP VSS ctrl_inv wp=0.42 wn=1.68
 XD3 DB DET VDDP VSS ctrl_inv wp=5.04 wn=0.84
@@ -230,6 +231,16 @@ XPS M S VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XPW Y W M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPA Y A M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends ctrl_wwl
+
+* Y = not(A or (B and C))
+.subckt ctrl_aoi21 A B C Y VDDP VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB Y B N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNC N1 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPA M A VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPB Y B M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPC Y C M VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends ctrl_aoi21
 
 * Y = not(C and (A or B))
 .subckt ctrl_oai21 A B C Y VDDP VSS
@@ -344,9 +355,17 @@ XBS2 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
 XBS3 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
 XBS4 BSTN BST VDDP VSS ctrl_inv wp=6.3 wn=2.52
 
+* address decoded, from START's rise to the next CLK rise
+* START itself falls soon after CLK falls, and a slow replica at ss_cold raised BST after that and lost the write
+XSH1 START DEC CKN DECN VDDP VSS ctrl_aoi21
+XSH2 DECN DEC VDDP VSS ctrl_inv wp=1.26 wn=0.42
+
+* light copy of bst for wwle, the four bst drivers take 2.3 ns at ss_cold into the generators
+XBSE BSTN BSTE VDDP VSS ctrl_inv wp=2.52 wn=0.84
+
 * wwle two gates after bst, once the address is decoded, held by its own output until the pulse timer ends
 * held, because a plain gate here let a short overlap of its inputs pass without a wordline
-XWL BST START WWLE WACT TDN WLQN VDDP VSS ctrl_wwl
+XWL BSTE DEC WWLE WACT TDN WLQN VDDP VSS ctrl_wwl
 XWW1 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XWW2 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
 XWW3 WLQN WWLE VDDP VSS ctrl_inv wp=6.3 wn=1.68
