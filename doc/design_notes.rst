@@ -346,7 +346,12 @@ CLK rise clears, so a write whose replica is slow still opens its wordline withi
 the nominal sample at ss_cold, 0.9 V BST now rises 20.8 ns after CLK and WEN falls 61.5 ns after it
 (25.8 and 68.1 ns before); sf_cold gives 60.2 ns. Over the first 30 samples at ss_cold BST rises 19.8 to
 23.7 ns after CLK and the write takes 59.9 to 69.6 ns, all 30 written, wm mean 497.3 mV, vbl_clamp at
-most 0.075 mV (`signoff sim ... wm --samples 30`). The nominal write margins moved by at most 10 mV
+most 0.075 mV (`signoff sim ... wm --samples 30`). Sample 168 itself, rerun from its deck with the
+run's own .spiceinit, again raises BST at 61.0 ns and opens no wordline on the earlier circuit (START
+fell at 64.4 ns), and on the changed one raises BST at 52.6 ns and is written. An earlier rerun of that
+deck without the .spiceinit (which sets ngbehavior=hsa) drew other mismatch values and showed a normal
+sample, so a deck taken out of a signoff run is only the same sample when it is run with that file.
+The nominal write margins moved by at most 10 mV
 against the tree before the change (tt 501.7 against 491.6 mV, ff_hot 1.1 V 476.3 against 479.3 mV,
 fs_hot 1.1 V 372.7 against 364.6 mV, fs_hot 0.9 V -105.8 against -101.1 mV, ss_cold 506.4 against
 505.1 mV). The assist bench on the extracted column gives -180.1 to -173.7 mV at ff_hot, 1.1 V
@@ -369,8 +374,22 @@ The row function stays listed.
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` (benches/crossings.toml, ``signoff run -j 4``) on commit 835e392, assist with the
-extracted column, wm on the column's schematic blocks, 30 samples:
+``make crossings JOBS=2`` (benches/crossings.toml) on commit 877eab2, assist with the extracted column,
+wm on the column's schematic blocks, 30 samples:
+
+* ss, 0 °C, MIM low: at 0.9 V the assist run fails, because write 2 of the back-to-back pair raises
+  no BST and no wordline (the whole write past the cycle); the first write reaches -125.9 mV. At
+  1.1 V -154.5 to -159.0 mV, no write errors, no cell disturbed. wm at 0.9 V: 30 of 30 written,
+  mean 428.8 mV, sigma 56.5 mV.
+* fs, 0 °C (slow nfet, fast pfet): assist at 0.9 V -148.0 to -151.3 mV with 2 write errors; at 1.1 V
+  -177.4 to -183.4 mV, no errors. wm at 0.9 V: 17 of 30 written, mean -14.3 mV, sigma 194.5 mV. The
+  pulse timer and the floating bitline still do not hold the slow pass gate against the fast pull-up
+  long enough.
+* ff, 70 °C, MIM high: assist -188.0 to -191.8 mV at 0.9 V, -233.7 to -239.4 mV at 1.1 V, no write
+  errors, no cell disturbed.
+
+The same target on commit 835e392 (``signoff run -j 4``, before the low-threshold replica detector and
+before the wm curves were traced by the 10 ms ramp) gave:
 
 * ss, 0 °C, MIM low: at 0.9 V the assist run fails, because write 2 of the back-to-back pair raises
   no BST and no wordline (the whole write past the cycle); the first write reaches -125.7 mV. At
