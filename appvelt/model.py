@@ -53,6 +53,50 @@ class Device:
         return self.spline.ev(gate, node)
 
 
+class DrainLevels:
+    """One device tabled with its drain at several levels, taken at a level between them by linear interpolation."""
+
+    def __init__(self, levels, devices):
+        levels = np.asarray(levels, dtype=float)
+        if levels.ndim != 1 or len(levels) < 2 or len(devices) != len(levels):
+            raise ValueError("a device needs tables at two or more drain levels, one a level")
+        if np.any(np.diff(levels) <= 0):
+            raise ValueError("the drain levels must rise")
+        self.levels = levels
+        self.devices = list(devices)
+        self.node = np.array([max(device.node[0] for device in devices), min(device.node[-1] for device in devices)])
+
+    def at(self, level):
+        """The device with its drain at level; an array of levels gives one a row of the sample axis."""
+        level = np.asarray(level, dtype=float)
+        if np.any(level < self.levels[0] - 1e-9) or np.any(level > self.levels[-1] + 1e-9):
+            raise ValueError(f"a drain level of {level.min():.4f} to {level.max():.4f} V lies outside the tables "
+                             f"from {self.levels[0]:.4f} to {self.levels[-1]:.4f} V")
+        index = np.clip(np.searchsorted(self.levels, level, side="right") - 1, 0, len(self.levels) - 2)
+        weight = (level - self.levels[index]) / (self.levels[index + 1] - self.levels[index])
+        return AtLevel(self, index, weight)
+
+
+class AtLevel:
+    def __init__(self, levels, index, weight):
+        self.devices = levels.devices
+        self.node = levels.node
+        self.index = index if index.ndim == 0 else index[:, None]
+        self.weight = weight if weight.ndim == 0 else weight[:, None]
+
+    def __call__(self, gate, node):
+        gate, node = np.broadcast_arrays(np.asarray(gate, dtype=float), np.asarray(node, dtype=float))
+        index = np.broadcast_to(self.index, gate.shape)
+        weight = np.broadcast_to(self.weight, gate.shape)
+        current = np.empty(gate.shape)
+        for below in np.unique(index):
+            rows = index == below
+            lower = self.devices[below](gate[rows], node[rows])
+            upper = self.devices[below + 1](gate[rows], node[rows])
+            current[rows] = lower + weight[rows] * (upper - lower)
+        return current
+
+
 def solve_node(balance, low, high, shape):
     """Node voltage at which balance (falling with the node voltage) is zero, by bisection."""
     low = np.full(shape, float(low))
@@ -147,17 +191,22 @@ def threshold_sigma(gate, currents, reference_gate):
 
 
 class Cell:
-    """The half-cell's devices at one corner and the write and hold conditions."""
+    """The half-cell's devices at one corner and the write and hold conditions.
 
-    def __init__(self, devices, vdd, vddp, sigmas):
+    devices["pass_write_low"] is a DrainLevels of the written pass gate, and
+    bitline is the mean and sigma of the low bitline's level at the flip.
+    """
+
+    def __init__(self, devices, vdd, vddp, sigmas, bitline):
         self.devices = devices
         self.vdd = vdd
         self.vddp = vddp
         self.sigmas = sigmas
+        self.bitline = bitline
 
-    def write_curves(self, low=(0.0, 0.0, 0.0), high=(0.0, 0.0, 0.0)):
+    def write_curves(self, level, low=(0.0, 0.0, 0.0), high=(0.0, 0.0, 0.0)):
         device = self.devices
-        curve_low = transfer_curve(device["pull_up"], device["pull_down"], device["pass_write_low"],
+        curve_low = transfer_curve(device["pull_up"], device["pull_down"], device["pass_write_low"].at(level),
                                    self.vdd, self.vddp, low)
         curve_high = transfer_curve(device["pull_up"], device["pull_down"], device["pass_write_high"],
                                     self.vdd, self.vddp, high)
@@ -169,16 +218,19 @@ class Cell:
                                     self.vdd, 0.0, shifts) for shifts in (first, second))
 
     def draw(self, samples, seed):
-        """Threshold shifts of both half-cells, (samples, 2, 3) in the order pull-up, pull-down, pass gate."""
+        """Threshold shifts of both half-cells, (samples, 2, 3) in the order pull-up, pull-down, pass gate,
+        and the low bitline's level at the flip, one a sample."""
         rng = np.random.default_rng(seed)
         sigma = np.array([self.sigmas["pull_up"], self.sigmas["pull_down"], self.sigmas["pass_gate"]])
-        return rng.standard_normal((samples, 2, 3)) * sigma
+        shifts = rng.standard_normal((samples, 2, 3)) * sigma
+        mean, spread = self.bitline
+        return shifts, mean + spread * rng.standard_normal(samples)
 
     def margins(self, samples, seed):
-        shifts = self.draw(samples, seed)
+        shifts, levels = self.draw(samples, seed)
         device = self.devices
         first, second = shifts[:, 0, :].T, shifts[:, 1, :].T
-        vin, low = transfer_curve(device["pull_up"], device["pull_down"], device["pass_write_low"],
+        vin, low = transfer_curve(device["pull_up"], device["pull_down"], device["pass_write_low"].at(levels),
                                   self.vdd, self.vddp, first)
         _, high = transfer_curve(device["pull_up"], device["pull_down"], device["pass_write_high"],
                                  self.vdd, self.vddp, second)

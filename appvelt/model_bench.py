@@ -10,7 +10,7 @@ import numpy as np
 
 from appvelt import wm_post
 from appvelt.margins import read_curves, write_margin
-from appvelt.model import Cell, Device, read_delay, stack_current, statistics, threshold_sigma
+from appvelt.model import Cell, Device, DrainLevels, read_delay, stack_current, statistics, threshold_sigma
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,6 +18,15 @@ SAMPLES = 1000
 SEED = 1
 MISMATCH_SEED = 7
 MISMATCH_COPIES = 200
+
+# write runs of the whole bench with the kit's mismatch on, for the low bitline's level at the flip;
+# their seeds lie above those of the wm bench's samples, so that no schematic sample is reused
+LEVEL_RUNS = 24
+LEVEL_SEED = 1001
+
+# drain levels of the written pass gate's tables, to cover the drawn levels
+LEVEL_STEP = 0.01
+LEVEL_SIGMAS = 5
 
 # the threshold is taken at the median copy's current at this share of vdd, a few decades above
 # the gmin floor at ss_cold, where the 0.15 um nfet carries only 70 pA at half of vdd
@@ -72,13 +81,14 @@ def kind(circuits, circuit, device):
     return "pfet" if "pfet" in circuits[circuit][device][5] else "nfet"
 
 
-def header_text(mismatch=False):
+def header_text(seed=None):
+    """The run's header, with the kit's mismatch switched on at seed unless seed is None."""
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    if mismatch:
+    if seed is not None:
         if ".param MC_MM_SWITCH=0" not in text or not re.search(r"\.option seed=\d*", text):
             raise ValueError("the header has no mismatch switch or seed to set")
         text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-        text = re.sub(r"\.option seed=\d*", f".option seed={MISMATCH_SEED}", text)
+        text = re.sub(r"\.option seed=\d*", f".option seed={seed}", text)
     return text
 
 
@@ -106,10 +116,14 @@ def measured(log, name):
 
 # write of the probe cell
 
-def write_deck(netlist):
-    """benches/wm.sp with the project's cells from the netlist and its other levels written in."""
+def write_deck(netlist, seed=None):
+    """benches/wm.sp with the project's cells from the netlist and its other levels written in.
+
+    With a seed the kit's mismatch is on, and the run ends once the write's
+    transient result is written, without tracing the curves.
+    """
     defined = set(subcircuits(netlist.read_text()))
-    lines = ["* model: write of the probe cell at the corner", header_text(), f".include {netlist}"]
+    lines = ["* model: write of the probe cell at the corner", header_text(seed), f".include {netlist}"]
     for line in (ROOT / "benches" / "wm.sp").read_text().splitlines()[1:]:
         match = re.match(r"\.include\s+(\S+)", line)
         if not match:
@@ -124,25 +138,49 @@ def write_deck(netlist):
                 lines.append(own)
             if words and words[0].lower() == ".ends":
                 keep = True
+    if seed is not None:
+        ends = [index for index, line in enumerate(lines) if "> wm_transient.txt" in line]
+        if len(ends) != 1:
+            raise ValueError("benches/wm.sp does not write wm_transient.txt exactly once")
+        lines.insert(ends[0] + 1, "quit")
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, netlist):
+def write_run(folder, netlist, seed=None):
     # the same measures as the wm bench may miss, when the write runs past the end of the transient
-    log = run(write_deck(netlist), folder, "wm", may_fail=("t_wwl_fall", "t_wen_fall"))
+    log = run(write_deck(netlist, seed), folder, "wm", may_fail=("t_wwl_fall", "t_wen_fall"))
     for name in ("t_wrq", "t_bst", "t_wwl_rise"):
         measured(log, name)
     record = wm_post.read_transient(folder / "wm_transient.txt")
-    low, high, vdd = read_curves(folder / "wm_curves.txt")
-    record["wm_mv"] = write_margin(low, high, vdd) * 1e3
+    if seed is None:
+        low, high, vdd = read_curves(folder / "wm_curves.txt")
+        record["wm_mv"] = write_margin(low, high, vdd) * 1e3
     return record
+
+
+def flip_levels(folder, netlist):
+    """Low bitline at the flip in write runs of the bench with the kit's mismatch on everywhere."""
+    levels = []
+    for run_index in range(LEVEL_RUNS):
+        record = write_run(folder / f"level{run_index}", netlist, LEVEL_SEED + run_index)
+        levels.append(record["vbl_flip_mv"] * 1e-3)
+    return np.array(levels)
+
+
+def drain_levels(nominal, mean, sigma):
+    """Drain levels of the written pass gate's tables, on a grid of LEVEL_STEP."""
+    low = min(nominal, mean - LEVEL_SIGMAS * sigma)
+    high = max(nominal, mean + LEVEL_SIGMAS * sigma)
+    first = np.floor(low / LEVEL_STEP)
+    last = np.ceil(high / LEVEL_STEP)
+    return np.arange(first, max(last, first + 1) + 1) * LEVEL_STEP
 
 
 # device tables
 
-def table_deck(circuits, vdd, vddp, vbl, folder):
+def table_deck(circuits, vdd, vddp, vbl, drains, folder):
     gate_low, gate_high = -GATE_MARGIN, vdd + GATE_MARGIN
-    node_low, node_high = min(vbl, 0.0) - 0.05, vdd + 0.05
+    node_low, node_high = min(vbl, drains[0], 0.0) - 0.05, vdd + 0.05
     levels = np.linspace(0.2 * vddp, vddp, BITLINE_LEVELS)
     lines = ["* model: device tables of the cell at the corner", header_text(),
              f"vgate g 0 0", f"vnode n 0 0", f"vsupply vdd 0 {vdd}", f"vperiphery vddp 0 {vddp}",
@@ -153,14 +191,16 @@ def table_deck(circuits, vdd, vddp, vbl, folder):
               "vmpull_up n n_pu 0",
               device_line(circuits, "halfcell", "XPD", "xpull_down", "n_pd", "g", "0", "0"),
               "vmpull_down n n_pd 0",
-              device_line(circuits, "halfcell", "XPG", "xpass_write_low", "bl_low", "g", "n_pgl", "0"),
-              "vmpass_write_low n n_pgl 0",
               device_line(circuits, "halfcell", "XPG", "xpass_write_high", "vddp", "g", "n_pgh", "0"),
               "vmpass_write_high n n_pgh 0",
               device_line(circuits, "halfcell", "XPG", "xpass_hold", "vdd", "g", "n_pgo", "0"),
               "vmpass_hold n n_pgo 0",
               device_line(circuits, "cell8t", "XRD", "xread_driver", "n_rd", "g", "0", "0"),
               "vmread_driver n n_rd 0"]
+    for index, drain in enumerate(drains):
+        lines += [f"vdrain{index} bl{index} 0 {drain:.6f}",
+                  device_line(circuits, "halfcell", "XPG", f"xpass_write_low{index}", f"bl{index}", "g", f"n_pgl{index}", "0"),
+                  f"vmpass_write_low{index} n n_pgl{index} 0"]
     for index, level in enumerate(levels):
         lines += [f"vlevel{index} rbl{index} 0 {level:.6f}",
                   device_line(circuits, "cell8t", "XRA", f"xread_access{index}", f"rbl{index}", "g", f"n_ra{index}", "0"),
@@ -183,7 +223,8 @@ def table_deck(circuits, vdd, vddp, vbl, folder):
               "xcheck_low check out_low bl_low vddp vdd 0 halfcell",
               "xcheck_high check out_high vddp vddp vdd 0 halfcell"]
 
-    names = ["pull_up", "pull_down", "pass_write_low", "pass_write_high", "pass_hold", "read_driver"]
+    names = ["pull_up", "pull_down", "pass_write_high", "pass_hold", "read_driver"]
+    names += [f"pass_write_low{index}" for index in range(len(drains))]
     names += [f"read_access{index}" for index in range(len(levels))]
     probes = " ".join(f"i(vm{name})" for name in names)
     lines += [".control", "save all",
@@ -235,7 +276,7 @@ def read_tables(path, names):
 # mismatch of the kit's devices
 
 def mismatch_deck(circuits, vdd, folder):
-    lines = ["* model: mismatch of the cell's devices at the corner", header_text(mismatch=True),
+    lines = ["* model: mismatch of the cell's devices at the corner", header_text(MISMATCH_SEED),
              "vgate g 0 0", f"vsupply vdd 0 {vdd}"]
     kinds = {"pull_up": ("halfcell", "XPU"), "pull_down": ("halfcell", "XPD"), "pass_gate": ("halfcell", "XPG"),
              "read_access": ("cell8t", "XRA"), "read_driver": ("cell8t", "XRD")}
@@ -287,10 +328,14 @@ def main():
         raise RuntimeError("the nominal probe was not written, so its bitline level is no write level")
     vbl = write["vbl_flip_mv"] * 1e-3
     vddp = write["vddp"]
+    flips = flip_levels(folder / "levels", netlist)
+    bitline = float(np.mean(flips)), float(np.std(flips, ddof=1))
+    drains = drain_levels(vbl, *bitline)
 
-    deck, names, levels = table_deck(circuits, vdd, vddp, vbl, folder)
+    deck, names, levels = table_deck(circuits, vdd, vddp, vbl, drains, folder)
     log = run(deck, folder, "tables")
     devices = read_tables(folder / "tables.txt", names)
+    devices["pass_write_low"] = DrainLevels(drains, [devices[f"pass_write_low{index}"] for index in range(len(drains))])
     trip = measured(log, "trip_v")
     capacitance = measured(log, "c_rbl")
     if not 0 < capacitance < 1e-12 or not 0 < trip < vddp:
@@ -300,8 +345,8 @@ def main():
     run(deck, folder, "mismatch")
     sigmas = read_sigmas(folder / "mismatch.txt", kinds, polarity, vdd)
 
-    cell = Cell(devices, vdd, vddp, sigmas)
-    wm_nominal = write_margin(*cell.write_curves(), vdd) * 1e3
+    cell = Cell(devices, vdd, vddp, sigmas, bitline)
+    wm_nominal = write_margin(*cell.write_curves(vbl), vdd) * 1e3
     wm_dc = write_margin(*read_curves(folder / "check_curves.txt")) * 1e3
     write_margins, hold_margins = cell.margins(SAMPLES, SEED)
     wm_mean, wm_sigma, wm_tail = statistics(write_margins * 1e3)
@@ -315,7 +360,8 @@ def main():
     read_mean, read_sigma, _ = statistics(delays)
 
     figures = {
-        "vbl_flip_mv": vbl * 1e3, "vddp_v": vddp, "wm_schematic_nominal_mv": write["wm_mv"], "wm_dc_nominal_mv": wm_dc,
+        "vbl_flip_mv": vbl * 1e3, "vbl_flip_mean_mv": bitline[0] * 1e3, "vbl_flip_sigma_mv": bitline[1] * 1e3,
+        "vddp_v": vddp, "wm_schematic_nominal_mv": write["wm_mv"], "wm_dc_nominal_mv": wm_dc,
         "wm_nominal_mv": wm_nominal, "wm_mean_mv": wm_mean, "wm_sigma_mv": wm_sigma, "wm_tail_mv": wm_tail,
         "hm_mean_mv": hm_mean, "hm_sigma_mv": hm_sigma, "hm_tail_mv": hm_tail,
         "sigma_pull_up_mv": sigmas["pull_up"] * 1e3, "sigma_pull_down_mv": sigmas["pull_down"] * 1e3,

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from appvelt.margins import hold_margin
-from appvelt.model import Device, read_delay, stack_current, threshold_sigma, transfer_curve
-from appvelt.model_bench import device_line, read_tables, subcircuits
+from appvelt.model import Device, DrainLevels, read_delay, stack_current, threshold_sigma, transfer_curve
+from appvelt.model_bench import device_line, drain_levels, read_tables, subcircuits, write_deck
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.0
@@ -82,6 +82,77 @@ def test_no_balance_inside_the_table_fails():
     leak = Device(GRID, GRID, np.full((len(GRID), len(GRID)), 1e-9))
     with pytest.raises(ValueError):
         transfer_curve(leak, no_pass, no_pass, VDD, 0.0)
+
+
+# pass gate at a drain level
+
+def pass_gate_to(level):
+    # a conductance of 1 uS from the node to a drain at level
+    return Device(GRID, GRID, 1e-6 * np.outer(np.ones_like(GRID), level - GRID))
+
+
+def test_drain_level_between_tables_is_exact_for_a_linear_device():
+    levels = DrainLevels([-0.1, 0.0, 0.1], [pass_gate_to(level) for level in (-0.1, 0.0, 0.1)])
+    node = np.array([0.2, 0.5])
+    assert np.allclose(levels.at(0.04)(1.0, node), 1e-6 * (0.04 - node), rtol=1e-6)
+
+
+def test_drain_levels_one_a_sample():
+    levels = DrainLevels([-0.1, 0.0, 0.1], [pass_gate_to(level) for level in (-0.1, 0.0, 0.1)])
+    node = np.tile([0.2, 0.5, 0.8], (3, 1))
+    drawn = np.array([-0.07, 0.0, 0.09])
+    assert np.allclose(levels.at(drawn)(1.0, node), 1e-6 * (drawn[:, None] - node), rtol=1e-6)
+
+
+def test_written_node_follows_its_drain_level():
+    # a pass gate against an equal pull-up to vdd settles halfway between the drain level and vdd
+    pull_up = bilinear(1e-6, lambda vg: np.ones_like(vg), lambda vn: VDD - vn)
+    off = Device(GRID, GRID, np.zeros((len(GRID), len(GRID))))
+    levels = DrainLevels([-0.1, 0.0], [pass_gate_to(level) for level in (-0.1, 0.0)])
+    vin, vout = transfer_curve(pull_up, off, levels.at(np.array([-0.1, -0.03])), VDD, VDD, (0.0, 0.0, np.zeros(2)))
+    assert np.allclose(vout[:, 0], [(VDD - 0.1) / 2, (VDD - 0.03) / 2], atol=1e-6)
+
+
+def test_drain_level_outside_the_tables_fails():
+    levels = DrainLevels([-0.1, 0.0], [pass_gate_to(level) for level in (-0.1, 0.0)])
+    with pytest.raises(ValueError):
+        levels.at(np.array([-0.05, 0.02]))
+    with pytest.raises(ValueError):
+        DrainLevels([0.0, -0.1], [pass_gate_to(level) for level in (0.0, -0.1)])
+
+
+@pytest.mark.parametrize("nominal, mean", [(-0.0345, -0.0296), (-0.0296, -0.0345)])
+def test_drain_grid_covers_the_nominal_level_and_the_spread(nominal, mean):
+    grid = drain_levels(nominal, mean, 0.0124)
+    assert np.allclose(np.diff(grid), 0.01)
+    assert grid[0] <= min(nominal, mean - 5 * 0.0124) and grid[-1] >= max(nominal, mean + 5 * 0.0124)
+    assert grid[0] > min(nominal, mean - 5 * 0.0124) - 0.01
+
+
+# write runs of the bench
+
+HEADER = "* tt vdd=1.0\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n"
+
+
+def test_level_run_turns_mismatch_on_and_ends_after_the_transient(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    nominal = write_deck(tmp_path / "cells.spice").splitlines()
+    drawn = write_deck(tmp_path / "cells.spice", seed=1001).splitlines()
+    assert ".param MC_MM_SWITCH=0" in nominal and ".option seed=1" in nominal
+    assert ".param MC_MM_SWITCH=1" in drawn and ".option seed=1001" in drawn
+    end = next(index for index, line in enumerate(drawn) if "> wm_transient.txt" in line)
+    assert drawn[end + 1] == "quit"
+    assert nominal.count("quit") == 1 and not any(line.lstrip().startswith("tran 50u") for line in drawn[:end])
+
+
+def test_level_run_needs_a_mismatch_switch(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* tt vdd=1.0\n.temp 27\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    with pytest.raises(ValueError):
+        write_deck(tmp_path / "cells.spice", seed=1001)
 
 
 # read delay
