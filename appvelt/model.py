@@ -193,8 +193,10 @@ def threshold_sigma(gate, currents, reference_gate):
 class Cell:
     """The half-cell's devices at one corner and the write and hold conditions.
 
-    devices["pass_write_low"] is a DrainLevels of the written pass gate, and
-    bitline is the mean and sigma of the low bitline's level at the flip.
+    devices["pass_write_low"] is a DrainLevels of the written pass gate. The
+    low bitline's level at the flip is bitline = (intercept, slopes, residual):
+    the slopes, of shape (2, 3) like one sample's shifts, are per sigma of each
+    device's shift, and the residual is the sigma of what the shifts leave.
     """
 
     def __init__(self, devices, vdd, vddp, sigmas, bitline):
@@ -222,9 +224,10 @@ class Cell:
         and the low bitline's level at the flip, one a sample."""
         rng = np.random.default_rng(seed)
         sigma = np.array([self.sigmas["pull_up"], self.sigmas["pull_down"], self.sigmas["pass_gate"]])
-        shifts = rng.standard_normal((samples, 2, 3)) * sigma
-        mean, spread = self.bitline
-        return shifts, mean + spread * rng.standard_normal(samples)
+        drawn = rng.standard_normal((samples, 2, 3))
+        intercept, slopes, residual = self.bitline
+        levels = intercept + np.sum(drawn * slopes, axis=(1, 2)) + residual * rng.standard_normal(samples)
+        return drawn * sigma, levels
 
     def margins(self, samples, seed):
         shifts, levels = self.draw(samples, seed)

@@ -21,8 +21,12 @@ MISMATCH_COPIES = 200
 
 # write runs of the whole bench with the kit's mismatch on, for the low bitline's level at the flip;
 # their seeds lie above those of the wm bench's samples, so that no schematic sample is reused
-LEVEL_RUNS = 24
+LEVEL_RUNS = 16
 LEVEL_SEED = 1001
+
+# the probe's devices in the order of the model's draw, the written half-cell first
+PROBE = (("xp1", "XPU"), ("xp1", "XPD"), ("xp1", "XPG"), ("xp2", "XPU"), ("xp2", "XPD"), ("xp2", "XPG"))
+DRAWN = {"XPU": "pull_up", "XPD": "pull_down", "XPG": "pass_gate"}
 
 # drain levels of the written pass gate's tables, to cover the drawn levels
 LEVEL_STEP = 0.01
@@ -116,13 +120,32 @@ def measured(log, name):
 
 # write of the probe cell
 
+def threshold_echo(circuits, circuit, device, instance, label):
+    """A control line that prints the kit's threshold shift (delvto) of one device instance."""
+    try:
+        model = circuits[circuit][device][5].lower()
+    except (KeyError, IndexError):
+        raise ValueError(f"the netlist has no {device} in {circuit}") from None
+    return f'echo "delvto {label} $&@m.{instance}.m{model}[delvto]"'
+
+
+def delvto_values(log, labels):
+    values = dict(re.findall(r"^delvto (\S+) ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
+    missing = [label for label in labels if label not in values]
+    if missing:
+        raise RuntimeError(f"the run printed no threshold shift for {', '.join(missing)}")
+    return np.array([float(values[label]) for label in labels])
+
+
 def write_deck(netlist, seed=None):
     """benches/wm.sp with the project's cells from the netlist and its other levels written in.
 
-    With a seed the kit's mismatch is on, and the run ends once the write's
-    transient result is written, without tracing the curves.
+    The kit's threshold shift of each probe device is printed after the write.
+    With a seed the kit's mismatch is on, and the run ends there, without
+    tracing the curves.
     """
-    defined = set(subcircuits(netlist.read_text()))
+    circuits = subcircuits(netlist.read_text())
+    defined = set(circuits)
     lines = ["* model: write of the probe cell at the corner", header_text(seed), f".include {netlist}"]
     for line in (ROOT / "benches" / "wm.sp").read_text().splitlines()[1:]:
         match = re.match(r"\.include\s+(\S+)", line)
@@ -138,11 +161,14 @@ def write_deck(netlist, seed=None):
                 lines.append(own)
             if words and words[0].lower() == ".ends":
                 keep = True
+    ends = [index for index, line in enumerate(lines) if "> wm_transient.txt" in line]
+    if len(ends) != 1:
+        raise ValueError("benches/wm.sp does not write wm_transient.txt exactly once")
+    report = [threshold_echo(circuits, "halfcell", device, f"{half}.{device.lower()}", f"{half}.{device.lower()}")
+              for half, device in PROBE]
     if seed is not None:
-        ends = [index for index, line in enumerate(lines) if "> wm_transient.txt" in line]
-        if len(ends) != 1:
-            raise ValueError("benches/wm.sp does not write wm_transient.txt exactly once")
-        lines.insert(ends[0] + 1, "quit")
+        report.append("quit")
+    lines[ends[0] + 1:ends[0] + 1] = report
     return "\n".join(lines) + "\n"
 
 
@@ -152,19 +178,34 @@ def write_run(folder, netlist, seed=None):
     for name in ("t_wrq", "t_bst", "t_wwl_rise"):
         measured(log, name)
     record = wm_post.read_transient(folder / "wm_transient.txt")
+    record["delvto"] = delvto_values(log, [f"{half}.{device.lower()}" for half, device in PROBE])
     if seed is None:
         low, high, vdd = read_curves(folder / "wm_curves.txt")
         record["wm_mv"] = write_margin(low, high, vdd) * 1e3
     return record
 
 
-def flip_levels(folder, netlist):
-    """Low bitline at the flip in write runs of the bench with the kit's mismatch on everywhere."""
-    levels = []
-    for run_index in range(LEVEL_RUNS):
-        record = write_run(folder / f"level{run_index}", netlist, LEVEL_SEED + run_index)
-        levels.append(record["vbl_flip_mv"] * 1e-3)
-    return np.array(levels)
+def flip_runs(folder, netlist):
+    """Write runs of the bench with the kit's mismatch on everywhere, for the low bitline at the flip."""
+    return [write_run(folder / f"level{index}", netlist, LEVEL_SEED + index) for index in range(LEVEL_RUNS)]
+
+
+def flip_level_fit(runs, nominal, kit_sigmas, weakening):
+    """The flip level's intercept, its slopes (2, 3) per sigma of each probe device, and the residual sigma.
+
+    Each device's kit shift is taken in its own sigmas, with the sign that
+    weakens it positive, so the slopes apply to the model's draws alike.
+    """
+    levels = np.array([record["vbl_flip_mv"] * 1e-3 for record in runs])
+    scale = np.array([weakening[DRAWN[device]] / kit_sigmas[DRAWN[device]] for _, device in PROBE])
+    drawn = (np.array([record["delvto"] for record in runs]) - nominal) * scale
+    terms = np.column_stack((np.ones(len(levels)), drawn))
+    if len(levels) < 2 * terms.shape[1]:
+        raise ValueError(f"{len(levels)} write runs are too few to fit {terms.shape[1]} terms of the flip level")
+    coefficients, *_ = np.linalg.lstsq(terms, levels, rcond=None)
+    residual = levels - terms @ coefficients
+    spread = float(np.sqrt(np.sum(residual ** 2) / (len(levels) - terms.shape[1])))
+    return float(coefficients[0]), coefficients[1:].reshape(2, 3), spread
 
 
 def drain_levels(nominal, mean, sigma):
@@ -292,8 +333,10 @@ def mismatch_deck(circuits, vdd, folder):
                 lines.append(device_line(circuits, circuit, device, f"x{name}{copy}", node, "g", "0", "0"))
                 lines.append(f"vm{name}{copy} vdd {node} 0")
             probes.append(f"i(vm{name}{copy})")
+    echoes = [threshold_echo(circuits, *kinds[name], f"x{name}{copy}", f"{name}{copy}")
+              for name in DRAWN.values() for copy in range(MISMATCH_COPIES)]
     lines += [".control", f"dc vgate 0 {vdd} 0.005", f"wrdata {folder}/mismatch.txt {' '.join(probes)}",
-              "quit", ".endc", ".end"]
+              *echoes, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", list(kinds), {name: kind(circuits, *where) for name, where in kinds.items()}
 
 
@@ -317,6 +360,17 @@ def read_sigmas(path, names, kinds, vdd):
     return sigmas
 
 
+def kit_sigmas(log):
+    """Sigma of the kit's threshold shift (delvto) over the copies of each drawn device."""
+    sigmas = {}
+    for name in DRAWN.values():
+        values = delvto_values(log, [f"{name}{copy}" for copy in range(MISMATCH_COPIES)])
+        sigmas[name] = float(np.std(values, ddof=1))
+        if not sigmas[name] > 1e-3:
+            raise RuntimeError(f"the kit drew a threshold sigma of {sigmas[name] * 1e3:.3g} mV for {name}")
+    return sigmas
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -328,9 +382,9 @@ def main():
         raise RuntimeError("the nominal probe was not written, so its bitline level is no write level")
     vbl = write["vbl_flip_mv"] * 1e-3
     vddp = write["vddp"]
-    flips = flip_levels(folder / "levels", netlist)
-    bitline = float(np.mean(flips)), float(np.std(flips, ddof=1))
-    drains = drain_levels(vbl, *bitline)
+    runs = flip_runs(folder / "levels", netlist)
+    flips = np.array([record["vbl_flip_mv"] * 1e-3 for record in runs])
+    drains = drain_levels(vbl, float(np.mean(flips)), float(np.std(flips, ddof=1)))
 
     deck, names, levels = table_deck(circuits, vdd, vddp, vbl, drains, folder)
     log = run(deck, folder, "tables")
@@ -342,8 +396,10 @@ def main():
         raise RuntimeError(f"read bitline of {capacitance:.3g} F with its sense trip at {trip:.3g} V")
 
     deck, kinds, polarity = mismatch_deck(circuits, vdd, folder)
-    run(deck, folder, "mismatch")
+    log = run(deck, folder, "mismatch")
     sigmas = read_sigmas(folder / "mismatch.txt", kinds, polarity, vdd)
+    weakening = {name: -1.0 if polarity[name] == "pfet" else 1.0 for name in DRAWN.values()}
+    bitline = flip_level_fit(runs, write["delvto"], kit_sigmas(log), weakening)
 
     cell = Cell(devices, vdd, vddp, sigmas, bitline)
     wm_nominal = write_margin(*cell.write_curves(vbl), vdd) * 1e3
@@ -360,7 +416,8 @@ def main():
     read_mean, read_sigma, _ = statistics(delays)
 
     figures = {
-        "vbl_flip_mv": vbl * 1e3, "vbl_flip_mean_mv": bitline[0] * 1e3, "vbl_flip_sigma_mv": bitline[1] * 1e3,
+        "vbl_flip_mv": vbl * 1e3, "vbl_flip_mean_mv": np.mean(flips) * 1e3,
+        "vbl_flip_sigma_mv": np.std(flips, ddof=1) * 1e3, "vbl_flip_residual_mv": bitline[2] * 1e3,
         "vddp_v": vddp, "wm_schematic_nominal_mv": write["wm_mv"], "wm_dc_nominal_mv": wm_dc,
         "wm_nominal_mv": wm_nominal, "wm_mean_mv": wm_mean, "wm_sigma_mv": wm_sigma, "wm_tail_mv": wm_tail,
         "hm_mean_mv": hm_mean, "hm_sigma_mv": hm_sigma, "hm_tail_mv": hm_tail,

@@ -5,7 +5,8 @@ import pytest
 
 from appvelt.margins import hold_margin
 from appvelt.model import Device, DrainLevels, read_delay, stack_current, threshold_sigma, transfer_curve
-from appvelt.model_bench import device_line, drain_levels, read_tables, subcircuits, write_deck
+from appvelt.model_bench import (delvto_values, device_line, drain_levels, flip_level_fit, read_tables,
+                                 subcircuits, write_deck)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.0
@@ -134,25 +135,63 @@ def test_drain_grid_covers_the_nominal_level_and_the_spread(nominal, mean):
 HEADER = "* tt vdd=1.0\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n"
 
 
+def probe_netlist(path):
+    path.write_text(NETLIST.replace("RX OUT VSS 1", "XPG BL WWL OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nRX OUT VSS 1"))
+
+
 def test_level_run_turns_mismatch_on_and_ends_after_the_transient(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text(NETLIST)
+    probe_netlist(tmp_path / "cells.spice")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     nominal = write_deck(tmp_path / "cells.spice").splitlines()
     drawn = write_deck(tmp_path / "cells.spice", seed=1001).splitlines()
     assert ".param MC_MM_SWITCH=0" in nominal and ".option seed=1" in nominal
     assert ".param MC_MM_SWITCH=1" in drawn and ".option seed=1001" in drawn
     end = next(index for index, line in enumerate(drawn) if "> wm_transient.txt" in line)
-    assert drawn[end + 1] == "quit"
+    assert drawn[end + 1] == 'echo "delvto xp1.xpu $&@m.xp1.xpu.msky130_fd_pr__pfet_01v8[delvto]"'
+    assert drawn[end + 6] == 'echo "delvto xp2.xpg $&@m.xp2.xpg.msky130_fd_pr__nfet_01v8[delvto]"'
+    assert drawn[end + 7] == "quit"
     assert nominal.count("quit") == 1 and not any(line.lstrip().startswith("tran 50u") for line in drawn[:end])
 
 
 def test_level_run_needs_a_mismatch_switch(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("* tt vdd=1.0\n.temp 27\n")
-    (tmp_path / "cells.spice").write_text(NETLIST)
+    probe_netlist(tmp_path / "cells.spice")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     with pytest.raises(ValueError):
         write_deck(tmp_path / "cells.spice", seed=1001)
+
+
+def test_threshold_shifts_read_from_the_log():
+    log = "delvto xp1.xpu 1.98e-01\nother 3\ndelvto xp1.xpd -8.6e-02\n"
+    assert np.allclose(delvto_values(log, ["xp1.xpd", "xp1.xpu"]), [-0.086, 0.198])
+    with pytest.raises(RuntimeError):
+        delvto_values(log, ["xp1.xpu", "xp1.xpg"])
+
+
+def flip_records(shifts, levels):
+    return [{"vbl_flip_mv": level * 1e3, "delvto": shift} for shift, level in zip(shifts, levels)]
+
+
+def test_flip_level_fit_recovers_slopes_in_sigmas():
+    # the pfet's shift weakens it when negative, so its slope changes sign; sigmas of 20 and 50 mV
+    rng = np.random.default_rng(4)
+    shifts = rng.normal(0.0, 1.0, (24, 6)) * [0.02, 0.05, 0.05, 0.02, 0.05, 0.05]
+    levels = -0.03 + 0.2 * shifts[:, 5] + 0.1 * shifts[:, 0]
+    intercept, slopes, residual = flip_level_fit(flip_records(shifts, levels), np.zeros(6),
+                                                 {"pull_up": 0.02, "pull_down": 0.05, "pass_gate": 0.05},
+                                                 {"pull_up": -1.0, "pull_down": 1.0, "pass_gate": 1.0})
+    assert intercept == pytest.approx(-0.03, abs=1e-9)
+    assert np.allclose(slopes, [[-0.002, 0, 0], [0, 0, 0.01]], atol=1e-9)
+    assert residual == pytest.approx(0.0, abs=1e-9)
+
+
+def test_flip_level_fit_needs_enough_runs():
+    shifts = np.random.default_rng(4).normal(0.0, 0.02, (10, 6))
+    with pytest.raises(ValueError):
+        flip_level_fit(flip_records(shifts, np.zeros(10)), np.zeros(6),
+                       {"pull_up": 0.02, "pull_down": 0.02, "pass_gate": 0.02},
+                       {"pull_up": -1.0, "pull_down": 1.0, "pass_gate": 1.0})
 
 
 # read delay
