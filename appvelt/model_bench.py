@@ -19,8 +19,8 @@ SEED = 1
 MISMATCH_SEED = 7
 MISMATCH_COPIES = 200
 
-# write runs of the whole bench with the kit's mismatch on, for the low bitline's level at the flip;
-# their seeds lie above those of the wm bench's samples, so that no schematic sample is reused
+# the flip level runs draw the kit's mismatch at seeds above the wm bench's samples, so no schematic
+# sample is reused
 LEVEL_RUNS = 16
 LEVEL_SEED = 1001
 
@@ -28,7 +28,7 @@ LEVEL_SEED = 1001
 PROBE = (("xp1", "XPU"), ("xp1", "XPD"), ("xp1", "XPG"), ("xp2", "XPU"), ("xp2", "XPD"), ("xp2", "XPG"))
 DRAWN = {"XPU": "pull_up", "XPD": "pull_down", "XPG": "pass_gate"}
 
-# drain levels of the written pass gate's tables, to cover the drawn levels
+# drain levels of the written pass gate's tables
 LEVEL_STEP = 0.01
 LEVEL_SIGMAS = 5
 
