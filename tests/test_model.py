@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from appvelt.margins import hold_margin
-from appvelt.model import Device, DrainLevels, read_delay, stack_current, threshold_sigma, transfer_curve
+from appvelt.model import Cell, Device, DrainLevels, read_delay, stack_current, threshold_sigma, transfer_curve
 from appvelt.model_bench import (delvto_values, device_line, drain_levels, flip_level_fit, read_tables,
                                  subcircuits, write_deck)
 
@@ -120,6 +120,16 @@ def test_drain_level_outside_the_tables_fails():
         levels.at(np.array([-0.05, 0.02]))
     with pytest.raises(ValueError):
         DrainLevels([0.0, -0.1], [pass_gate_to(level) for level in (0.0, -0.1)])
+
+
+def test_drawn_level_follows_the_slope_of_its_own_device():
+    # a slope of 5 mV per sigma on the other half-cell's pass gate only, and no residual
+    slopes = np.zeros((2, 3))
+    slopes[1, 2] = 0.005
+    sigmas = {"pull_up": 0.02, "pull_down": 0.03, "pass_gate": 0.05}
+    shifts, levels = Cell({}, VDD, VDD, sigmas, (-0.03, slopes, 0.0)).draw(200, 3)
+    assert np.allclose(levels, -0.03 + 0.005 * shifts[:, 1, 2] / 0.05)
+    assert np.std(shifts[:, 0, 0]) == pytest.approx(0.02, rel=0.15)
 
 
 @pytest.mark.parametrize("nominal, mean", [(-0.0345, -0.0296), (-0.0296, -0.0345)])
