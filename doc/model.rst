@@ -429,7 +429,8 @@ Attempt 2 draws that missing mismatch. The bench runs the write transient 24 tim
 mismatch on in every device of the bench (seeds 1001 to 1024), and each model sample takes a level
 from a normal distribution with the runs' mean and sigma, independently of its own shifts. At fs_hot
 the runs give a mean of -32.7 mV and a sigma of 13.5 mV. The mean lies 1.8 mV above the nominal run's
-level, and the spread brings the late flips in, so the model's mean falls by 6.2 mV to 354.6 mV. At
+level, and the model's mean falls by 6.2 mV to 354.6 mV, nearly all of it from the higher mean level,
+as the split of attempt 3 below also shows. At
 ss_cold, 0.9 V the model gives 506.2 mV (tail 377.2 mV). A run took 7.6 to 8.1 minutes of one thread,
 close to the bench's 10-minute limit.
 
