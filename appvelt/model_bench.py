@@ -10,7 +10,7 @@ import numpy as np
 
 from appvelt import wm_post
 from appvelt.margins import read_curves, write_margin
-from appvelt.model import Cell, Device, read_delay, stack_current, statistics, threshold_sigma
+from appvelt.model import Cell, Device, DrainLevels, read_delay, stack_current, statistics, threshold_sigma
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,6 +18,19 @@ SAMPLES = 1000
 SEED = 1
 MISMATCH_SEED = 7
 MISMATCH_COPIES = 200
+
+# the flip level runs draw the kit's mismatch at seeds above the wm bench's samples, so no schematic
+# sample is reused
+LEVEL_RUNS = 16
+LEVEL_SEED = 1001
+
+# the probe's devices in the order of the model's draw, the written half-cell first
+PROBE = (("xp1", "XPU"), ("xp1", "XPD"), ("xp1", "XPG"), ("xp2", "XPU"), ("xp2", "XPD"), ("xp2", "XPG"))
+DRAWN = {"XPU": "pull_up", "XPD": "pull_down", "XPG": "pass_gate"}
+
+# drain levels of the written pass gate's tables
+LEVEL_STEP = 0.01
+LEVEL_SIGMAS = 5
 
 # the threshold is taken at the median copy's current at this share of vdd, a few decades above
 # the gmin floor at ss_cold, where the 0.15 um nfet carries only 70 pA at half of vdd
@@ -72,13 +85,14 @@ def kind(circuits, circuit, device):
     return "pfet" if "pfet" in circuits[circuit][device][5] else "nfet"
 
 
-def header_text(mismatch=False):
+def header_text(seed=None):
+    """The run's header, with the kit's mismatch switched on at seed unless seed is None."""
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    if mismatch:
+    if seed is not None:
         if ".param MC_MM_SWITCH=0" not in text or not re.search(r"\.option seed=\d*", text):
             raise ValueError("the header has no mismatch switch or seed to set")
         text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-        text = re.sub(r"\.option seed=\d*", f".option seed={MISMATCH_SEED}", text)
+        text = re.sub(r"\.option seed=\d*", f".option seed={seed}", text)
     return text
 
 
@@ -106,10 +120,33 @@ def measured(log, name):
 
 # write of the probe cell
 
-def write_deck(netlist):
-    """benches/wm.sp with the project's cells from the netlist and its other levels written in."""
-    defined = set(subcircuits(netlist.read_text()))
-    lines = ["* model: write of the probe cell at the corner", header_text(), f".include {netlist}"]
+def threshold_echo(circuits, circuit, device, instance, label):
+    """A control line that prints the kit's threshold shift (delvto) of one device instance."""
+    try:
+        model = circuits[circuit][device][5].lower()
+    except (KeyError, IndexError):
+        raise ValueError(f"the netlist has no {device} in {circuit}") from None
+    return f'echo "delvto {label} $&@m.{instance}.m{model}[delvto]"'
+
+
+def delvto_values(log, labels):
+    values = dict(re.findall(r"^delvto (\S+) ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
+    missing = [label for label in labels if label not in values]
+    if missing:
+        raise RuntimeError(f"the run printed no threshold shift for {', '.join(missing)}")
+    return np.array([float(values[label]) for label in labels])
+
+
+def write_deck(netlist, seed=None):
+    """benches/wm.sp with the project's cells from the netlist and its other levels written in.
+
+    The kit's threshold shift of each probe device is printed after the write.
+    With a seed the kit's mismatch is on, and the run ends there, without
+    tracing the curves.
+    """
+    circuits = subcircuits(netlist.read_text())
+    defined = set(circuits)
+    lines = ["* model: write of the probe cell at the corner", header_text(seed), f".include {netlist}"]
     for line in (ROOT / "benches" / "wm.sp").read_text().splitlines()[1:]:
         match = re.match(r"\.include\s+(\S+)", line)
         if not match:
@@ -124,25 +161,67 @@ def write_deck(netlist):
                 lines.append(own)
             if words and words[0].lower() == ".ends":
                 keep = True
+    ends = [index for index, line in enumerate(lines) if "> wm_transient.txt" in line]
+    if len(ends) != 1:
+        raise ValueError("benches/wm.sp does not write wm_transient.txt exactly once")
+    report = [threshold_echo(circuits, "halfcell", device, f"{half}.{device.lower()}", f"{half}.{device.lower()}")
+              for half, device in PROBE]
+    if seed is not None:
+        report.append("quit")
+    lines[ends[0] + 1:ends[0] + 1] = report
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, netlist):
+def write_run(folder, netlist, seed=None):
     # the same measures as the wm bench may miss, when the write runs past the end of the transient
-    log = run(write_deck(netlist), folder, "wm", may_fail=("t_wwl_fall", "t_wen_fall"))
+    log = run(write_deck(netlist, seed), folder, "wm", may_fail=("t_wwl_fall", "t_wen_fall"))
     for name in ("t_wrq", "t_bst", "t_wwl_rise"):
         measured(log, name)
     record = wm_post.read_transient(folder / "wm_transient.txt")
-    low, high, vdd = read_curves(folder / "wm_curves.txt")
-    record["wm_mv"] = write_margin(low, high, vdd) * 1e3
+    record["delvto"] = delvto_values(log, [f"{half}.{device.lower()}" for half, device in PROBE])
+    if seed is None:
+        low, high, vdd = read_curves(folder / "wm_curves.txt")
+        record["wm_mv"] = write_margin(low, high, vdd) * 1e3
     return record
+
+
+def flip_runs(folder, netlist):
+    """Write runs of the bench with the kit's mismatch on everywhere, for the low bitline at the flip."""
+    return [write_run(folder / f"level{index}", netlist, LEVEL_SEED + index) for index in range(LEVEL_RUNS)]
+
+
+def flip_level_fit(runs, nominal, kit_sigmas, weakening):
+    """The flip level's intercept, its slopes (2, 3) per sigma of each probe device, and the residual sigma.
+
+    Each device's kit shift is taken in its own sigmas, with the sign that
+    weakens it positive, so the slopes apply to the model's draws alike.
+    """
+    levels = np.array([record["vbl_flip_mv"] * 1e-3 for record in runs])
+    scale = np.array([weakening[DRAWN[device]] / kit_sigmas[DRAWN[device]] for _, device in PROBE])
+    drawn = (np.array([record["delvto"] for record in runs]) - nominal) * scale
+    terms = np.column_stack((np.ones(len(levels)), drawn))
+    if len(levels) < 2 * terms.shape[1]:
+        raise ValueError(f"{len(levels)} write runs are too few to fit {terms.shape[1]} terms of the flip level")
+    coefficients, *_ = np.linalg.lstsq(terms, levels, rcond=None)
+    residual = levels - terms @ coefficients
+    spread = float(np.sqrt(np.sum(residual ** 2) / (len(levels) - terms.shape[1])))
+    return float(coefficients[0]), coefficients[1:].reshape(2, 3), spread
+
+
+def drain_levels(nominal, mean, sigma):
+    """Drain levels of the written pass gate's tables, on a grid of LEVEL_STEP."""
+    low = min(nominal, mean - LEVEL_SIGMAS * sigma)
+    high = max(nominal, mean + LEVEL_SIGMAS * sigma)
+    first = np.floor(low / LEVEL_STEP)
+    last = np.ceil(high / LEVEL_STEP)
+    return np.arange(first, max(last, first + 1) + 1) * LEVEL_STEP
 
 
 # device tables
 
-def table_deck(circuits, vdd, vddp, vbl, folder):
+def table_deck(circuits, vdd, vddp, vbl, drains, folder):
     gate_low, gate_high = -GATE_MARGIN, vdd + GATE_MARGIN
-    node_low, node_high = min(vbl, 0.0) - 0.05, vdd + 0.05
+    node_low, node_high = min(vbl, drains[0], 0.0) - 0.05, vdd + 0.05
     levels = np.linspace(0.2 * vddp, vddp, BITLINE_LEVELS)
     lines = ["* model: device tables of the cell at the corner", header_text(),
              f"vgate g 0 0", f"vnode n 0 0", f"vsupply vdd 0 {vdd}", f"vperiphery vddp 0 {vddp}",
@@ -153,14 +232,16 @@ def table_deck(circuits, vdd, vddp, vbl, folder):
               "vmpull_up n n_pu 0",
               device_line(circuits, "halfcell", "XPD", "xpull_down", "n_pd", "g", "0", "0"),
               "vmpull_down n n_pd 0",
-              device_line(circuits, "halfcell", "XPG", "xpass_write_low", "bl_low", "g", "n_pgl", "0"),
-              "vmpass_write_low n n_pgl 0",
               device_line(circuits, "halfcell", "XPG", "xpass_write_high", "vddp", "g", "n_pgh", "0"),
               "vmpass_write_high n n_pgh 0",
               device_line(circuits, "halfcell", "XPG", "xpass_hold", "vdd", "g", "n_pgo", "0"),
               "vmpass_hold n n_pgo 0",
               device_line(circuits, "cell8t", "XRD", "xread_driver", "n_rd", "g", "0", "0"),
               "vmread_driver n n_rd 0"]
+    for index, drain in enumerate(drains):
+        lines += [f"vdrain{index} bl{index} 0 {drain:.6f}",
+                  device_line(circuits, "halfcell", "XPG", f"xpass_write_low{index}", f"bl{index}", "g", f"n_pgl{index}", "0"),
+                  f"vmpass_write_low{index} n n_pgl{index} 0"]
     for index, level in enumerate(levels):
         lines += [f"vlevel{index} rbl{index} 0 {level:.6f}",
                   device_line(circuits, "cell8t", "XRA", f"xread_access{index}", f"rbl{index}", "g", f"n_ra{index}", "0"),
@@ -183,7 +264,8 @@ def table_deck(circuits, vdd, vddp, vbl, folder):
               "xcheck_low check out_low bl_low vddp vdd 0 halfcell",
               "xcheck_high check out_high vddp vddp vdd 0 halfcell"]
 
-    names = ["pull_up", "pull_down", "pass_write_low", "pass_write_high", "pass_hold", "read_driver"]
+    names = ["pull_up", "pull_down", "pass_write_high", "pass_hold", "read_driver"]
+    names += [f"pass_write_low{index}" for index in range(len(drains))]
     names += [f"read_access{index}" for index in range(len(levels))]
     probes = " ".join(f"i(vm{name})" for name in names)
     lines += [".control", "save all",
@@ -235,7 +317,7 @@ def read_tables(path, names):
 # mismatch of the kit's devices
 
 def mismatch_deck(circuits, vdd, folder):
-    lines = ["* model: mismatch of the cell's devices at the corner", header_text(mismatch=True),
+    lines = ["* model: mismatch of the cell's devices at the corner", header_text(MISMATCH_SEED),
              "vgate g 0 0", f"vsupply vdd 0 {vdd}"]
     kinds = {"pull_up": ("halfcell", "XPU"), "pull_down": ("halfcell", "XPD"), "pass_gate": ("halfcell", "XPG"),
              "read_access": ("cell8t", "XRA"), "read_driver": ("cell8t", "XRD")}
@@ -251,8 +333,10 @@ def mismatch_deck(circuits, vdd, folder):
                 lines.append(device_line(circuits, circuit, device, f"x{name}{copy}", node, "g", "0", "0"))
                 lines.append(f"vm{name}{copy} vdd {node} 0")
             probes.append(f"i(vm{name}{copy})")
+    echoes = [threshold_echo(circuits, *kinds[name], f"x{name}{copy}", f"{name}{copy}")
+              for name in DRAWN.values() for copy in range(MISMATCH_COPIES)]
     lines += [".control", f"dc vgate 0 {vdd} 0.005", f"wrdata {folder}/mismatch.txt {' '.join(probes)}",
-              "quit", ".endc", ".end"]
+              *echoes, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", list(kinds), {name: kind(circuits, *where) for name, where in kinds.items()}
 
 
@@ -276,6 +360,17 @@ def read_sigmas(path, names, kinds, vdd):
     return sigmas
 
 
+def kit_sigmas(log):
+    """Sigma of the kit's threshold shift (delvto) over the copies of each drawn device."""
+    sigmas = {}
+    for name in DRAWN.values():
+        values = delvto_values(log, [f"{name}{copy}" for copy in range(MISMATCH_COPIES)])
+        sigmas[name] = float(np.std(values, ddof=1))
+        if not sigmas[name] > 1e-3:
+            raise RuntimeError(f"the kit drew a threshold sigma of {sigmas[name] * 1e3:.3g} mV for {name}")
+    return sigmas
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -287,21 +382,27 @@ def main():
         raise RuntimeError("the nominal probe was not written, so its bitline level is no write level")
     vbl = write["vbl_flip_mv"] * 1e-3
     vddp = write["vddp"]
+    runs = flip_runs(folder / "levels", netlist)
+    flips = np.array([record["vbl_flip_mv"] * 1e-3 for record in runs])
+    drains = drain_levels(vbl, float(np.mean(flips)), float(np.std(flips, ddof=1)))
 
-    deck, names, levels = table_deck(circuits, vdd, vddp, vbl, folder)
+    deck, names, levels = table_deck(circuits, vdd, vddp, vbl, drains, folder)
     log = run(deck, folder, "tables")
     devices = read_tables(folder / "tables.txt", names)
+    devices["pass_write_low"] = DrainLevels(drains, [devices[f"pass_write_low{index}"] for index in range(len(drains))])
     trip = measured(log, "trip_v")
     capacitance = measured(log, "c_rbl")
     if not 0 < capacitance < 1e-12 or not 0 < trip < vddp:
         raise RuntimeError(f"read bitline of {capacitance:.3g} F with its sense trip at {trip:.3g} V")
 
     deck, kinds, polarity = mismatch_deck(circuits, vdd, folder)
-    run(deck, folder, "mismatch")
+    log = run(deck, folder, "mismatch")
     sigmas = read_sigmas(folder / "mismatch.txt", kinds, polarity, vdd)
+    weakening = {name: -1.0 if polarity[name] == "pfet" else 1.0 for name in DRAWN.values()}
+    bitline = flip_level_fit(runs, write["delvto"], kit_sigmas(log), weakening)
 
-    cell = Cell(devices, vdd, vddp, sigmas)
-    wm_nominal = write_margin(*cell.write_curves(), vdd) * 1e3
+    cell = Cell(devices, vdd, vddp, sigmas, bitline)
+    wm_nominal = write_margin(*cell.write_curves(vbl), vdd) * 1e3
     wm_dc = write_margin(*read_curves(folder / "check_curves.txt")) * 1e3
     write_margins, hold_margins = cell.margins(SAMPLES, SEED)
     wm_mean, wm_sigma, wm_tail = statistics(write_margins * 1e3)
@@ -315,7 +416,9 @@ def main():
     read_mean, read_sigma, _ = statistics(delays)
 
     figures = {
-        "vbl_flip_mv": vbl * 1e3, "vddp_v": vddp, "wm_schematic_nominal_mv": write["wm_mv"], "wm_dc_nominal_mv": wm_dc,
+        "vbl_flip_mv": vbl * 1e3, "vbl_flip_mean_mv": np.mean(flips) * 1e3,
+        "vbl_flip_sigma_mv": np.std(flips, ddof=1) * 1e3, "vbl_flip_residual_mv": bitline[2] * 1e3,
+        "vddp_v": vddp, "wm_schematic_nominal_mv": write["wm_mv"], "wm_dc_nominal_mv": wm_dc,
         "wm_nominal_mv": wm_nominal, "wm_mean_mv": wm_mean, "wm_sigma_mv": wm_sigma, "wm_tail_mv": wm_tail,
         "hm_mean_mv": hm_mean, "hm_sigma_mv": hm_sigma, "hm_tail_mv": hm_tail,
         "sigma_pull_up_mv": sigmas["pull_up"] * 1e3, "sigma_pull_down_mv": sigmas["pull_down"] * 1e3,

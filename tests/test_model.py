@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from appvelt.margins import hold_margin
-from appvelt.model import Device, read_delay, stack_current, threshold_sigma, transfer_curve
-from appvelt.model_bench import device_line, read_tables, subcircuits
+from appvelt.model import Cell, Device, DrainLevels, read_delay, stack_current, threshold_sigma, transfer_curve
+from appvelt.model_bench import (delvto_values, device_line, drain_levels, flip_level_fit, read_tables,
+                                 subcircuits, write_deck)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.0
@@ -82,6 +83,125 @@ def test_no_balance_inside_the_table_fails():
     leak = Device(GRID, GRID, np.full((len(GRID), len(GRID)), 1e-9))
     with pytest.raises(ValueError):
         transfer_curve(leak, no_pass, no_pass, VDD, 0.0)
+
+
+# pass gate at a drain level
+
+def pass_gate_to(level):
+    # a conductance of 1 uS from the node to a drain at level
+    return Device(GRID, GRID, 1e-6 * np.outer(np.ones_like(GRID), level - GRID))
+
+
+def test_drain_level_between_tables_is_exact_for_a_linear_device():
+    levels = DrainLevels([-0.1, 0.0, 0.1], [pass_gate_to(level) for level in (-0.1, 0.0, 0.1)])
+    node = np.array([0.2, 0.5])
+    assert np.allclose(levels.at(0.04)(1.0, node), 1e-6 * (0.04 - node), rtol=1e-6)
+
+
+def test_drain_levels_one_a_sample():
+    levels = DrainLevels([-0.1, 0.0, 0.1], [pass_gate_to(level) for level in (-0.1, 0.0, 0.1)])
+    node = np.tile([0.2, 0.5, 0.8], (3, 1))
+    drawn = np.array([-0.07, 0.0, 0.09])
+    assert np.allclose(levels.at(drawn)(1.0, node), 1e-6 * (drawn[:, None] - node), rtol=1e-6)
+
+
+def test_written_node_follows_its_drain_level():
+    # a pass gate against an equal pull-up to vdd settles halfway between the drain level and vdd
+    pull_up = bilinear(1e-6, lambda vg: np.ones_like(vg), lambda vn: VDD - vn)
+    off = Device(GRID, GRID, np.zeros((len(GRID), len(GRID))))
+    levels = DrainLevels([-0.1, 0.0], [pass_gate_to(level) for level in (-0.1, 0.0)])
+    vin, vout = transfer_curve(pull_up, off, levels.at(np.array([-0.1, -0.03])), VDD, VDD, (0.0, 0.0, np.zeros(2)))
+    assert np.allclose(vout[:, 0], [(VDD - 0.1) / 2, (VDD - 0.03) / 2], atol=1e-6)
+
+
+def test_drain_level_outside_the_tables_fails():
+    levels = DrainLevels([-0.1, 0.0], [pass_gate_to(level) for level in (-0.1, 0.0)])
+    with pytest.raises(ValueError):
+        levels.at(np.array([-0.05, 0.02]))
+    with pytest.raises(ValueError):
+        DrainLevels([0.0, -0.1], [pass_gate_to(level) for level in (0.0, -0.1)])
+
+
+def test_drawn_level_follows_the_slope_of_its_own_device():
+    # a slope of 5 mV per sigma on the other half-cell's pass gate only, and no residual
+    slopes = np.zeros((2, 3))
+    slopes[1, 2] = 0.005
+    sigmas = {"pull_up": 0.02, "pull_down": 0.03, "pass_gate": 0.05}
+    shifts, levels = Cell({}, VDD, VDD, sigmas, (-0.03, slopes, 0.0)).draw(200, 3)
+    assert np.allclose(levels, -0.03 + 0.005 * shifts[:, 1, 2] / 0.05)
+    assert np.std(shifts[:, 0, 0]) == pytest.approx(0.02, rel=0.15)
+
+
+@pytest.mark.parametrize("nominal, mean", [(-0.0345, -0.0296), (-0.0296, -0.0345)])
+def test_drain_grid_covers_the_nominal_level_and_the_spread(nominal, mean):
+    grid = drain_levels(nominal, mean, 0.0124)
+    assert np.allclose(np.diff(grid), 0.01)
+    assert grid[0] <= min(nominal, mean - 5 * 0.0124) and grid[-1] >= max(nominal, mean + 5 * 0.0124)
+    assert grid[0] > min(nominal, mean - 5 * 0.0124) - 0.01
+
+
+# write runs of the bench
+
+HEADER = "* tt vdd=1.0\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n"
+
+
+def probe_netlist(path):
+    path.write_text(NETLIST.replace("RX OUT VSS 1", "XPG BL WWL OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nRX OUT VSS 1"))
+
+
+def test_level_run_turns_mismatch_on_and_ends_after_the_transient(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    probe_netlist(tmp_path / "cells.spice")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    nominal = write_deck(tmp_path / "cells.spice").splitlines()
+    drawn = write_deck(tmp_path / "cells.spice", seed=1001).splitlines()
+    assert ".param MC_MM_SWITCH=0" in nominal and ".option seed=1" in nominal
+    assert ".param MC_MM_SWITCH=1" in drawn and ".option seed=1001" in drawn
+    end = next(index for index, line in enumerate(drawn) if "> wm_transient.txt" in line)
+    assert drawn[end + 1] == 'echo "delvto xp1.xpu $&@m.xp1.xpu.msky130_fd_pr__pfet_01v8[delvto]"'
+    assert drawn[end + 6] == 'echo "delvto xp2.xpg $&@m.xp2.xpg.msky130_fd_pr__nfet_01v8[delvto]"'
+    assert drawn[end + 7] == "quit"
+    assert nominal.count("quit") == 1 and not any(line.lstrip().startswith("tran 50u") for line in drawn[:end])
+
+
+def test_level_run_needs_a_mismatch_switch(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* tt vdd=1.0\n.temp 27\n")
+    probe_netlist(tmp_path / "cells.spice")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    with pytest.raises(ValueError):
+        write_deck(tmp_path / "cells.spice", seed=1001)
+
+
+def test_threshold_shifts_read_from_the_log():
+    log = "delvto xp1.xpu 1.98e-01\nother 3\ndelvto xp1.xpd -8.6e-02\n"
+    assert np.allclose(delvto_values(log, ["xp1.xpd", "xp1.xpu"]), [-0.086, 0.198])
+    with pytest.raises(RuntimeError):
+        delvto_values(log, ["xp1.xpu", "xp1.xpg"])
+
+
+def flip_records(shifts, levels):
+    return [{"vbl_flip_mv": level * 1e3, "delvto": shift} for shift, level in zip(shifts, levels)]
+
+
+def test_flip_level_fit_recovers_slopes_in_sigmas():
+    # the pfet's shift weakens it when negative, so its slope changes sign; sigmas of 20 and 50 mV
+    rng = np.random.default_rng(4)
+    shifts = rng.normal(0.0, 1.0, (24, 6)) * [0.02, 0.05, 0.05, 0.02, 0.05, 0.05]
+    levels = -0.03 + 0.2 * shifts[:, 5] + 0.1 * shifts[:, 0]
+    intercept, slopes, residual = flip_level_fit(flip_records(shifts, levels), np.zeros(6),
+                                                 {"pull_up": 0.02, "pull_down": 0.05, "pass_gate": 0.05},
+                                                 {"pull_up": -1.0, "pull_down": 1.0, "pass_gate": 1.0})
+    assert intercept == pytest.approx(-0.03, abs=1e-9)
+    assert np.allclose(slopes, [[-0.002, 0, 0], [0, 0, 0.01]], atol=1e-9)
+    assert residual == pytest.approx(0.0, abs=1e-9)
+
+
+def test_flip_level_fit_needs_enough_runs():
+    shifts = np.random.default_rng(4).normal(0.0, 0.02, (10, 6))
+    with pytest.raises(ValueError):
+        flip_level_fit(flip_records(shifts, np.zeros(10)), np.zeros(6),
+                       {"pull_up": 0.02, "pull_down": 0.02, "pass_gate": 0.02},
+                       {"pull_up": -1.0, "pull_down": 1.0, "pass_gate": 1.0})
 
 
 # read delay
