@@ -183,6 +183,7 @@ def wake(down_cycle=36):
               "let t_pd = -1",
               "let t_read0 = -1",
               "let t_read1 = -1",
+              "let t_sleep = -1",
               f"meas tran wrq0 find v(x1.xcore.xctrl.xtiming.wrq) at={rise[0] + 10:g}n",
               f"meas tran wrq1 find v(x1.xcore.xctrl.xtiming.wrq) at={rise[1] + 10:g}n",
               f"meas tran wwl0 max v(x1.xcore.wwl0) from={rise[0]:g}n to={rise[0] + 2 * patterns.PERIOD_NS:g}n",
@@ -191,6 +192,7 @@ def wake(down_cycle=36):
               "meas tran iso_down find v(x1.iso) at=$&tpd",
               "meas tran sleep_down find v(x1.sleep) at=$&tpd",
               "meas tran t_pd when v(pd)=$&vh fall=1",
+              "meas tran t_sleep when v(x1.sleep)=$&vh fall=1 from=$&tpd",
               "meas tran t_read0 when v(x1.xcore.rwl0)=$&vh rise=1 from=$&tpd",
               "meas tran t_read1 when v(x1.xcore.rwl1)=$&vh rise=1 from=$&tpd",
               "",
@@ -261,6 +263,10 @@ def wake(down_cycle=36):
               "if fault eq 0 and t_last gt 0",
               "  let t_wake_ns = (t_last - t_pd)*1e9",
               '  echo "t_wake_ns = $&t_wake_ns"',
+              "end",
+              "if fault eq 0 and t_sleep gt t_pd",
+              "  let pd_sleep_ns = (t_sleep - t_pd)*1e9",
+              '  echo "pd_sleep_ns = $&pd_sleep_ns"',
               "end",
               "if fault eq 0 and t_last lt 0",
               '  echo "wake: no bit of the first read rose"',
@@ -462,7 +468,7 @@ def review_ramp(ramp_ns=1000, read_cycle=52):
                                                           "wwl_ramp_mv", "t_rdy_ns", "errors"])
 
 
-def review_again(release_cycle=4, again_ns=220, down_ns=700):
+def review_again(release_cycle=4, again_ns=220, down_ns=1700):
     """Wake-up from the down state, PD raised again again_ns after the PD fall, then a second wake-up."""
     word = patterns.checkerboard_word(0, False)
     first = patterns.rise_ns(release_cycle)
@@ -498,7 +504,7 @@ def review_again(release_cycle=4, again_ns=220, down_ns=700):
     return "\n".join(lines) + control(save, stop, body, ["errors_first", "iso_sleep_again_ns", "errors_second", "t_wake2_ns"])
 
 
-def review_abort(pd_cycle=8, pd_width_ns=250):
+def review_abort(pd_cycle=8, pd_width_ns=500):
     """A PD pulse that ends during the entry steps, with a read of row 0 held before and after it."""
     word = patterns.checkerboard_word(0, False)
     rise = patterns.rise_ns(pd_cycle) + 2.0
@@ -529,16 +535,30 @@ def review_abort(pd_cycle=8, pd_width_ns=250):
             '  echo "review_abort: the PD pulse did not start the entry"',
             "  let fault = 1",
             "end",
+            "",
+            "* seq steps on CLK2 rises, so two or three of them within the pulse end it after STOP and before SLEEP",
+            "let clk2_rises = 0",
+            "foreach edge 1 2 3 4",
+            "  let t_edge = -1",
+            "  meas tran t_edge when v(x1.clk2)=$&vh rise=$edge from=$&t_rise",
+            "  if t_edge gt 0 and t_edge lt t_fall",
+            "    let clk2_rises = clk2_rises + 1",
+            "  end",
+            "end",
+            "if clk2_rises lt 2 or clk2_rises gt 3",
+            '  echo "review_abort: the PD pulse did not end between the STOP and SLEEP steps"',
+            "  let fault = 1",
+            "end",
             "let sleep_peak_pct = sleep_peak/(2*vh)*100",
             "let iso_peak_pct = iso_peak/(2*vh)*100"]
     body += read_check(word, "t_fall", "after")
     body += ["let t_read_ns = (t_read_after - t_fall)*1e9"]
-    save = ["v(x1.stop)", "v(x1.sleep)", "v(x1.iso)", "v(x1.xcore.rwl0)"]
-    return "\n".join(lines) + control(save, stop, body, ["iso_peak_pct", "sleep_peak_pct", "errors_after",
-                                                          "t_read_ns"])
+    save = ["v(x1.stop)", "v(x1.sleep)", "v(x1.iso)", "v(x1.xcore.rwl0)", "v(x1.clk2)"]
+    return "\n".join(lines) + control(save, stop, body, ["clk2_rises", "iso_peak_pct", "sleep_peak_pct",
+                                                          "errors_after", "t_read_ns"])
 
 
-def review_write(write_cycle=6, pd_delay_ns=2.0, down_ns=700):
+def review_write(write_cycle=6, pd_delay_ns=2.0, down_ns=1700):
     """PD raised 2 ns after the CLK rise of a write, held down, then released, and row 0 read."""
     old = patterns.checkerboard_word(0, False)
     word = patterns.checkerboard_word(0, True)

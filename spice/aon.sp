@@ -46,19 +46,39 @@ Xiso_1 ISO_0 ISO_1 VDD VSS aon_inv wp=2.52 wn=0.84
 * iso_n also gates the 20 address and data inputs
 Xiso_2 ISO_1 ISO_N VDD VSS aon_inv wp=12 wn=4
 Xiso_3 ISO_N ISO VDD VSS aon_inv wp=32 wn=8
+* low-threshold hold, gated by the power-on capacitor, keeps ISO at VDD while the supply ramps, because
+* below about 0.65 V at ss_cold a pfet_01v8 carries less than the ramp couples into the node
+Xiso_hold ISO CHARGE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sleep, raised only once ISO itself is high
-* the weak nfet puts the ISO input's trip high, so SLEEP waits for the far end of the ISO wire
-Xsleep_1 SLEEP_SEQ ISO SLEEP_0 VDD VSS aon_nand2 wp=1.26 wn=0.42
-Xsleep_2 SLEEP_0 POR_N SLEEP VDD VSS aon_nand2 wp=1.26 wn=0.84
+* the weak nfets put the ISO input's trip high, so SLEEP waits for the far end of the ISO wire
+* SLEEP_SEQ's pfet and SLEEP_0's nfet are low-threshold, because at ss_cold a pfet_01v8 turns on only once
+* SLEEP_SEQ is below about 0.2 V. The pfet is kept at 0.6 um, as it leaks about 0.3 uA/um at ff_hot in power-down
+Xsleep_1pa SLEEP_0 SLEEP_SEQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xsleep_1pb SLEEP_0 ISO VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xsleep_1na SLEEP_0 SLEEP_SEQ SLEEP_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsleep_1nb SLEEP_1 ISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsleep_2pa SLEEP SLEEP_0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsleep_2pb SLEEP POR_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsleep_2na SLEEP SLEEP_0 SLEEP_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xsleep_2nb SLEEP_2 POR_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* held at VDD while the supply ramps, like ISO
+Xsleep_hold SLEEP CHARGE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * seq held in reset until power-on
 Xrst_1 RST_N POR_N RST_0 VDD VSS aon_nand2 wp=0.84 wn=0.84
 Xrst_2 RST_0 RST_SEQ_N VDD VSS aon_inv wp=1.26 wn=0.42
 
-* rdy held low until power-on
-Xrdy_1 RDY_SEQ POR_N RDY_0 VDD VSS aon_nand2 wp=0.84 wn=0.84
-Xrdy_2 RDY_0 RDY VDD VSS aon_inv wp=2.52 wn=0.84
+* rdy held low until power-on and while SLEEP is high
+* SLEEP drives the low-threshold nfet, because it is held at VDD from half the ramp and POR is not
+Xrdy_1 RDY_SEQ RDY_0 VDD VSS aon_inv wp=1.26 wn=0.42
+Xrdy_2pa RDY_M POR VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xrdy_2pb RDY RDY_0 RDY_M VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xrdy_2na RDY RDY_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrdy_2nb RDY POR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrdy_hold RDY SLEEP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* below every threshold RDY follows the capacitive division between its junctions on VDD and this capacitor
+Xrdy_cap RDY VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * address and data inputs
 Xin_a0 A0 ISO_N AIN0 VDD VSS aon_input
