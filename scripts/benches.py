@@ -504,7 +504,7 @@ def review_again(release_cycle=4, again_ns=220, down_ns=1700):
     return "\n".join(lines) + control(save, stop, body, ["errors_first", "iso_sleep_again_ns", "errors_second", "t_wake2_ns"])
 
 
-def review_abort(pd_cycle=8, pd_width_ns=500):
+def review_abort(pd_cycle=8, pd_width_ns=650):
     """A PD pulse that ends during the entry steps, with a read of row 0 held before and after it."""
     word = patterns.checkerboard_word(0, False)
     rise = patterns.rise_ns(pd_cycle) + 2.0
@@ -536,7 +536,7 @@ def review_abort(pd_cycle=8, pd_width_ns=500):
             "  let fault = 1",
             "end",
             "",
-            "* seq steps on CLK2 rises, so two or three of them within the pulse end it after STOP and before SLEEP",
+            "* seq steps on CLK2 rises, so three rises in the pulse and ISO up mean it ended between the ISO and SLEEP steps",
             "let clk2_rises = 0",
             "foreach edge 1 2 3 4",
             "  let t_edge = -1",
@@ -545,8 +545,8 @@ def review_abort(pd_cycle=8, pd_width_ns=500):
             "    let clk2_rises = clk2_rises + 1",
             "  end",
             "end",
-            "if clk2_rises lt 2 or clk2_rises gt 3",
-            '  echo "review_abort: the PD pulse did not end between the STOP and SLEEP steps"',
+            "if clk2_rises ne 3 or iso_peak lt vhi",
+            '  echo "review_abort: the PD pulse did not end between the ISO and SLEEP steps"',
             "  let fault = 1",
             "end",
             "let sleep_peak_pct = sleep_peak/(2*vh)*100",
