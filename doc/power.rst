@@ -101,7 +101,7 @@ holds the ISO driver, the SLEEP gate, the power-on term and the input gates.
      - (SLEEP_SEQ and ISO) or POR, to the header
    * - RDY
      - output
-     - RDY_SEQ and not POR, the macro's RDY pin
+     - RDY_SEQ and not POR, held low while SLEEP is high, the macro's RDY pin
    * - RST_SEQ_N
      - output
      - RST_N and not POR, seq's reset
@@ -113,9 +113,19 @@ The ISO driver is a nor2 of ISO_SEQ and POR followed by three inverters, the
 last of 32 um pfet and 8 um nfet, because ISO carries about 161 um of gate
 in rowdec and rsense and the wire across the array. SLEEP is a nand2 of
 SLEEP_SEQ and the driven ISO net, followed by a nand2 with POR_N. The ISO
-input of the first nand2 has a weak nfet, so its trip is high and SLEEP
-cannot rise before the far end of ISO is high, whatever the order of seq's
-outputs.
+input of the first nand2 has weak nfets (two of 0.42 um in series against a
+1.26 um pfet), so its trip is high and SLEEP cannot rise before the far end of
+ISO is high, whatever the order of seq's outputs.
+
+The fall of SLEEP after PD falls is on the wake-up path. At ss_cold, 0.9 V a
+pfet_01v8 turns on only once its gate is about 0.7 V below VDD, so a plain
+nand2 on SLEEP_SEQ waited until SLEEP_SEQ was near 0.2 V, late in its slow fall
+from seq's inv_2. The SLEEP_SEQ pfet of the first nand2 is therefore a
+pfet_01v8_lvt of w=0.6 l=0.35, and the SLEEP_0 nfet of the second nand2 is an
+nfet_01v8_lvt of 1.68 um above a 4 um POR_N nfet. The pfet_01v8_lvt leaks about
+0.3 uA/um at ff_hot with VDD across it, which it has in power-down, so it is
+kept narrow. The kit's low-threshold devices were already used for the sense
+pfet of rsense.
 
 The power-on term charges a 4 x 4 um MIM capacitor through a pfet of
 w=0.42 l=0.5 with its gate on VSS. An inverter senses the capacitor, and its
@@ -125,6 +135,23 @@ afterwards. The charging pfet conducts little until VDD is above a pfet
 threshold, so on a slow ramp POR falls at a fixed level, and on a fast ramp
 the capacitor adds a delay. While POR is high, ISO and SLEEP are high, RDY is
 low and seq is held in reset, so the first power-up runs as a wake-up.
+
+Ordinary gates cannot make these levels while VDD is low. At ss, 0 C and
+0.45 V a pfet_01v8 and an nfet_01v8 of l=0.15 each carry about 0.3 to 0.4 nA/um
+(a DC run of one device in the kit's models), less than the current that a
+1 us ramp couples into a node through its junctions, so below about 0.65 V
+every output of a plain gate only follows VDD by capacitive division. A
+pfet_01v8_lvt of l=0.35 carries about 190 nA/um there. ISO and SLEEP therefore
+also have low-threshold pull-ups (w=6 and w=2, l=0.35) whose gates are on the
+power-on capacitor, which its MIM holds near VSS until the release and which is
+at VDD afterwards. These pull-ups leak only while ISO or SLEEP is low, in normal
+operation, and not in power-down. RDY's last stage is a nor2 of RDY_0 and POR,
+an nfet_01v8_lvt of 1 um gated by SLEEP holds it low, and a 4 x 4 um MIM
+capacitor to VSS sets its capacitive division, so RDY stays near VSS before any
+device conducts. SLEEP gates this nfet because it is held at VDD from half the
+ramp, while POR only reaches about 70 % of VDD there. Holding RDY low while
+SLEEP is high changes nothing in operation, because ISO is then high and seq
+already holds RDY_SEQ low.
 
 Each address and data pin drives only the gates of a nand2 with ISO_N and an
 inverter on VDD. While ISO is high their outputs are low, so a pin held high
@@ -265,6 +292,10 @@ ramped from 0 in 1 us or in 100 us (working decks, not kept):
      - 0.002
      - 0.50
 
+With the low-threshold devices of the SLEEP path, ISO at 90 % leads SLEEP at
+10 % by 4.8 ns at ss_cold, 0.9 V and by 0.22 ns at ff_hot, 1.1 V in the same
+setup (aon and the header alone, 240 fF on ISO, working deck not kept).
+
 Note that on the slow ramp at ff_hot POR falls at 0.45 V. The hd cells of
 seq are then still held by RST_N if the host holds it low, and nothing else
 resets them.
@@ -292,62 +323,219 @@ the final input gate sizes; schematic, extracted column and hd cells):
 With the first input gate sizes (nand2 nfets 0.84 um, inverter pfet 5.04 um) the
 same bench gave 1.106 uA.
 
+With the power-on holds and the low-threshold SLEEP path of commit 9039697
+(``signoff sim signoff/appvelt.toml pd --corner ff_hot``, working tree of that
+commit with only comments different), the same bench gives 1.603 uA with CLK
+running and 1.590 uA with CLK held low, with VDDP at 25.9 mV. Most of the
+0.15 uA added is the leakage of the low-threshold SLEEP_SEQ pfet, which has VDD
+across it in power-down.
+
 Before the input gates, the same bench with the inputs low gave 0.755 uA, and
 with the inputs high each pin sourced 2.41 uA into VDDP (48.2 uA in all) with
 VDDP at 466 mV.
 
 With the extracted hd cells, seq did not step at 0.9 V on the slow corners
 with CLK2 at CLK/2 (doc/design_notes.rst, "seq stalled at 0.9 V on the slow
-corners"); CLK2 is now CLK/4. In the wake bench at ss_cold, 0.9 V, ISO rises
-182 ns before SLEEP, and PD's fall brings SLEEP down in 16.9 ns.
+corners"), and CLK2 is now CLK/4. In the wake bench at ss_cold, 0.9 V, ISO
+rises 182 ns before SLEEP, and PD's fall brought SLEEP down in 16.9 ns through
+aon's earlier SLEEP gates (CI of commit 162fc7a).
 
-review_ramp at ss_cold, 0.9 V and ff_hot, 1.1 V (VDD from 0 in 1 us, RST_N
-following the supply, PD low, a write of row 0 held from the start and a read
-of row 0 from 2591 ns; schematic, extracted column and hd cells; run before CLK2
-became CLK/4, seq's logic nand-only and the input gates their final sizes):
+The wake bench prints this step as pd_sleep_ns, from PD at half the supply to
+SLEEP at half the supply after PD falls. A run of the bench at ss_cold, 0.9 V,
+PD phase 0 on commit 9039697 (``signoff sim signoff/appvelt.toml wake --corner
+ss_cold --at pd_phase_ns=0``, schematic periphery with the extracted column)
+gives:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ss_cold
-     - ff_hot
-   * - SLEEP below half the supply, the power-on release (ns)
-     - 1596.5
-     - 751.5
-   * - VDD at the release (mV)
-     - 900
-     - 827
-   * - RDY, highest fraction of VDD from 500 ns to the release (%)
-     - 70.5
-     - 0.2
-   * - SLEEP, lowest fraction of VDD in the same window (%)
-     - 24.1
-     - 99.6
-   * - highest write wordline from the start to the first write (mV)
-     - 146.2
-     - 134.9
-   * - RDY above half the final supply (ns)
-     - 723.7
-     - 812.6
-   * - bits of the first read that differ from the word written
+     - ss_cold, phase 0
+     - Limit or budget
+   * - PD fall to SLEEP fall (ns)
+     - 14.88
+     - 15 (budget step)
+   * - t_wake_ns
+     - 182.5
+     - 200
+   * - errors (bits)
      - 0
      - 0
 
-The first power-up therefore runs as a wake-up and returns the written word
-at both corners, but at ss_cold the always-on outputs are not held while VDD
-is low. In aon, seq and the
-header alone on the same ramp, POR followed VDD (0.61 V at 0.63 V), while
-ISO stayed at 45 mV and SLEEP at 0.43 V until VDD passed about 0.7 V, because
-every high level in aon is made by a pfet_01v8, which carries almost nothing
-below its threshold at ss, 0 C. Only a state that an nfet driven by POR
-makes (RDY low, VDDP discharged) can be held there.
+The other PD phases of the wake_time row were not run on this commit.
 
 With aon in place, the checkerboard at tt, 0.9 V had 0 errors (schematic,
 extracted column).
 
+Power-down cases
+----------------
+
 The power-down cases on the whole macro are decks typed out by
-scripts/benches.py (benches/review_ramp.sp, review_again.sp, review_abort.sp
-and review_write.sp) and run by ``make review-pd`` outside CI, one run at a
-time, from benches/review_pd.toml. Each deck checks that its stimulus did what
-it meant and prints no figure otherwise.
+scripts/benches.py and run by ``make review-pd`` outside CI from
+benches/review_pd.toml. Each deck checks that its stimulus did what it meant
+and prints no figure otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Stimulus
+     - Stimulus checks
+   * - review_ramp
+     - VDD from 0 in 1 us, RST_N following the supply, PD low, a write of row 0
+       held from the start and a read of row 0 from 2591 ns
+     - SLEEP fell and RDY rose, the release came after half the ramp, and the
+       write was taken before the read
+   * - review_again
+     - down from the start, PD falls at 210 ns, rises again 220 ns later and
+       falls 1700 ns after that, a read of row 0 held throughout
+     - an entry and a read of row 0 after each fall, and VDDP below 10 % and
+       SLEEP above 90 % of VDD at the second fall
+   * - review_abort
+     - a PD pulse from 412 ns, 650 ns long, a read of row 0 held throughout
+     - STOP rose, ISO rose, and exactly three CLK2 rises fell within the pulse,
+       so it ended between the ISO and SLEEP steps
+   * - review_write
+     - PD rises 2 ns after the CLK rise of a write of the inverse word into row
+       0 and falls 1700 ns later
+     - WRQ high and WWL0 above 90 % of VDD at the PD rise, and VDDP below 10 %
+       of VDD at the PD fall
+
+The down times of review_again and review_write were 700 ns and the abort pulse
+250 ns, set for CLK2 at 100 ns. With CLK2 at CLK/4 the entry takes about
+800 ns from the PD rise to SLEEP at ss_cold, 0.9 V, and the weak rail discharge
+up to 700 ns more to bring VDDP below 10 % of VDD, so the down time is now
+1700 ns. The abort pulse ends between the third and fourth CLK2 rises after
+the PD rise, 145 ns after the third and 55 ns before the fourth at ss_cold, and
+151 ns after and 49 ns before at ff_hot.
+
+The table gives ``signoff run -j 2 benches/review_pd.toml --out
+build/signoff/power-review`` on commit 9039697, which passed 10 of its 11 rows
+and failed ramp_wordlines at both corners, and the review_abort rows come
+from ``signoff sim benches/review_pd.toml review_abort`` at each corner on
+commit 5dafec7, which only lengthened the abort pulse. Every figure is from the
+schematic periphery with the extracted column and the extracted hd cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or figure
+     - ss_cold, 0.9 V
+     - ff_hot, 1.1 V
+     - Limit
+     - Verdict
+   * - review_ramp, power-on release (ns)
+     - 1584.8
+     - 743.0
+     -
+     -
+   * - review_ramp, VDD at the release (mV)
+     - 900
+     - 817
+     -
+     -
+   * - ramp_rdy, RDY highest from half the ramp to the release (% of VDD)
+     - 4.51
+     - 0.02
+     - at most 10
+     - met
+   * - ramp_sleep, SLEEP lowest in the same window (% of VDD)
+     - 97.07
+     - 99.75
+     - at least 90
+     - met
+   * - ramp_wordlines, highest write wordline before the first write (mV)
+     - 116.9
+     - 117.9
+     - at most 90
+     - not met
+   * - review_ramp, RDY above half the supply (ns)
+     - 1688.5
+     - 764.6
+     -
+     -
+   * - ramp_first_read (bits)
+     - 0
+     - 0
+     - 0
+     - met
+   * - again_first_read (bits)
+     - 0
+     - 0
+     - 0
+     - met
+   * - again_order, ISO at 90 % ahead of SLEEP at 10 % (ns)
+     - 177.8
+     - 199.1
+     - at least 0
+     - met
+   * - again_second_read (bits)
+     - 0
+     - 0
+     - 0
+     - met
+   * - review_again, second PD fall to the read's wordline (ns)
+     - 146.7
+     - 82.5
+     -
+     -
+   * - review_abort, CLK2 rises within the pulse
+     - 3
+     - 3
+     - 3
+     -
+   * - review_abort, ISO highest (% of VDD)
+     - 101.8
+     - 105.0
+     -
+     -
+   * - abort_sleep, SLEEP highest (% of VDD)
+     - 0.004
+     - 0.079
+     - at most 10
+     - met
+   * - abort_read (bits)
+     - 0
+     - 0
+     - 0
+     - met
+   * - review_abort, PD fall to the read's wordline (ns)
+     - 114.7
+     - 100.5
+     -
+     -
+   * - write_order, ISO at 90 % ahead of SLEEP at 10 % (ns)
+     - 177.8
+     - 199.0
+     - at least 0
+     - met
+   * - write_read (bits)
+     - 0
+     - 0
+     - 0
+     - met
+
+With the first abort pulse of 500 ns (the same run on commit 9039697), PD fell
+4.7 ns before the third CLK2 rise at ss_cold and 1.1 ns after it at ff_hot, so
+ISO's step was never taken (ISO highest 0.09 and 0.65 % of VDD), SLEEP stayed
+at 0.004 and 0.08 % of VDD, and the read after the pulse had 0 wrong bits at
+both corners. That pulse ended too close to a CLK2 rise to be a clean case,
+and the pulse is now 650 ns.
+
+ramp_wordlines is not met at either corner. Before the power-on holds the same
+deck gave 146.2 mV at ss_cold and 134.9 mV at ff_hot, with RDY at 70.5 % and
+SLEEP at 24.1 % of VDD at ss_cold. While no device conducts, VDDP follows VDD
+by capacitive division through the drain junctions of the header's pfets,
+whose wells are on VDD, and sits at about 45 % of VDD. Each write wordline
+follows VDDP through the drain junction of its driver pfet and sits at about
+20 % of VDD at ss_cold and 28 % at ff_hot. The ISO clamps of rowdec
+(nfet_01v8 of 0.84 um) pull the wordlines down only once VDD is about 0.57 V at
+ss_cold and 0.42 V at ff_hot, and the peaks are there, with ISO already at VDD.
+An nfet on VDDP cannot hold it below those levels at ss_cold. With aon, seq and
+the header alone on the same ramp and 1.5 pF on VDDP, which reproduces the 45 %,
+the division implies about 2 pF from VDDP to VDD and so about 2 uA of coupled
+current, while an nfet_01v8_lvt carries about 5 nA/um at 0.45 V with its gate
+at VDD. In that setup an nfet_01v8_lvt of 200 um from VDDP to VSS gated by
+SLEEP still left VDDP at 0.24 V with VDD at 0.54 V, and its gate load held
+SLEEP at 59 % of VDD (working deck, not kept). A low-threshold clamp on each
+write wordline in rowdec is the remaining candidate, and it was not tried.
