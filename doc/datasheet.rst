@@ -14,8 +14,8 @@ Organisation              16 words of 16 bits, one port, synchronous
 Supply                    one supply, VDD 0.9 to 1.1 V
 Temperature               0 to 70 °C
 Clock                     20 MHz (50 ns cycle)
-Process                   SKY130 (nfet_01v8, pfet_01v8, pfet_01v8_lvt, cap_mim_m3_1,
-                          res_high_po, sky130_fd_sc_hd for the supervisor)
+Process                   SKY130 (nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt,
+                          cap_mim_m3_1, res_high_po, sky130_fd_sc_hd for the supervisor)
 Power-down                data retained, periphery supply removed
 ========================= ==================================================
 
