@@ -538,7 +538,7 @@ current, while an nfet_01v8_lvt carries about 5 nA/um at 0.45 V with its gate
 at VDD. In that setup an nfet_01v8_lvt of 200 um from VDDP to VSS gated by
 SLEEP still left VDDP at 0.24 V with VDD at 0.54 V, and its gate load held
 SLEEP at 59 % of VDD (working deck, not kept). A low-threshold clamp on each
-write wordline in rowdec was then tried: with rowdec's ISO clamps as nfet_01v8_lvt of 0.84 um,
+write wordline in rowdec was then tried. With rowdec's ISO clamps as nfet_01v8_lvt of 0.84 um,
 ``signoff sim benches/review_pd.toml review_ramp --corner ss_cold`` on commit 2e4f121 with that change
 gave 111.0 mV (RDY 4.51 %, SLEEP 97.07 %, 0 bits wrong), so the clamps were left as they were. The
 wordlines follow VDDP through their drivers' junctions faster than a clamp of that size can hold them
