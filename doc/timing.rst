@@ -109,10 +109,57 @@ Every step of a write starts from the completion of the step before, seen on a r
    WEN falls two gates later, so no bitline returns to VDDP while a wordline is open. The end is armed
    by the timer, which starts only once the replica wordline is up.
 
+Input timing
+~~~~~~~~~~~~
+
+Every input is sampled at the CLK rise by a flip-flop clocked by CLK itself. A and D pass the
+always-on input gate (``aon_input``) on their way to a ``dff``. CE and WE are decoded ahead of their
+flip-flops, so their setup includes the decode: WRD into the ``ctrl_pulse`` flip-flop WRQ, and RDD into
+the ``dffr`` flip-flop RDQ.
+
 The input path of the write flip-flop (``ctrl_pulse``) has a 0.84/3.36 um master pass gate and a
 decode whose output inverter is 10.08/0.42 um, so the setup time is 4.56 ns at ss_cold and 4.96 ns at
 sf_cold with the READY clear (``signoff sim`` of benches/clk2q.sp, schematic; 4.16 and 4.56 ns before
 the clear was added).
+
+The read decode has the write decode's sizes (a 5.04/2.52 um NAND3 into a 10.08/1.26 um inverter),
+and WE reaches the NAND3 through a 6.3/0.84 um inverter. ``dffr`` is ``dff`` with a clear. Its set
+stack takes the master node M and its reset stack MB, one inverter later. While CLRN is low a 0.84 um
+nfet pulls M low over the keeper and a 1.26 um nfet pulls the slave's XB low, so Q is low in either
+clock phase. D is low whenever CLRN is low in both uses (RDD contains SYNC, and the synchroniser's D
+contains READY), so the clear never fights the master's pass gate. The first ``dffr`` cleared
+through a NAND2 in place of M's inverter and set the slave from MF, two gates after M.
+
+The input bench (benches/inputs.sp, typed out by scripts/input_bench.py) holds a copy of each input
+path for every step of its input edge against CLK. The read copies are the lines XDE0 to XDE3 of
+``ctrl_timing`` with their sizes, read from spice/ctrl.sp by the script, with SYNC and READY high,
+and RDQ loaded with 10 fF. The setup of a rising RDQ is the shortest lead from which every longer lead
+still gives a clock-to-Q within 10 % of that of the longest lead. A falling CE is swept from 10 ns before
+to 1 ns after the rise, and the setup of the fall is the earliest fall after which every later one still
+leaves the read taken, negated. Every read copy must start with RDQ at its defined level after a
+first clock at 4 ns, the longest lead must take the read, a CE or WE edge 1 ns after the rise must not
+pass, and the earliest CE fall must drop the read while the latest keeps it. A copy that fails a check
+stops the run with no figure.
+
+The read figures below are from ``signoff sim signoff/appvelt.toml inputs`` on the schematic, one
+corner a run, on the working tree of this read decode and ``dffr``. The rows of the A, D and write
+paths gave the figures of the CI run of commit 162fc7a again. Near 5 ns the read leads are 0.25 ns apart
+(0.5 ns between 5.5 and 7.5 ns), so a rising setup is given to that step and may be up to one step
+shorter. At ff_hot the rising leads nearest the rise are 1 ns after it and 2 ns before it, so the
+setups there only show that a 2 ns lead is enough.
+
+=============================== ======= ============ ============ ============
+Figure                          Limit   ss_cold 0.9  sf_cold 0.9  ff_hot 1.1
+=============================== ======= ============ ============ ============
+read_ce_setup_ns                5       5.13         5.38         2.16
+read_we_setup_ns                5       6.63         7.13         2.15
+read_ce_fall_setup_ns           5       3.61         4.11         0.13
+read_ce_hold_ns                 none    -3.61        -4.11        -0.13
+=============================== ======= ============ ============ ============
+
+With the first ``dffr`` and 0.84 um decode gates, the same bench with 0.5 ns steps, run by ngspice
+with signoff's ss_cold and sf_cold model headers, found no CE rise setup within its longest lead of
+8.5 ns at either corner, and a CE fall setup of 6.68 ns at ss_cold and 4.68 ns at sf_cold.
 
 rowdec
 ------
@@ -236,6 +283,15 @@ aq_gap was 0.97 ns at ff_hot, 1.1 V, in reads, from RSTART's RC of 15 um of res_
 gave 2.49 ns there on the drawn column (0.94 ns before the closed-loop write sequence was merged). With
 20 um the reads give 1.19 ns there and the latch margin at ss_cold, 0.9 V is 3.15 ns
 (doc/design_notes.rst, Read path).
+
+A read taken on a rising CE needs 5.13 ns of setup at ss_cold and 5.38 ns at sf_cold, and a read
+after a write needs 6.63 and 7.13 ns from the WE fall, against the specification's 5 ns. Both edges
+reach the flip-flop through pfet pull-ups (RDD, then the master node through the pass pfet), and WE
+passes one gate more. The CE fall, which needs only nfet pull-downs past the decode's NAND3, meets the
+limit. A transient of the decode and flip-flop alone (schematic, leads in 0.5 ns steps) with a
+clocked-inverter master in ``dffr``, whose rising D pulls the master's complement down through nfets,
+took a CE rise 4.0 to 4.5 ns ahead at both slow corners, but then a CE fall needed more than 6 ns,
+because the master's complement rises through two pfets in series.
 
 The read access is 33.9 ns at ss_cold against the 10 ns stretch row. RWL to the skewed inverter's output
 alone takes about 12 ns, because its pfet waits for RBL to fall below VDDP minus the pfet threshold.

@@ -93,17 +93,20 @@ XD2 D1 MB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 X0 CLK CKB VDDP VSS ctrl_inv wp=1.26 wn=0.42
 X6 CLRN CLR VDDP VSS ctrl_inv wp=0.84 wn=0.42
 
-XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master as in dff, with a 0.84 um pass nfet for the read decode's falling edge
+XN1 D CKB M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP1 D CLK M VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-X1 M CLRN MB VDDP VSS ctrl_nand2 wp=1.26 wn=0.84
-* mf drives a slave stack, so it is no longer a minimum keeper
-X2 MB MF VDDP VSS ctrl_inv wp=1.26 wn=0.42
+X1 M MB VDDP VSS ctrl_inv wp=1.26 wn=0.84
+X2 MB MF VDDP VSS ctrl_inv wp=0.42 wn=0.42
 XN2 MF CLK M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 MF CKB M VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the clear pulls m low over the keeper while CLK is high; D is low whenever CLRN is, so it fights
+* nothing while CLK is low
+XMC M CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* the set stack takes mf, which the clear holds low
+* slave as in dff, the set stack takes m and the reset stack mb
 XS1 X CLK S1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XS2 S1 MF VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XS2 S1 M VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XR1 XB CLK R1 VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XR2 R1 MB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * clear pull-down, the same strength as a stack
@@ -263,10 +266,11 @@ XSY2 SYNDN SYND VDDP VSS ctrl_inv wp=0.84 wn=0.42
 XSY3 SYND CLK READY SYNC VDDP VSS dffr
 
 * access decode
-XDE0 WE WEB VDDP VSS ctrl_inv wp=0.84 wn=0.42
-XDE1 CE WEB SYNC RDDN VDDP VSS ctrl_nand3 wp=0.84 wn=0.84
+* the read decode has the write decode's sizes, with 0.84 um gates the read setup was over 8.5 ns at ss_cold
+XDE0 WE WEB VDDP VSS ctrl_inv wp=6.3 wn=0.84
+XDE1 CE WEB SYNC RDDN VDDP VSS ctrl_nand3 wp=5.04 wn=2.52
 XDE2 CE WE SYNC WRDN VDDP VSS ctrl_nand3 wp=5.04 wn=2.52
-XDE3 RDDN RDD VDDP VSS ctrl_inv wp=0.84 wn=0.42
+XDE3 RDDN RDD VDDP VSS ctrl_inv wp=10.08 wn=1.26
 * wide, it charges the master of the WRQ flip-flop within the 5 ns setup at sf_cold
 XDE4 WRDN WRD VDDP VSS ctrl_inv wp=10.08 wn=1.26
 
