@@ -134,8 +134,10 @@ clock phase. D is low whenever CLRN is low in both uses (RDD contains SYNC, and 
 contains READY), so the clear never fights the master's pass gate. The first ``dffr`` cleared
 through a NAND2 in place of M's inverter and set the slave from MF, two gates after M.
 
-The input bench (benches/inputs.sp, typed out by scripts/input_bench.py) holds a copy of each input
-path for every step of its input edge against CLK. The read copies are the lines XDE0 to XDE3 of
+The input benches (benches/inputs.sp for the A, D and write paths, benches/read_inputs.sp for the read
+decode, both typed out by scripts/input_bench.py) hold a copy of each input path for every step of its
+input edge against CLK. The two parts are separate decks, because one deck with both held about 4.7 GB,
+more than a whole-macro run. The read copies are the lines XDE0 to XDE3 of
 ``ctrl_timing`` with their sizes, read from spice/ctrl.sp by the script, with SYNC and READY high,
 and RDQ loaded with 10 fF. The setup of a rising RDQ is the shortest lead from which every longer lead
 still gives a clock-to-Q within 10 % of that of the longest lead. A falling CE is swept from 10 ns before
@@ -146,7 +148,7 @@ pass, and the earliest CE fall must drop the read while the latest keeps it. A c
 stops the run with no figure.
 
 The read figures below are from ``signoff sim signoff/appvelt.toml inputs`` on the schematic, one
-corner a run, on the working tree of this read decode and ``dffr``. The rows of the A, D and write
+corner a run, on commit 5a75846, where one deck still held both parts. The rows of the A, D and write
 paths gave the figures of the CI run of commit 162fc7a again. Near 5 ns the read leads are 0.25 ns apart
 (0.5 ns between 5.5 and 7.5 ns), so a rising setup is given to that step and may be up to one step
 shorter. At ff_hot the rising leads nearest the rise are 1 ns after it and 2 ns before it, so the
@@ -292,13 +294,18 @@ gave 2.49 ns there on the drawn column (0.94 ns before the closed-loop write seq
 (doc/design_notes.rst, Read path).
 
 A read taken on a rising CE needs 5.13 ns of setup at ss_cold and 5.38 ns at sf_cold, and a read
-after a write needs 6.63 and 7.13 ns from the WE fall, against the specification's 5 ns. Both edges
+after a write needs 6.63 and 7.13 ns from the WE fall, against the 5 ns setup step of the access budget
+(benches/read_inputs.sp, which gives the same figures at ss_cold as the single deck of commit 5a75846
+that first held both parts). Both edges
 reach the flip-flop through pfet pull-ups (RDD, then the master node through the pass pfet), and WE
 passes one gate more. The CE fall, which needs only nfet pull-downs past the decode's NAND3, meets the
 limit. A transient of the decode and flip-flop alone (schematic, leads in 0.5 ns steps) with a
 clocked-inverter master in ``dffr``, whose rising D pulls the master's complement down through nfets,
 took a CE rise 4.0 to 4.5 ns ahead at both slow corners, but then a CE fall needed more than 6 ns,
-because the master's complement rises through two pfets in series.
+because the master's complement rises through two pfets in series. A decode of a NAND2 into a NOR2
+was slower for CE than the NAND3. With the earlier 0.84 um decode gates no CE rise within 8.5 ns was
+taken at either slow corner. Registering CE and WE in plain flip-flops and decoding after them, where
+RWLE already waits for RSTART, is the remaining candidate and was not tried.
 
 The read access is 33.9 ns at ss_cold against the 10 ns stretch row. RWL to the skewed inverter's output
 alone takes about 12 ns, because its pfet waits for RBL to fall below VDDP minus the pfet threshold.

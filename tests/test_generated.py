@@ -30,5 +30,7 @@ def test_wake_and_review_benches_match_their_generator():
         assert (ROOT / "benches" / f"{name}.sp").read_text() == build()
 
 
-def test_input_bench_matches_its_generator():
-    assert (ROOT / "benches" / "inputs.sp").read_text() == script("input_bench").deck()
+def test_input_benches_match_their_generator():
+    generator = script("input_bench")
+    assert (ROOT / "benches" / "inputs.sp").read_text() == generator.deck("write")
+    assert (ROOT / "benches" / "read_inputs.sp").read_text() == generator.deck("read")
