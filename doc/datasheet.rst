@@ -75,9 +75,10 @@ that changes it and well before the next one. An access presented while RDY is
 low is dropped and must be presented again; an access held at the inputs
 through a wake-up is taken at the first rise with RDY high.
 
-The input timing below is measured by benches/inputs.sp and benches/clk2q.sp on
-the schematic: each input path (the always-on input gate and ctrl's flip-flop
-for A and D, the write decode and the write flip-flop for CE and WE) is copied
+The input timing below is measured by benches/inputs.sp, benches/read_inputs.sp
+and benches/clk2q.sp on the schematic: each input path (the always-on input gate
+and ctrl's flip-flop for A and D, the write and read decodes and their
+flip-flops for CE and WE) is copied
 with its input edge stepped against CLK, from a 1 kOhm, 10 fF source with
 0.5 ns edges. A setup is the shortest lead from which every longer one still
 gives Q within 10 % of its own clock to Q. A hold is the latest input change
@@ -100,7 +101,8 @@ electrical table below, at the slow corners for setup and at ff_hot for hold.
      - wrq_setup (CE rising), ce_fall_setup (CE falling)
    * - setup of CE and WE before CLK rise through the read decode
      - 5 ns
-     - not measured
+     - read_ce_setup (CE rising), read_we_setup (WE falling), read_ce_fall_setup (CE falling);
+       the first two are not met
    * - hold of A, D, CE and WE after CLK rise
      - 0 ns
      - data_hold, ce_hold
@@ -111,17 +113,18 @@ electrical table below, at the slow corners for setup and at ff_hot for hold.
      - 20 MHz, duty cycle 50 %
      - function
 
-A write runs past CLK fall at the slow corners (the whole write takes 64.7 to
-82.7 ns from CLK rise at ss_cold, 0.9 V against its 40 ns budget), so at 0.9 V
-on the slow corners a write must be followed by an idle cycle; two
-back-to-back writes lose the second one there. This is listed below as a row
-not met.
+A write runs past CLK fall at the slow corners (the whole write takes 61.5 ns
+from CLK rise on the nominal sample at ss_cold, 0.9 V, and 59.9 to 69.6 ns over
+30 mismatch samples, against its 40 ns budget; ``signoff sim`` of the wm bench on
+commit 877eab2, schematic), so at 0.9 V on the slow corners a write must be
+followed by an idle cycle; two back-to-back writes lose the second one there.
+This is listed below as a row not met.
 
 Electrical characteristics
 --------------------------
 
 Every row of the specification and every project row is listed below with its
-figure from the ``.ci/run`` of commit 162fc7a in a fresh clone, its worst
+figure from the ``.ci/run`` of commit 11cf0d8 in a fresh clone, its worst
 corner, and its source. "Schematic periphery,
 extracted column" is a whole-macro run in which the drawn write column is
 simulated from its capacitance-only extraction and the rest from its schematic
@@ -148,19 +151,22 @@ The curves are those of the nominal probe at ss_cold, 0.9 V from the hold and
 wm benches (``make datasheet`` on commit 162fc7a, schematic).
 
 The write-margin spread at ss_cold, 0.9 V comes from 200 fixed-seed mismatch
-samples of the column bench (``make datasheet`` on commit 162fc7a, schematic).
-Sample 168 opens no wordline within the bench's window and has no margin (a
-row not met, below); the other 199 give a mean of 505.8 mV and a sigma of
-22.0 mV. The model of doc/model.rst predicts the mean and the spread from the
-cell's own device sweeps at the corner and the kit's mismatch: 502.9 mV and
-26.4 mV in the same run.
+samples of the column bench. The histogram is from ``make datasheet`` on commit
+162fc7a (schematic), where sample 168 opened no wordline, because its slow
+replica raised BST after START had fallen; the other 199 gave a mean of
+505.8 mV and a sigma of 22.0 mV, and the model 502.9 mV and 26.4 mV. Since
+the low-threshold replica detector and the held address term (doc/timing.rst)
+the CI run of commit 11cf0d8 writes all 200 samples, with a mean of 504.3 mV,
+a sigma of 21.3 mV and a mean minus 4 sigma of 419.2 mV, and the model of
+doc/model.rst gives a mean of 504.5 mV at the same corner.
 
 .. image:: plots/wm_histogram_ss_cold.png
 
 The model's figures at each corner, beside the schematic's, are in
 doc/model.rst. The model puts the write-margin tail (mean minus 4 sigma) at
-397 mV at ss_cold, 0.9 V (project row model_wm_tail, at least 50 mV), and the
-hold-margin tails at 256 mV (sf_cold) or more.
+406 mV at ss_cold, 0.9 V (project row model_wm_tail, at least 50 mV, CI of
+commit 11cf0d8), and the hold-margin tails at 256 mV (sf_cold) or more
+(commit 162fc7a).
 
 Write assist
 ------------
@@ -192,7 +198,8 @@ Power-down and wake-up
        RDY. The first CLK rise with RDY high takes the access held at the inputs.
    * - power-on
      - a power-on term on VDD holds SLEEP and ISO high and RDY low until VDD is above its trip,
-       and holds the supervisor in reset, so the first power-up runs as a wake-up.
+       and holds the supervisor in reset, so the first power-up runs as a wake-up. Low-threshold
+       holds gated by the term keep SLEEP and ISO high and RDY low from half the supply ramp.
 
 The plot below is the wake bench at ss_cold, 0.9 V, PD phase 0 (``make
 datasheet`` on commit 162fc7a; schematic periphery with the extracted column).
@@ -202,7 +209,10 @@ SLEEP falls 16.9 ns later, READY rises at 1865 ns and releases ISO, RDY rises
 at 1926 ns, and the read of row 0 held at the inputs returns every bit 182.6
 ns after PD fell (bit 0 of row 0 holds 0, so Q0 stays low). The limit is 200
 ns at the worst PD phase, and the electrical table gives the worst of five
-phases.
+phases. SLEEP's path now runs through low-threshold devices, and in the CI run
+of commit 11cf0d8 the wake bench gives 14.82 to 14.99 ns from PD's fall to
+SLEEP's fall at ss_cold over the five phases (the wake-up budget's step is
+15 ns), and wake-ups of 152.4 to 192.4 ns.
 
 PD may rise and fall at any time: a PD pulse of any length ends in a wake-up,
 and a power-down aborted during entry returns to normal operation. The
@@ -236,24 +246,23 @@ in signoff/pending, which the sign-off run prints. In short:
    * - Row
      - State
    * - function at ss_cold and sf_cold, 0.9 V
-     - writes back to back lose the second one, because a write takes 64.7 to 82.7 ns from CLK rise
-       against its 40 ns budget (five recorded attempts); a write followed by an idle cycle is held
+     - writes back to back lose the second one, because a write takes 61.5 ns from CLK rise on the
+       nominal sample at ss_cold against its 40 ns budget (six recorded attempts); a write followed
+       by an idle cycle is held
    * - function at fs_hot, 0.9 V; assist_writes
      - the written cell lifts the floating low bitline above ground while the wordline is open
        (three recorded boost-capacitor widths)
    * - nbl_level, half_select, replica_restored and the column's nbl level at ss_cold and sf_cold,
        0.9 V
      - no figure, because the assist bench's second write is lost there (the same cause as function)
-   * - wm_mean, wm_written, vbl_clamp and the goal wm_mean_minus_4sigma_mv
-     - one of the 200 samples at ss_cold opens no wordline within the bench's window (a race in the
-       closed-loop write at ss_cold); the other 199 are written
-   * - model agreement at fs_hot (and at ss_cold while the schematic mean has no figure)
-     - the model applies one low-bitline level at the flip to every sample (doc/model.rst)
-   * - power-on hold at ss_cold
-     - the always-on outputs are not held while VDD is below about 0.7 V
-   * - PD fall to SLEEP fall
-     - 16.9 ns against the 15 ns step; the wake-up is within 200 ns
-   * - setup through the read decode
-     - not measured
+   * - read_ce_setup, read_we_setup
+     - a read on a rising CE needs about 5.1 to 5.4 ns of setup and a read after a write about 6.6 to
+       7.1 ns from the WE fall at the slow corners, against 5 ns
+   * - model agreement at fs_hot
+     - fed the schematic's own 30 draws the model agrees within about 2 mV; the rest of the gap is
+       the draw of 30 samples (doc/model.rst, three recorded attempts)
+   * - power-on hold of the write wordlines
+     - the write wordlines follow the periphery rail to about 117 mV while VDD ramps, against 90 mV
+       (three recorded attempts); RDY, ISO and SLEEP are held
    * - CI time
      - over its 35 minute target

@@ -512,8 +512,10 @@ now maps only to nand and inv cells of drive 2 and up, and RDY falls 21 to 23 ns
 **Wake bench entered power-down too late.** With seq at CLK/4, ISO rose at 928 ns and SLEEP at 1110 ns
 in the wake bench at ss_cold, 0.9 V, and the weak rail discharge brought VDDP only to 124 mV by the PD
 fall at 1610 ns, so the bench reported that the macro was not down. PD now falls at cycle 36 (1810 ns).
-PD's fall to SLEEP's fall takes 16.9 ns there through aon's gates, against a 15 ns step of the wake-up
-budget.
+PD's fall to SLEEP's fall took 16.9 ns there through aon's gates, against a 15 ns step of the wake-up
+budget, because a pfet_01v8 at ss_cold turns on only once SLEEP_SEQ is below about 0.2 V. SLEEP's
+path now has a low-threshold pfet on SLEEP_SEQ and a low-threshold nfet on SLEEP_0, and the CI run of
+commit 11cf0d8 gives 14.82 to 14.99 ns at ss_cold over the five PD phases (doc/power.rst).
 
 **Input setup past 5 ns.** The address and data flip-flops' master pass pfet was 0.42 um, and a rising
 D needed 12 to 15 ns of setup at sf_cold, 0.9 V, unseen because wrq_setup covers CE only. With 1.68 um

@@ -104,7 +104,7 @@ Findings
      - seq's entry flip-flops are cleared asynchronously while PD is low, so every PD rise starts at
        the first entry step
      - seqbench (PD-low pulses of swept length, each ending in a wake-up); the whole-macro case
-       review_again is built but not run
+       review_again (make review-pd)
    * - C2
      - the access stop reaches ctrl unsynchronised, so an aborted power-down can start a write that ISO
        then clamps, and RDY and ctrl can disagree about an access
@@ -112,7 +112,7 @@ Findings
      - ctrl's synchroniser flip-flop takes READY AND NOT STOP and is cleared while READY is low,
        accesses are taken only on its output SYNC, and seq derives RDY from SYNC (P1)
      - seqbench (power-down aborted at every entry step, the RDY rule); the whole-macro case
-       review_abort is built but not run
+       review_abort (make review-pd)
    * - C3
      - a probe that has not flipped when WWL falls scores a positive margin from DC curves that allow
        unlimited time
@@ -213,8 +213,8 @@ Review of the first cut and of the timing change
        ISO, SLEEP, READY and SYNC carry 27, 8, 15 and 8 fF. With junctions the hd flip-flops take 62 to
        81 ns from clock to Q at ss_cold and sf_cold, 0.9 V, so ctrl now divides CLK by 4 for seq, seq's
        clock is no longer gated by SLEEP, and its logic maps to nand2_2, nand4_2 and inv_2 only. PD to
-       SLEEP is 16.9 ns at ss_cold through aon's gates, still over the 15 ns step, within the 200 ns
-       wake-up
+       SLEEP was 16.9 ns at ss_cold through aon's gates; with SLEEP's path through low-threshold
+       devices it is 14.82 to 14.99 ns over the PD phases, within the 15 ns step
      - wake at ss_cold
    * - F11
      - the bit reaches the read latch 28 ns after CLK rise at ss_cold and is caught only because LAT closes
@@ -278,7 +278,7 @@ Review of the first cut and of the timing change
      - the closed-loop write adds at least 14 gate delays, 33 to 41 ns, and the replica must be restored
        before the next WEN
      - serious
-     - not met: the whole write takes 64.7 to at least 82.7 ns at ss_cold against 40 ns after five
+     - not met: the whole write takes 61.5 ns on the nominal sample at ss_cold against 40 ns after six
        attempts
      - checkerboard at ss_cold and sf_cold, crossing at fs, 0 °C
    * - T4
@@ -306,8 +306,9 @@ Review of the first cut and of the timing change
        high until 875 ns
      - serious
      - partly: a power-on term on VDD in aon holds ISO and SLEEP high, RDY low and seq in reset until
-       it releases, RST_N holds RDY low, and the rsense latch is cleared while ISO is high. At ss_cold
-       the term's pfet-driven outputs are not held below about 0.7 V (open)
+       it releases, RST_N holds RDY low, and the rsense latch is cleared while ISO is high. Low-threshold
+       holds gated by the term's capacitor keep ISO and SLEEP at VDD and RDY low from half the ramp. The
+       write wordlines still follow VDDP to about 117 mV while VDD is low (open)
      - review_ramp at ss_cold and ff_hot (make review-pd)
 
 Runs of the serious findings
@@ -363,7 +364,9 @@ The runs named below are: CI, the ``.ci/run`` of commit 511aa45 in a fresh clone
 ``signoff sim`` of one bench at one corner on the commit named (835e392, 1cfe5cf or 511aa45); crossings,
 ``make crossings`` on commit 835e392. Whole-macro and assist runs simulate the extracted column inside
 the schematic periphery; wm, hold and clk2q are schematic. The rows F10, F16, F17, P1 and P2 name sims
-of the circuits of commit 162fc7a; what they leave open is listed in signoff/pending.
+of the circuits of commit 162fc7a; what they leave open is listed in signoff/pending. Later figures
+name their own runs: the CI of commit 11cf0d8, ``make crossings`` on commit 877eab2 and ``make
+review-pd`` on commit 9039697.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +380,8 @@ of the circuits of commit 162fc7a; what they leave open is listed in signoff/pen
      - CI, checkerboard at fs_hot, 0.9 V: 216 bits wrong, all from writes, 0 accesses without a
        wordline (the same in the CI of 1cfe5cf). BST now follows the replica: the low bitline is at 0 mV 4 ns before BST and reaches
        -150 mV, and the wordline opens 3 ns after BST (sim with internal nodes). The writes now fail
-       because the written cell lifts the floating bitline to +130 mV (doc/design_notes.rst). CI,
+       because the written cell lifts the floating bitline to +130 mV (doc/design_notes.rst); 96 bits
+       wrong in the CI of commit 11cf0d8, where WWLE follows a light copy of BST. CI,
        assist: -137.8 to -214.6 mV at every corner where both writes are taken, 2 write errors at
        fs_hot, 0.9 V.
    * - F3
@@ -394,13 +398,17 @@ of the circuits of commit 162fc7a; what they leave open is listed in signoff/pen
        bench fails a run whose set-up write opens no wordline.
    * - F6
      - CI, wm at ss_cold, 200 samples: vbl_clamp at most 0.091 mV; no sample lost its
-       wordline. On commit 835e392 sample 35 lost it to BST rising after START fell (T3).
+       wordline. On commit 835e392 sample 35 lost it to BST rising after START fell (T3), and in the CI
+       of 162fc7a sample 168. With the low-threshold replica detector and WWLE's address term held
+       until the next CLK rise, the CI of commit 11cf0d8 writes all 200 samples, vbl_clamp at most
+       0.084 mV.
    * - F7
      - same run: wm_mv mean 591.2 mV, sigma 23.5 mV, mean minus 4 sigma 497.2 mV, all 200 written. Those
        curves were traced by a 1 us ramp that read 87 mV high at ss_cold; with the 10 ms ramp, in the CI of
        commit 162fc7a, sample 168 opens no wordline within the bench's window, so wm_mean and wm_written
-       have no figure (listed); the other 199 samples give 505.8 mV mean and 22.0 mV sigma (make
-       datasheet on the same commit).
+       have no figure; the other 199 samples give 505.8 mV mean and 22.0 mV sigma (make datasheet on the
+       same commit). CI of commit 11cf0d8: 504.3 mV mean, 21.3 mV sigma, 419.2 mV mean minus 4 sigma,
+       all 200 written.
    * - F8
      - CI, wake at every corner and phase: 0 bits wrong everywhere; wake-up 107.3,
        103.2, 173.0 and 104.9 ns at tt, ff_hot, sf_cold and fs_hot (phase 0). The rows are written with an
@@ -431,27 +439,33 @@ of the circuits of commit 162fc7a; what they leave open is listed in signoff/pen
      - CI, assist: the bitline replica is at 101.00 to 101.42 % of VDDP when WEN rises at every corner
        where both writes are taken; the low bitline is within 0.29 mV of VSS at BST at ss_cold.
    * - T2
-     - crossings, wm at fs, 0 °C, 0.9 V: 11 of 30 samples written, mean -41.1 mV. Not met.
+     - crossings, wm at fs, 0 °C, 0.9 V: 11 of 30 samples written, mean -41.1 mV; 17 of 30, mean
+       -14.3 mV, in make crossings on commit 877eab2. Not met.
    * - T3
      - sim wm at ss_cold: CLK rise to WEN's fall 64.7 to at least 82.7 ns over 200 samples, against
-       40 ns. Not met after five attempts; the second of two back-to-back writes is lost at ss_cold and
-       sf_cold, 0.9 V.
+       40 ns. With the low-threshold replica detector and the light copy of BST (commit 877eab2) 61.5 ns
+       on the nominal sample and 59.9 to 69.6 ns over 30 samples (sim). Not met after six attempts; the
+       second of two back-to-back writes is lost at ss_cold and sf_cold, 0.9 V.
    * - T4
      - CI, assist at ff_hot: every write taken and held, level -137.8 to -142.4 mV at 0.9 V and -178.7
        to -185.7 mV at 1.1 V, no cell disturbed; crossings at ff, 70 °C, MIM high: -188.2 to -192.6 mV
        and -231.7 to -236.5 mV, no write error.
    * - T5
      - crossings at ss, 0 °C, MIM low: -155.4 to -160.8 mV at 1.1 V, no write error; at 0.9 V write 2
-       is lost (T3) after the first reached -125.7 mV.
+       is lost (T3) after the first reached -125.7 mV. The same on commit 877eab2: -154.5 to -159.0 mV
+       and -125.9 mV.
    * - F10
      - sim, wake at ss_cold, 0.9 V, phases 0 and 40 ns, with seq's extracted hd cells at CLK/4 and the
        wire loads: 182.6 and 192.6 ns, 0 bits wrong; PD's fall to SLEEP's fall 16.9 ns (over the 15 ns
-       step, listed). At CLK/2 the same bench found the macro not down, because seq did not step.
+       step). At CLK/2 the same bench found the macro not down, because seq did not step. With SLEEP's
+       path through low-threshold devices (commit 9039697) the wake bench at ss_cold, phase 0 prints
+       14.88 ns from PD's fall to SLEEP's fall and a wake-up of 182.5 ns.
    * - F16
      - same run at phase 0: ISO rises at 928 ns and SLEEP at 1110 ns after PD rose at 290 ns.
    * - F17
      - sim, pd at ff_hot, 1.1 V with every input pin high: 1.450 uA with CLK running and 1.436 uA with
-       CLK low, 0.0054 uA from the pins, VDDP at most 25.9 mV (before: 48.2 uA from the pins). sim,
+       CLK low, 0.0054 uA from the pins, VDDP at most 25.9 mV (before: 48.2 uA from the pins); with
+       aon's low-threshold devices (commit 9039697) 1.603 and 1.590 uA. sim,
        CI of 162fc7a: wrq_setup 4.96 ns at ss_cold and sf_cold; data setup 4.49 and 4.99 ns, falling data
        setup 4.69 and 4.49 ns, CE fall setup 2.74 and 3.25 ns at ss_cold and sf_cold, 0.9 V.
    * - P1
@@ -460,4 +474,9 @@ of the circuits of commit 162fc7a; what they leave open is listed in signoff/pen
        kept): RDY falls 20.9 and 22.7 ns after SYNC, so it is settled well before the next CLK rise.
    * - P2
      - review_ramp (before CLK/4): the first read after the ramp returns 0 bits wrong at ss_cold and
-       ff_hot; at ss_cold RDY reaches 70.5 % of VDD and SLEEP falls to 24.1 % while VDD is low. Not met.
+       ff_hot; at ss_cold RDY reaches 70.5 % of VDD and SLEEP falls to 24.1 % while VDD is low. make
+       review-pd on commit 9039697 (review_abort on 5dafec7): RDY at most 4.51 and 0.02 %, SLEEP at least
+       97.07 and 99.75 % of VDD at ss_cold and ff_hot, 0 bits wrong in the first read of every case, ISO
+       ahead of SLEEP by 177.8 ns and more on a second entry and on an entry during a write, and an
+       aborted entry leaves SLEEP below 0.1 %. The write wordlines reach 116.9 and 117.9 mV against 90 mV
+       (ramp_wordlines), so P2 is not met (doc/power.rst).

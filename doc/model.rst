@@ -480,3 +480,22 @@ fs_hot, 1.1 V   344.9       311.0            33.9
 
 The schematic figure at fs_hot was repeated on the working tree of commit fce3df2 (311.0 mV). The
 schematic means at the other corners were not rerun.
+
+The ``.ci/run`` of commit 11cf0d8 runs the held model with the changed write sequence (the
+low-threshold replica detector, WWLE from a light copy of BST, doc/timing.rst), which moves both the
+schematic's flip level and the model's flip-level runs:
+
+=============== =========== ================ ================= =====================
+Corner          Model (mV)  Schematic (mV)   Difference (mV)   Goal (at most 15 mV)
+=============== =========== ================ ================= =====================
+tt, 1.0 V       503.9       504.8            0.9               met
+ss_cold, 0.9 V  504.5       504.3 (200)      0.2               met
+ff_hot, 1.1 V   483.9       486.5            2.6               met
+sf_cold, 0.9 V  462.5       462.9            0.4               met
+fs_hot, 1.1 V   331.2       354.5            23.3              missed
+=============== =========== ================ ================= =====================
+
+At fs_hot the model now lies below the schematic's 30-sample mean, where it lay above it before, which
+fits a gap that comes from the draw of 30 samples rather than from a bias of the model. The model's
+write-margin tail at ss_cold is 405.7 mV (row model_wm_tail), and the planted doubled pull-up failed it
+in the same run's fault check.

@@ -7,6 +7,11 @@ column, pulls the low write bitline below ground. The cell is an 8T cell with a 
 PMOS header gates the periphery in power-down while the array keeps its data on VDD, and a replica rail
 detector ends the wake-up. The macro runs from one supply of 0.9 to 1.1 V between 0 and 70 °C.
 
+Besides nfet_01v8, pfet_01v8, cap_mim_m3_1 and the hd cells of seq, the macro uses the kit's
+res_high_po (the read start's delay) and its low-threshold nfet_01v8_lvt and pfet_01v8_lvt in a few
+places where a standard device at ss, 0 °C, 0.9 V conducts only far from its rail: the sense pfet of
+rsense, the detector of the write replica, and aon's power-on holds and SLEEP path.
+
 ```
  CLK  CE WE A[3:0] D[15:0]                  PD  RST_N           RDY   Q[15:0]
   |    |                                     |    |               ^      ^
@@ -30,18 +35,18 @@ detector ends the wake-up. The macro runs from one supply of 0.9 to 1.1 V betwee
 
 ## Results
 
-The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 162fc7a on 2026-12-26, which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, the planted faults of the cell (doubled pull-up, caught by the model's tail) and of seq (ISO released before READY, caught by seqbench) were caught, and `make test` passed. The whole-macro runs simulate the extracted column inside the schematic periphery; signoff labels them "on the schematic" because most of their cells are schematics. The wm, hold, clock-to-Q and input rows are schematic only. The rows that begin "model:" and model_wm_tail come from the model (appvelt/model.py, doc/model.rst), which signoff also labels "on the schematic"; the seq rows come from its RTL (Verilator and Icarus) and from the routed netlist of the stock OpenROAD flow. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending.
+The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 11cf0d8 on 2026-12-26, which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, the planted faults of the cell (doubled pull-up, caught by the model's tail) and of seq (ISO released before READY, caught by seqbench) were caught, and `make test` passed. The whole-macro runs simulate the extracted column inside the schematic periphery; signoff labels them "on the schematic" because most of their cells are schematics. The wm, hold, clock-to-Q and input rows are schematic only. The rows that begin "model:" and model_wm_tail come from the model (appvelt/model.py, doc/model.rst), which signoff also labels "on the schematic"; the seq rows come from its RTL (Verilator and Icarus) and from the routed netlist of the stock OpenROAD flow. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending.
 
 The datasheet is doc/datasheet.rst. The blocks are described in doc/column.rst, doc/timing.rst, doc/power.rst, doc/logic.rst and doc/model.rst, the failures met and their causes in doc/design_notes.rst, and the review findings with their runs in doc/design_review.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard and inverse, 20 MHz, whole macro, typical corner | at most 0 | 0 | bits | tt vdd=1.0 | 0 | 0 | met on the schematic |
-| checkerboard and inverse, 20 MHz, 0.9 to 1.1 V, every corner, with the extracted column | at most 0 | 256 | bits | fs_hot vdd=0.9 | 0 | 256 | missed on the schematic |
+| checkerboard and inverse, 20 MHz, 0.9 to 1.1 V, every corner, with the extracted column | at most 0 | 128 | bits | ss_cold vdd=0.9 | 0 | 128 | missed on the schematic |
 | stretch: checkerboard and inverse at 0.8 V, slow, 0 C | at most 0 |  | bits |  |  |  | not measured (stretch) |
 | stretch: CLK rise to the last Q bit valid, worst read of the run, 0.9 V, slow, with the extracted column | at most 10 |  | ns |  |  |  | not measured (stretch) |
-| signed write margin of the cell that the column writes, with the bitline level it held, mean of 200 samples (the goal wm_mean_minus_4sigma_mv binds) | at least 50 |  | mV |  |  |  | not measured |
-| write margin with the assist, sigma of the same 200 samples; measured for the goal wm_mean_minus_4sigma_mv | no limit |  | mV |  |  |  | not measured (stretch) |
+| signed write margin of the cell that the column writes, with the bitline level it held, mean of 200 samples (the goal wm_mean_minus_4sigma_mv binds) | at least 50 | 504.29 | mV | ss_cold vdd=0.9, mean of 200 samples | 504.29 | 504.29 | met on the schematic |
+| write margin with the assist, sigma of the same 200 samples; measured for the goal wm_mean_minus_4sigma_mv | no limit | 21.276 | mV | ss_cold vdd=0.9, sigma of 200 samples | 21.276 | 21.276 | measured on the schematic (stretch) |
 | hold margin at 0.9 V, tt, mean of 200 samples (the goal hm_tt_mean_minus_4sigma_mv binds) | at least 60 | 384.11 | mV | tt vdd=0.9, mean of 200 samples | 384.11 | 384.11 | met |
 | hold margin at 0.9 V, tt, sigma of the same samples; measured for the goal | no limit | 8.4702 | mV | tt vdd=0.9, sigma of 200 samples | 8.4702 | 8.4702 | measured (stretch) |
 | hold margin at 0.9 V, ss_cold, mean of 200 samples (the goal hm_ss_cold_mean_minus_4sigma_mv binds) | at least 60 | 389.97 | mV | ss_cold vdd=0.9, mean of 200 samples | 389.97 | 389.97 | met |
@@ -54,42 +59,46 @@ The datasheet is doc/datasheet.rst. The blocks are described in doc/column.rst, 
 | hold margin at 0.9 V, fs_hot, sigma of the same samples; measured for the goal | no limit | 13.845 | mV | fs_hot vdd=0.9, sigma of 200 samples | 13.845 | 13.845 | measured (stretch) |
 | deepest level of the low write bitline during the boost, with the timing and rail of the macro, every corner, 0.9 and 1.1 V, extracted column | at least -250, at most -80 |  | mV |  |  |  | not measured |
 | cells in unselected rows of the written column that lose their data under repeated boosted writes | at most 0 |  | cells |  |  |  | not measured |
-| PD release, pd_phase_ns after a CLK rise, to the first valid read, whole macro; worst of the phases | at most 200 | 192.61 | ns | ss_cold pd_phase_ns=40 | 152.31 | 192.61 | met on the schematic |
+| PD release, pd_phase_ns after a CLK rise, to the first valid read, whole macro; worst of the phases | at most 200 | 192.37 | ns | ss_cold pd_phase_ns=40 | 152.35 | 192.37 | met on the schematic |
 | bits of the data held through power-down that read back wrong after wake-up, every corner | at most 0 | 0 | bits | tt pd_phase_ns=0 | 0 | 0 | met on the schematic |
-| supply current in power-down, whole macro, data held, bench clock running | at most 2 | 1.4499 | uA | ff_hot vdd=1.1 | 1.4499 | 1.4499 | met on the schematic |
-| average power at 20 MHz, alternating writes and reads, whole macro | at most 80 | 60.964 | uW | tt vdd=1.0 | 60.964 | 60.964 | met on the schematic |
-| model: mean write margin at tt; measured for the goal model_wm_error_tt_mv | no limit | 491.32 | mV | tt | 491.32 | 491.32 | measured on the schematic (stretch) |
-| schematic: mean write margin at tt over 30 samples; measured for the goal model_wm_error_tt_mv | no limit | 497.21 | mV | tt, mean of 30 samples | 497.21 | 497.21 | measured on the schematic (stretch) |
-| model: mean write margin at ss_cold; measured for the goal model_wm_error_ss_cold_mv | no limit | 502.89 | mV | ss_cold | 502.89 | 502.89 | measured on the schematic (stretch) |
-| model: mean write margin at ff_hot; measured for the goal model_wm_error_ff_hot_mv | no limit | 479.78 | mV | ff_hot | 479.78 | 479.78 | measured on the schematic (stretch) |
-| schematic: mean write margin at ff_hot over 30 samples; measured for the goal model_wm_error_ff_hot_mv | no limit | 481.64 | mV | ff_hot, mean of 30 samples | 481.64 | 481.64 | measured on the schematic (stretch) |
-| model: mean write margin at sf_cold; measured for the goal model_wm_error_sf_cold_mv | no limit | 463.81 | mV | sf_cold | 463.81 | 463.81 | measured on the schematic (stretch) |
-| schematic: mean write margin at sf_cold over 30 samples; measured for the goal model_wm_error_sf_cold_mv | no limit | 455.67 | mV | sf_cold, mean of 30 samples | 455.67 | 455.67 | measured on the schematic (stretch) |
-| model: mean write margin at fs_hot; measured for the goal model_wm_error_fs_hot_mv | no limit | 360.81 | mV | fs_hot | 360.81 | 360.81 | measured on the schematic (stretch) |
-| schematic: mean write margin at fs_hot over 30 samples; measured for the goal model_wm_error_fs_hot_mv | no limit | 311.01 | mV | fs_hot, mean of 30 samples | 311.01 | 311.01 | measured on the schematic (stretch) |
+| supply current in power-down, whole macro, data held, bench clock running | at most 2 | 1.603 | uA | ff_hot vdd=1.1 | 1.603 | 1.603 | met on the schematic |
+| average power at 20 MHz, alternating writes and reads, whole macro | at most 80 | 61.84 | uW | tt vdd=1.0 | 61.84 | 61.84 | met on the schematic |
+| model: mean write margin at tt; measured for the goal model_wm_error_tt_mv | no limit | 503.87 | mV | tt | 503.87 | 503.87 | measured on the schematic (stretch) |
+| schematic: mean write margin at tt over 30 samples; measured for the goal model_wm_error_tt_mv | no limit | 504.75 | mV | tt, mean of 30 samples | 504.75 | 504.75 | measured on the schematic (stretch) |
+| model: mean write margin at ss_cold; measured for the goal model_wm_error_ss_cold_mv | no limit | 504.49 | mV | ss_cold | 504.49 | 504.49 | measured on the schematic (stretch) |
+| model: mean write margin at ff_hot; measured for the goal model_wm_error_ff_hot_mv | no limit | 483.92 | mV | ff_hot | 483.92 | 483.92 | measured on the schematic (stretch) |
+| schematic: mean write margin at ff_hot over 30 samples; measured for the goal model_wm_error_ff_hot_mv | no limit | 486.54 | mV | ff_hot, mean of 30 samples | 486.54 | 486.54 | measured on the schematic (stretch) |
+| model: mean write margin at sf_cold; measured for the goal model_wm_error_sf_cold_mv | no limit | 462.51 | mV | sf_cold | 462.51 | 462.51 | measured on the schematic (stretch) |
+| schematic: mean write margin at sf_cold over 30 samples; measured for the goal model_wm_error_sf_cold_mv | no limit | 462.9 | mV | sf_cold, mean of 30 samples | 462.9 | 462.9 | measured on the schematic (stretch) |
+| model: mean write margin at fs_hot; measured for the goal model_wm_error_fs_hot_mv | no limit | 331.18 | mV | fs_hot | 331.18 | 331.18 | measured on the schematic (stretch) |
+| schematic: mean write margin at fs_hot over 30 samples; measured for the goal model_wm_error_fs_hot_mv | no limit | 354.49 | mV | fs_hot, mean of 30 samples | 354.49 | 354.49 | measured on the schematic (stretch) |
 | self-checking bench of the sequencer around the macro's model: failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | reset test in Icarus: outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | stock OpenROAD flow, worst setup slack over the slow and fast corners, 5% derate | at least 0 | 34.596 | ns | tt | 34.596 | 34.596 | met |
 | stock OpenROAD flow, worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.3846 | ns | tt | 0.3846 | 0.3846 | met |
 | stock OpenROAD flow, violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| last address edge from ctrl to the wordline enable, every access of the checkerboard | at least 1 | 1.1776 | ns | ff_hot vdd=1.1 | 1.1776 | 9.1733 | met on the schematic |
-| highest write wordline of any row during reads | at most 10 | 0.88314 | % of VDDP | fs_hot vdd=0.9 | 0.096801 | 0.88314 | met on the schematic |
-| highest read wordline of any row during writes | at most 10 | 0.85013 | % of VDDP | fs_hot vdd=1.1 | 0.10804 | 0.85013 | met on the schematic |
-| time from a read 1 reaching the read latch to LAT falling, worst bit of every read of the checkerboard; 2 ns is the latch's own setup at ss_cold (L to LB to LF in about 1.5 ns, and the 0.5 ns LAT edge) | at least 2 | 3.0775 | ns | ss_cold vdd=0.9 | 3.0775 | 22.729 | met on the schematic |
+| last address edge from ctrl to the wordline enable, every access of the checkerboard | at least 1 | 1.1783 | ns | ff_hot vdd=1.1 | 1.1783 | 9.1772 | met on the schematic |
+| highest write wordline of any row during reads | at most 10 | 0.88075 | % of VDDP | fs_hot vdd=0.9 | 0.094736 | 0.88075 | met on the schematic |
+| highest read wordline of any row during writes | at most 10 | 0.91997 | % of VDDP | fs_hot vdd=0.9 | 0.11997 | 0.91997 | met on the schematic |
+| time from a read 1 reaching the read latch to LAT falling, worst bit of every read of the checkerboard; 2 ns is the latch's own setup at ss_cold (L to LB to LF in about 1.5 ns, and the 0.5 ns LAT edge) | at least 2 | 3.4775 | ns | ss_cold vdd=0.9 | 3.4775 | 22.78 | met on the schematic |
 | bits of the first read after wake-up that differ from the data written before power-down, every PD phase | at most 0 | 0 | bits | ss_cold pd_phase_ns=0 | 0 | 0 | met on the schematic |
-| every probe holds the new word after its wordline falls, whatever its static curves give | at least 1 |  | samples |  |  |  | not measured |
-| distance of the low write bitline from VSS when BST rises, every sample of the write-margin run | at most 5 |  | mV |  |  |  | not measured |
+| every probe holds the new word after its wordline falls, whatever its static curves give | at least 1 | 1 | samples | ss_cold vdd=0.9 sample 1 | 1 | 1 | met on the schematic |
+| distance of the low write bitline from VSS when BST rises, every sample of the write-margin run | at most 5 | 0.084053 | mV | ss_cold vdd=0.9 sample 69 | 0.046429 | 0.084053 | met on the schematic |
 | writes of the assist run after which row 0 does not hold the new data once WEN has fallen | at most 0 |  | writes |  |  |  | not measured |
 | lowest bitline replica level at the rise of WEN in back-to-back writes | at least 90 |  | % of VDDP |  |  |  | not measured |
-| model: write margin mean minus 4 sigma of the cell at 0.9 V, slow, 0 C, from its devices' sweeps and fitted threshold sigmas | at least 50 | 397.3 | mV | ss_cold vdd=0.9 | 397.3 | 397.3 | met on the schematic |
-| power-down current with CLK held low; measured for the goal pd_clock_share_ua | no limit | 1.4365 | uA | ff_hot vdd=1.1 | 1.4365 | 1.4365 | measured on the schematic (stretch) |
+| model: write margin mean minus 4 sigma of the cell at 0.9 V, slow, 0 C, from its devices' sweeps and fitted threshold sigmas | at least 50 | 405.72 | mV | ss_cold vdd=0.9 | 405.72 | 405.72 | met on the schematic |
+| power-down current with CLK held low; measured for the goal pd_clock_share_ua | no limit | 1.5898 | uA | ff_hot vdd=1.1 | 1.5898 | 1.5898 | measured on the schematic (stretch) |
 | clock to Q of ctrl's flip-flop of project transistors | at most 2 | 1.413 | ns | ss_cold vdd=0.9 | 1.2462 | 1.413 | met on the schematic |
 | setup of CE before CLK through the write decode into the WRQ flip-flop | at most 5 | 4.9596 | ns | sf_cold vdd=0.9 | 4.9592 | 4.9596 | met on the schematic |
 | setup of a rising A or D before CLK, through the input gate into ctrl's flip-flop | at most 5 | 4.9868 | ns | sf_cold vdd=0.9 | 4.4869 | 4.9868 | met |
-| setup of a falling A or D before CLK, through the input gate into ctrl's flip-flop | at most 5 | 4.6927 | ns | ss_cold vdd=0.9 | 4.4935 | 4.6927 | met |
-| setup of a falling CE before CLK, by which the write decode drops the write | at most 5 | 3.2497 | ns | sf_cold vdd=0.9 | 2.7445 | 3.2497 | met |
-| hold of A and D after CLK, the latest fall that still leaves the old data (negative: before the rise) | no limit | -0.72562 | ns | ff_hot vdd=0.9 | -0.72562 | -0.33668 | measured (stretch) |
-| hold of CE after CLK, the latest fall that still leaves the write taken (negative: before the rise) | no limit | -0.2747 | ns | ff_hot vdd=0.9 | -0.28401 | -0.2747 | measured (stretch) |
+| setup of a falling A or D before CLK, through the input gate into ctrl's flip-flop | at most 5 | 4.6928 | ns | ss_cold vdd=0.9 | 4.4936 | 4.6928 | met |
+| setup of a falling CE before CLK, by which the write decode drops the write | at most 5 | 3.2499 | ns | sf_cold vdd=0.9 | 2.7447 | 3.2499 | met |
+| setup of a rising CE before CLK for a read, through the read decode into the RDQ flip-flop | at most 5 | 5.3809 | ns | sf_cold vdd=0.9 | 5.1285 | 5.3809 | missed |
+| setup of a falling WE before CLK for a read after a write, through the read decode into the RDQ flip-flop | at most 5 | 7.1302 | ns | sf_cold vdd=0.9 | 6.6278 | 7.1302 | missed |
+| setup of a falling CE before CLK, by which the read decode drops the read | at most 5 | 4.1118 | ns | sf_cold vdd=0.9 | 3.6106 | 4.1118 | met |
+| hold of A and D after CLK, the latest fall that still leaves the old data (negative: before the rise) | no limit | -0.72579 | ns | ff_hot vdd=0.9 | -0.72579 | -0.33671 | measured (stretch) |
+| hold of CE after CLK, the latest fall that still leaves the write taken (negative: before the rise) | no limit | -0.27476 | ns | ff_hot vdd=0.9 | -0.2842 | -0.27476 | measured (stretch) |
+| hold of CE after CLK through the read decode, the latest fall that still leaves the read taken (negative: before the rise) | no limit | -0.62129 | ns | ff_hot vdd=0.9 | -0.62129 | -0.12593 | measured (stretch) |
 | clock to Q of ctrl's flip-flop at 0.8 V | no limit |  | ns |  |  |  | not measured (stretch) |
 | clock to Q of sky130_fd_sc_hd__dfxtp_1, for comparison | no limit |  | ns |  |  |  | not measured (stretch) |
 | clock to Q of sky130_fd_sc_hd__dfrtp_1, the flip-flop of seq | at most 100 | 52.895 | ns | sf_cold vdd=0.9 | 44.391 | 52.895 | met on the schematic |
@@ -100,30 +109,32 @@ The model against the schematic in the same run, as the locked goals compare the
 
 | Corner | Model (mV) | Schematic (mV) | Difference (mV) | Goal |
 |---|---|---|---|---|
-| tt, 1.0 V | 491.3 | 497.2 | 5.9 | met |
-| ss_cold, 0.9 V | 502.9 | no figure (sample 168 opens no wordline) | | open |
-| ff_hot, 1.1 V | 479.8 | 481.6 | 1.9 | met |
-| sf_cold, 0.9 V | 463.8 | 455.7 | 8.1 | met |
-| fs_hot, 1.1 V | 360.8 | 311.0 | 49.8 | missed |
+| tt, 1.0 V | 503.9 | 504.8 | 0.9 | met |
+| ss_cold, 0.9 V | 504.5 | 504.3 | 0.2 | met |
+| ff_hot, 1.1 V | 483.9 | 486.5 | 2.6 | met |
+| sf_cold, 0.9 V | 462.5 | 462.9 | 0.4 | met |
+| fs_hot, 1.1 V | 331.2 | 354.5 | 23.3 | missed |
 
-The checkerboard at each corner, one run per corner, from the CI run above (commit 162fc7a): the periphery's schematic with the extracted column. The read access is given only for runs with no wrong bit.
+The write-margin goal at ss_cold, 0.9 V is met in the same run: mean 504.3 mV, sigma 21.3 mV over 200 samples, mean minus 4 sigma 419.2 mV, every sample written.
+
+The checkerboard at each corner, one run per corner, from the CI run above (commit 11cf0d8): the periphery's schematic with the extracted column. The read access is given only for runs with no wrong bit.
 
 | Corner | Errors (read, write) | Read access (ns) | Latch margin (ns) | Address gap (ns) | RWL in writes (%) | WWL in reads (%) |
 |---|---|---|---|---|---|---|
-| tt 0.9 V | 0, 0 | 12.71 | 16.60 | 4.26 | 0.40 | 0.48 |
-| tt 1.0 V | 0, 0 | 7.73 | 19.79 | 2.89 | 0.56 | 0.59 |
-| ff_hot 0.9 V | 0, 0 | 6.46 | 20.85 | 1.85 | 0.63 | 0.63 |
-| ff_hot 1.1 V | 0, 0 | 3.55 | 22.73 | 1.18 | 0.82 | 0.78 |
-| fs_hot 0.9 V | 0, 256 | none | 16.52 | 1.46 | 0.81 | 0.88 |
-| sf_cold 0.9 V | 0, 128 | none | 12.47 | 8.46 | 0.11 | 0.10 |
-| ss_cold 0.9 V | 0, 128 | none | 3.08 | 9.17 | 0.18 | 0.18 |
-| ss_cold 0.8 V | the run fails: ctrl did not take the read of row 0 at 960 ns | | | | | |
-| tt 1.1 V | 0, 0 | 5.68 | 21.05 | 2.30 | 0.67 | 0.54 |
-| ss_cold 1.1 V | 0, 0 | 8.82 | 18.71 | 3.66 | 0.46 | 0.45 |
-| sf_cold 1.1 V | 0, 0 | 6.64 | 20.66 | 3.15 | 0.42 | 0.38 |
-| fs_hot 1.1 V | 0, 0 | 5.25 | 21.39 | 1.44 | 0.85 | 0.85 |
+| tt 0.9 V | 0, 0 | 12.73 | 16.78 | 4.27 | 0.36 | 0.47 |
+| tt 1.0 V | 0, 0 | 7.77 | 19.82 | 2.88 | 0.56 | 0.57 |
+| ff_hot 0.9 V | 0, 0 | 6.46 | 20.90 | 1.86 | 0.61 | 0.75 |
+| ff_hot 1.1 V | 0, 0 | 3.55 | 22.78 | 1.18 | 0.73 | 0.75 |
+| fs_hot 0.9 V | 0, 96 | none | 16.60 | 1.45 | 0.92 | 0.88 |
+| sf_cold 0.9 V | 0, 128 | none | 12.70 | 8.47 | 0.12 | 0.09 |
+| ss_cold 0.9 V | 0, 128 | none | 3.48 | 9.18 | 0.22 | 0.18 |
+| ss_cold 0.8 V | the run fails: ctrl did not take the write of row 0 at 160 ns | | | | | |
+| tt 1.1 V | 0, 0 | 5.69 | 21.10 | 2.32 | 0.65 | 0.55 |
+| ss_cold 1.1 V | 0, 0 | 8.89 | 18.65 | 3.67 | 0.55 | 0.46 |
+| sf_cold 1.1 V | 0, 0 | 6.57 | 20.77 | 3.21 | 0.43 | 0.27 |
+| fs_hot 1.1 V | 0, 0 | 5.20 | 21.43 | 1.50 | 0.86 | 0.80 |
 
-The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (commit 162fc7a): SIGNOFF OPEN. Magic DRC and the kit's KLayout deck pass with no error, netgen LVS matches, capacitance-only extraction passes, and the area is 1,874.8 um² (22.42 by 83.62 um). The assist bench on the extracted column loses its second write at ss_cold and sf_cold, 0.9 V (the write runs past the cycle), so column_nbl_level has no figure. The planted missing MIM via is caught by LVS; the quarter-area boost capacitor cannot be judged while column_nbl_level fails without it. Both open items are in signoff/pending.
+The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (commit 11cf0d8): SIGNOFF OPEN. Magic DRC and the kit's KLayout deck pass with no error, netgen LVS matches, capacitance-only extraction passes, and the area is 1,874.8 um² (22.42 by 83.62 um). The assist bench on the extracted column loses its second write at ss_cold and sf_cold, 0.9 V (the write runs past the cycle), so column_nbl_level has no figure. The planted missing MIM via is caught by LVS; the quarter-area boost capacitor cannot be judged while column_nbl_level fails without it. Both open items are in signoff/pending.
 
 ## Ports
 
@@ -155,7 +166,7 @@ The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (com
 | scripts/seqflow.sh, scripts/seqflow/ | the stock OpenROAD flow on seq and its timing at ss_n40C_1v28 and ff_n40C_1v95 |
 | appvelt/model.py, appvelt/model_bench.py | the margin and read-delay model and its command bench (doc/model.rst) |
 | scripts/datasheet.py, scripts/datasheet_table.py | the datasheet's plots and its electrical table |
-| scripts/input_bench.py | types out benches/inputs.sp, the setup and hold bench of the inputs |
+| scripts/input_bench.py | types out benches/inputs.sp and benches/read_inputs.sp, the setup and hold benches of the inputs |
 | scripts/column_layout.py | the write column drawn in gdstk (16 cell8t, wdrv, nbl with its cap_mim_m3_1) into build/gds/column.gds |
 | scripts/column_picture.py | doc/column_layout.png from build/gds/column.gds |
 | benches/ | ngspice testbenches; checkerboard.sp, power.sp, wake.sp and the review decks are typed out by scripts/benches.py; crossings.toml and review_pd.toml run the crossings of the ranges and the power-down review cases outside CI |
@@ -191,4 +202,4 @@ Figures that are not met yet, and parts that are not built yet, are listed in si
 
 ## Run time
 
-The `.ci/run` of commit 162fc7a took 74 minutes (4,411 s) on 8 cores: signoff/appvelt.toml about 66 minutes (its spec group 3,867 s) and signoff/column.toml about 7 minutes, against a target of 35 minutes for the whole. signoff runs six runs at once, because each whole-macro ngspice process holds 3.4 GB; a whole-macro checkerboard run with the extracted column takes about 20 minutes of one thread, and the twelve of them fill two rounds of six. Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
+The `.ci/run` of commit 11cf0d8 took 80 minutes (4,809 s) on 8 cores, most of it signoff/appvelt.toml (its spec group 4,159 s) and about 7 minutes signoff/column.toml, against a target of 35 minutes for the whole. signoff runs six runs at once, because each whole-macro ngspice process holds 3.4 GB; a whole-macro checkerboard run with the extracted column takes about 20 minutes of one thread, and the twelve of them fill two rounds of six. The model bench makes 16 write runs of the probe a corner and takes about 7 minutes of one thread. Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
