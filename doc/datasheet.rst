@@ -148,17 +148,18 @@ remains, or minus the largest square in the surviving lobe otherwise.
 .. image:: plots/margins_ss_cold.png
 
 The curves are those of the nominal probe at ss_cold, 0.9 V from the hold and
-wm benches (``make datasheet`` on commit 162fc7a, schematic).
+wm benches (``make datasheet`` on commit dca7de5, schematic).
 
 The write-margin spread at ss_cold, 0.9 V comes from 200 fixed-seed mismatch
-samples of the column bench. The histogram is from ``make datasheet`` on commit
-162fc7a (schematic), where sample 168 opened no wordline, because its slow
-replica raised BST after START had fallen; the other 199 gave a mean of
-505.8 mV and a sigma of 22.0 mV, and the model 502.9 mV and 26.4 mV. Since
-the low-threshold replica detector and the held address term (doc/timing.rst)
-the CI run of commit 11cf0d8 writes all 200 samples, with a mean of 504.3 mV,
-a sigma of 21.3 mV and a mean minus 4 sigma of 419.2 mV, and the model of
-doc/model.rst gives a mean of 504.5 mV at the same corner.
+samples of the column bench (``make datasheet`` on commit dca7de5, schematic,
+the same figures as the CI run of commit 11cf0d8). Every sample is written,
+with a mean of 504.3 mV, a sigma of 21.3 mV and a mean minus 4 sigma of
+419.2 mV. The model of doc/model.rst predicts the mean and the spread from
+the cell's own device sweeps at the corner and the kit's mismatch: 504.5 mV
+and 24.7 mV in the same run. On commit 162fc7a sample 168 had opened no
+wordline, because its slow replica raised BST after START had fallen; the
+low-threshold replica detector and the held address term (doc/timing.rst)
+mended it.
 
 .. image:: plots/wm_histogram_ss_cold.png
 
@@ -174,10 +175,10 @@ Write assist
 .. image:: plots/nbl_transient.png
 
 The plot shows four boosted writes on the extracted column at tt, 0.9 V (the
-assist bench of signoff/column.toml, ``make datasheet`` on commit 162fc7a). WEN pulls the low
+assist bench of signoff/column.toml, ``make datasheet`` on commit dca7de5). WEN pulls the low
 bitline to VSS through the clamp, a replica discharge raises BST, the MIM
 capacitor pulls NEG and the low bitline below ground, and the write wordline
-opens two gates later. The wordline's fall, seen on a replica, ends the boost.
+opens two gates after a light copy of BST. The wordline's fall, seen on a replica, ends the boost.
 
 Power-down and wake-up
 ----------------------
@@ -202,11 +203,11 @@ Power-down and wake-up
        holds gated by the term keep SLEEP and ISO high and RDY low from half the supply ramp.
 
 The plot below is the wake bench at ss_cold, 0.9 V, PD phase 0 (``make
-datasheet`` on commit 162fc7a; schematic periphery with the extracted column).
-Rows 0 and 1 are written, PD rises at 290 ns, RDY falls at 787 ns, ISO rises
-at 928 ns and SLEEP at 1110 ns, and the rail discharges. PD falls at 1810 ns,
-SLEEP falls 16.9 ns later, READY rises at 1865 ns and releases ISO, RDY rises
-at 1926 ns, and the read of row 0 held at the inputs returns every bit 182.6
+datasheet`` on commit dca7de5; schematic periphery with the extracted column).
+Rows 0 and 1 are written, PD rises at 290 ns, RDY falls at 688 ns, ISO rises
+at 828 ns and SLEEP at 1016 ns, and the rail discharges. PD falls at 1810 ns,
+SLEEP falls 14.9 ns later, READY rises at 1862 ns and releases ISO, RDY rises
+at 1939 ns, and the read of row 0 held at the inputs returns every bit 182.4
 ns after PD fell (bit 0 of row 0 holds 0, so Q0 stays low). The limit is 200
 ns at the worst PD phase, and the electrical table gives the worst of five
 phases. SLEEP's path now runs through low-threshold devices, and in the CI run
