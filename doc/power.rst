@@ -362,7 +362,9 @@ gives:
      - 0
      - 0
 
-The other PD phases of the wake_time row were not run on this commit.
+The other PD phases of the wake_time row were not run on this commit. The CI run of commit 11cf0d8,
+which holds the same aon, gives 14.82 to 14.99 ns at ss_cold over the five phases and 14.96 ns at
+sf_cold, with wake-ups of 152.4 to 192.4 ns and 0 bits wrong.
 
 With aon in place, the checkerboard at tt, 0.9 V had 0 errors (schematic,
 extracted column).
