@@ -81,10 +81,13 @@ and ctrl's flip-flop for A and D, the write and read decodes and their
 flip-flops for CE and WE) is copied
 with its input edge stepped against CLK, from a 1 kOhm, 10 fF source with
 0.5 ns edges. A setup is the shortest lead from which every longer one still
-gives Q within 10 % of its own clock to Q. A hold is the latest input change
-after the CLK rise that still leaves the old value; a negative hold means that
-the input may change that long before the rise. The figures are those of the
-electrical table below, at the slow corners for setup and at ff_hot for hold.
+gives Q within 10 % of its own clock to Q. The row data_fall_setup is not a
+setup by this rule. It is the shortest lead at which Q still shows the fall
+20 ns after the rise, and near that lead Q changes late. A hold is the latest
+input change after the CLK rise that still leaves the old value, and a negative
+hold means that the input may change that long before the rise. The figures are
+those of the electrical table below, at the slow corners for setup and at
+ff_hot for hold.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +96,11 @@ electrical table below, at the slow corners for setup and at ff_hot for hold.
    * - Parameter
      - Requirement
      - Row
-   * - setup of A and D, rising and falling, before CLK rise
-     - 5 ns
-     - data_setup, data_fall_setup
+   * - setup of A and D before CLK rise
+     - 20 ns, as in the checkerboard runs. A rising A or D needs 5 ns, but a falling A or D
+       5 ns ahead fails at ss_cold and sf_cold, 0.9 V, where the flip-flop takes it late and
+       the access opens a row that was not addressed
+     - function (inputs 20 ns ahead), data_setup (rising)
    * - setup of CE and WE before CLK rise through the write decode, rising and falling
      - 5 ns
      - wrq_setup (CE rising), ce_fall_setup (CE falling)

@@ -529,15 +529,15 @@ nand2 1.68 um nfets and an inverter of 7.56 um pfet gave 2.74 and 4.74 ns. With 
 pfet at 10.08 um these sims gave a data setup of 4.49 ns at ss_cold and 4.74 ns at sf_cold, and the pd
 current at ff_hot, 1.1 V with every input high is 1.450 uA (1.106 uA with the first gate sizes). With
 the bench's defined start (below), the CI of commit 162fc7a gives a data setup of 4.49 and 4.99 ns, a
-falling data setup of 4.69 and 4.49 ns, a CE fall setup of 2.74 and 3.25 ns, and wrq_setup 4.96 ns at
+data_fall_setup of 4.69 and 4.49 ns, a CE fall setup of 2.74 and 3.25 ns, and wrq_setup 4.96 ns at
 ss_cold and sf_cold, 0.9 V.
 
 **Input bench without a defined start.** The input bench's flip-flops powered up in whatever state the
 operating point gave. At ff_hot, 1.1 V the reference setup copy started high, its rise was never found,
 and the run printed the sweep's starting value of 10 ns as a setup. The bench now loads every
 flip-flop with a CLK rise at 4 ns, checks that the setup copies start low and that the reference copies
-take their data, and stops the run otherwise. The falling data setup moved from 3.89 to 4.69 ns at
-ss_cold with the defined start.
+take their data, and stops the run otherwise. The figure data_fall_setup moved from 3.89 to 4.69 ns
+at ss_cold with the defined start.
 
 **Hold beyond the swept range.** The first input bench swept a data fall from 1 ns before the CLK rise
 and found the old data kept at every point, because the input gate delays the data by more than the

@@ -259,8 +259,9 @@ Review of the first cut and of the timing change
      - serious
      - A and D enter through a nand2 with ISO_N and an inverter on VDD, so a high pin sees only gates;
        CE, WE and CLK already drove only gates. The flip-flops' master pass pfet is 3.36 um and the
-       input gates are sized so that every input's setup stays within 5 ns (rows data_setup,
-       data_fall_setup, ce_fall_setup and wrq_setup)
+       input gates are sized so that a rising A or D and each CE edge into the write decode need at
+       most 5 ns of setup (rows data_setup, ce_fall_setup and wrq_setup) and a falling A or D is still
+       taken 5 ns ahead (data_fall_setup)
      - pd at ff_hot, 1.1 V with every input high; inputs and clk2q at ss_cold and sf_cold
    * - T1
      - a quarter-width replica trips 5.5 to 10.8 ns late at ss, 0 °C and 44 mV early at sf, 0 °C
@@ -310,6 +311,12 @@ Review of the first cut and of the timing change
        holds gated by the term's capacitor keep ISO and SLEEP at VDD and RDY low from half the ramp. The
        write wordlines still follow VDDP to about 117 mV while VDD is low (open)
      - review_ramp at ss_cold and ff_hot (make review-pd)
+   * - D1
+     - a falling A or D 5 ns before CLK, the datasheet's setup, is taken late at ss_cold and sf_cold,
+       0.9 V, and the access opens a row that was not addressed
+     - serious
+     - the datasheet asks 20 ns of A and D
+     - checkerboard
 
 Runs of the serious findings
 ----------------------------
@@ -466,8 +473,8 @@ review-pd`` on commit 9039697.
      - sim, pd at ff_hot, 1.1 V with every input pin high: 1.450 uA with CLK running and 1.436 uA with
        CLK low, 0.0054 uA from the pins, VDDP at most 25.9 mV (before: 48.2 uA from the pins); with
        aon's low-threshold devices (commit 9039697) 1.603 and 1.590 uA. sim,
-       CI of 162fc7a: wrq_setup 4.96 ns at ss_cold and sf_cold; data setup 4.49 and 4.99 ns, falling data
-       setup 4.69 and 4.49 ns, CE fall setup 2.74 and 3.25 ns at ss_cold and sf_cold, 0.9 V.
+       CI of 162fc7a: wrq_setup 4.96 ns at ss_cold and sf_cold; data setup 4.49 and 4.99 ns, data_fall_setup
+       4.69 and 4.49 ns, CE fall setup 2.74 and 3.25 ns at ss_cold and sf_cold, 0.9 V.
    * - P1
      - seqbench: 0 failed checks of 5,295,805, including the RDY rule at every CLK rise; the planted
        early ISO release fails 14,815. seq alone at ss_cold and sf_cold, 0.9 V (working deck, not

@@ -268,7 +268,7 @@ def write_measures():
         "  echo \"Error: hold below the swept range\"",
         "  quit 1",
         "end",
-        "* a fall earlier than the hold boundary is taken as new data, so minus the boundary is the fall's setup",
+        "* minus the hold boundary is the latest fall still taken, not a setup by the 10 % rule, since Q can be late there",
         "let data_fall_setup = -data_hold",
         "let ce_fall_setup = -ce_hold",
         "echo \"data_setup_ns = $&data_setup\"",
