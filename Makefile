@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env seq gds picture netlist tables sim crossings review-pd datasheet seqbench seqreset seqflow unit test clean
+.PHONY: all env seq gds picture netlist tables sim crossings characterize review-pd datasheet seqbench seqreset seqflow unit test clean
 
 all: seq
 
@@ -64,6 +64,10 @@ review-pd: seq gds
 # the crossings of the supply, temperature and MIM ranges, outside CI; results go into doc/
 crossings: seq gds
 	$(SIGNOFF) run -j $(JOBS) benches/crossings.toml
+
+# the datasheet's stretch rows that CI does not run (input holds at ff_hot, delays at 0.8 V); results go into doc/
+characterize: seq
+	$(SIGNOFF) run -j $(JOBS) benches/characterize.toml
 
 # the datasheet's plots, each from the simulations that scripts/datasheet.py runs; results go into doc/
 datasheet: seq gds picture
