@@ -1,6 +1,8 @@
 SIGNOFF ?= signoff
-# six whole-macro runs of 3.4 GB each fit in 24 GB
-JOBS ?= 6
+# one slot for each 3.7 GB that a whole-macro ngspice run holds, once 4 GB are set aside for the system and
+# for the fault runs that signoff starts beside the rows (six slots filled 24 GB), and no more than the cores
+MEMORY_GB := $(shell awk '/^MemTotal:/ {print int($$2 / 1048576)}' /proc/meminfo)
+JOBS ?= $(shell echo $(MEMORY_GB) $$(nproc) | awk '{n = int(($$1 - 4) / 3.7); if (n > $$2) n = $$2; if (n < 1) n = 1; print n}')
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
 # every Python step, the benches' post scripts included, runs in this environment
