@@ -1,7 +1,8 @@
 SIGNOFF ?= signoff
-# one slot for each 3.7 GB that a whole-macro ngspice run holds, once 4 GB are set aside for the system and
-# for the fault runs that signoff starts beside the rows (six slots filled 24 GB), and no more than the cores
-MEMORY_GB := $(shell awk '/^MemTotal:/ {print int($$2 / 1048576)}' /proc/meminfo)
+# one slot for each 3.7 GB that a whole-macro ngspice run holds, counting swap (most of a run's memory is
+# read only while parsing, see .ci/run), once 4 GB are set aside for the system and the other runs; six
+# slots with no swap left 2 GB of 24 GB; never more slots than cores
+MEMORY_GB := $(shell awk '/^(MemTotal|SwapTotal):/ {kb += $$2} END {print int(kb / 1048576)}' /proc/meminfo)
 JOBS ?= $(shell echo $(MEMORY_GB) $$(nproc) | awk '{n = int(($$1 - 4) / 3.7); if (n > $$2) n = $$2; if (n < 1) n = 1; print n}')
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 

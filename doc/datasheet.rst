@@ -86,8 +86,10 @@ setup by this rule. It is the shortest lead at which Q still shows the fall
 20 ns after the rise, and near that lead Q changes late. A hold is the latest
 input change after the CLK rise that still leaves the old value, and a negative
 hold means that the input may change that long before the rise. The figures are
-those of the electrical table below, at the slow corners for setup and at
-ff_hot for hold.
+those of the electrical table below, at the slow corners for setup (CI) and at
+ff_hot for hold (``make characterize``, benches/characterize.toml, on commit
+5823978: -0.34 ns for A and D, -0.27 ns for CE, -0.13 ns for CE through the read
+decode, each the worst of 0.9 and 1.1 V).
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +112,7 @@ ff_hot for hold.
        the first two are not met
    * - hold of A, D, CE and WE after CLK rise
      - 0 ns
-     - data_hold, ce_hold
+     - data_hold, ce_hold, read_ce_hold (make characterize)
    * - CLK rise to Q valid (read access)
      - within the cycle; under 10 ns at ss, 0 °C is a stretch goal
      - read_access (stretch)

@@ -64,25 +64,53 @@ which sets the power-down budget of the header and of the array.
 Simulation cost
 ---------------
 
-A whole-macro run holds about 3,700 transistors. Each SKY130 device carries its own model card, so one
-ngspice process takes 3.4 GB. The first checkerboard at tt (``signoff sim`` of benches/checkerboard.sp at 0.9 V, schematic) ran with the default sparse solver and a
-0.1 ns step ceiling and took 30 minutes of one thread, against the 10 minutes budgeted. A profile of
-the first 40 ns showed 75 ms a time point, spent mostly in loading and factoring the matrix. KLU
-halves the time a point, and a 1 ns ceiling lets the step grow between the edges of a cycle, so the
-same bench at 1.0 V now takes about 10 minutes (6,941 time points). The whole-macro benches carry
-``.option klu`` for this reason.
+A whole-macro run holds about 3,700 transistors. Each SKY130 device instance carries its own copy of the
+kit's bin cards, so one ngspice process holds 3.7 GB (peak resident size) and solves 24,024 equations.
+The first checkerboard at tt (``signoff sim`` of benches/checkerboard.sp at 0.9 V, schematic) ran with
+the default sparse solver and a 0.1 ns step ceiling and took 30 minutes of one thread, against the 10
+minutes budgeted. A profile of the first 40 ns showed 75 ms a time point, spent mostly in loading and
+factoring the matrix. KLU halves the time a point, and a 1 ns ceiling lets the step grow between the
+edges of a cycle. The whole-macro benches carry ``.option klu`` for this reason.
 
-One of the first parallel runs was ended by the kernel's out-of-memory killer when four whole-macro
-runs and three column runs shared the 24 GB machine. ``make test`` therefore runs signoff on six cores
-(JOBS in the Makefile), so that no more than six whole-macro runs of 3.4 GB are resident at once.
+Where the time of a whole-macro run goes was read from ``rusage all`` of the checkerboard deck that
+``signoff sim`` wrote at ss_cold, 0.9 V on commit ade7ac9 (extracted column), run by ngspice directly:
+69 s of subcircuit and parameter expansion and 39 s of parsing, 73 s for the operating point (direct
+Newton and dynamic gmin stepping fail, true gmin stepping converges after 2,807 iterations), and 861 s
+of transient: 5,645 time points, 5.1 Newton iterations a point, 22 ms of device load an iteration (651
+s) against 98 s of KLU factoring; 1,006 s in all. Cuts tried on the same deck, none kept:
 
-**CI over its 35 minutes.** Three steps cut the run time: KLU with a 1 ns step ceiling (above), a wm
+- ``.option bypass=1`` lowered the load time by about a quarter, but the run went wrong from the start
+  (WWLE at 0.35 V at 100 ns, and ctrl took no write), so device bypass is not used.
+- A step ceiling of 5 ns or 20 ns in place of 1 ns gave 5,399 points and the same time: the steps
+  are set by the truncation error at the many edges of each cycle, not by the ceiling.
+- ``method=gear``, tried together with bypass, took 620 time points over the first 300 ns against 478
+  with bypass alone.
+- Source stepping in place of gmin stepping (``gminsteps=0``) finds the operating point in 1,301
+  iterations (33 s against 66 s), a cut of 3 % that would start every run from a different solution.
+- The schematic column in place of the extracted one costs the same (66 s against 82 s of transient
+  over the first 300 ns, run side by side), so the layout's parasitics are not what makes a run slow.
+
+Six copies of the first 300 ns run side by side took 248 to 266 s each, against 251 s for one run beside
+one other, so six runs at once do not slow each other through the memory bus. They do fill the
+machine's memory: with six whole-macro runs resident, 2.1 GB of 23.5 GB stayed available, and signoff
+starts the runs of its planted faults (the model bench, a Verilator build) beside the rows' runs. One of
+the first parallel runs was ended by the kernel's out-of-memory killer when four whole-macro runs and
+three column runs shared the machine. ``make`` therefore gives signoff one slot for each 3.7 GB of
+memory once 4 GB are set aside, and no more slots than cores: five on this machine (JOBS in the
+Makefile).
+
+**CI over its 35 minutes.** Steps that cut the run time: KLU with a 1 ns step ceiling (above), a wm
 sample brought from 42 to 7.4 s of one thread (row 0 of rowdec only, the static sweep on the same
-instances with a 1 us ramp), and a checkerboard that ends 46 ns after its last CLK rise. The drawn
-column then doubled a whole-macro run to about 20 minutes of one thread, and the CI of commit 1cfe5cf
-took 101 minutes, six of its checkerboard runs stopped by a 25-minute time-out. With 60-minute
-time-outs the CI of commit 511aa45 took 69 minutes on 8 cores (signoff/appvelt.toml 62, of which the
-twelve checkerboard runs fill two rounds of six; signoff/column.toml about 6). Still open.
+instances with a 1 us ramp), a checkerboard that ends 46 ns after its last CLK rise, and the
+datasheet's stretch sweeps (input holds at ff_hot, flip-flop and inverter delays at 0.8 V; six runs of
+4 to 9 minutes) moved to ``make characterize`` (benches/characterize.toml), where the holds are held
+to the datasheet's 0 ns. The model row model_wm_tail shares the ss_cold run of the model rows. Before these
+last two steps and the memory-sized slots, the CI of commit d1ccc6d took 144 minutes on 8 cores, against 80 minutes for the same benches in the CI
+of commit 11cf0d8; with six slots a whole-macro checkerboard run took 16 to 29 minutes of one thread in
+it, against 17 minutes in the runs above. The floor is the 23 whole-macro runs that the locked rows ask for (twelve
+checkerboards, nine wake-ups, power and power-down), about 330 minutes of one thread at the rates above (parsing, operating point and 0.26 s a
+simulated nanosecond). Still open
+(signoff/pending, ci-time).
 
 Design failures
 ---------------

@@ -226,6 +226,11 @@ own_inv_fo4_rise_ns             0.27   1.22         1.61         4.57         7.
 The dfxtp_1 figure is its rising Q into 10 fF. Its falling Q takes 24.5 ns at
 ss_cold, 0.9 V.
 
+The 0.8 V columns are from ``signoff sim`` at 0.8 V. The same bench run by ``make characterize``
+(benches/characterize.toml) on commit 5823978 gave no figure at 0.8 V at either corner: the
+reference copy of the WRQ setup sweep never raised WRQ, so its measure t_ref failed and ngspice voided
+the run, with every figure of the deck.
+
 Whole-macro figures
 ~~~~~~~~~~~~~~~~~~~
 

@@ -169,7 +169,7 @@ The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (com
 | scripts/input_bench.py | types out benches/inputs.sp and benches/read_inputs.sp, the setup and hold benches of the inputs |
 | scripts/column_layout.py | the write column drawn in gdstk (16 cell8t, wdrv, nbl with its cap_mim_m3_1) into build/gds/column.gds |
 | scripts/column_picture.py | doc/column_layout.png from build/gds/column.gds |
-| benches/ | ngspice testbenches; checkerboard.sp, power.sp, wake.sp and the review decks are typed out by scripts/benches.py; crossings.toml and review_pd.toml run the crossings of the ranges and the power-down review cases outside CI |
+| benches/ | ngspice testbenches; checkerboard.sp, power.sp, wake.sp and the review decks are typed out by scripts/benches.py; crossings.toml, review_pd.toml and characterize.toml run the crossings of the ranges, the power-down review cases and the datasheet's stretch sweeps outside CI |
 | appvelt/ | device tables, margin measurements and the benches' post scripts |
 | signoff/ | sign-off configurations (appvelt.toml for the macro, column.toml for the drawn column), the locked limits and the pending list |
 | tests/ | unit tests of the measurements; tests/cases holds their inputs, tests/faults the planted faults that signoff applies to a copy |
@@ -193,6 +193,7 @@ packages of requirements.txt into build/venv, so `make sim` and `make test` work
 | `make gds` | draws the write column into build/gds/column.gds (never committed) |
 | `make picture` | draws doc/column_layout.png from the column's GDS |
 | `make crossings` | the assist and write-margin benches at the crossings of the supply, temperature and MIM ranges, outside CI |
+| `make characterize` | the datasheet's input holds at ff_hot (held to 0 ns) and the flip-flop and inverter delays at 0.8 V, outside CI |
 | `make review-pd` | the whole-macro power-down review cases (second PD rise, aborted entry, PD during a write, supply ramp), outside CI |
 | `make datasheet` | the datasheet's plots in doc/plots, each from the simulations that it runs |
 | `make seqbench`, `make seqreset`, `make seqflow` | seq's Verilator bench, Icarus reset test and OpenROAD flow alone |
