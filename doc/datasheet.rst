@@ -131,7 +131,8 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification and every project row is listed below with its
-figure from the ``.ci/run`` of commit d1ccc6d in a fresh clone, its worst
+figure from the ``.ci/run`` of commit 5251e74 in a fresh clone (the input holds
+and the 0.8 V delays from ``make characterize`` on commit 5823978), its worst
 corner, and its source. "Schematic periphery,
 extracted column" is a whole-macro run in which the drawn write column is
 simulated from its capacitance-only extraction and the rest from its schematic

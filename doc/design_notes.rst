@@ -95,9 +95,13 @@ one other, so six runs at once do not slow each other through the memory bus. Th
 machine's memory: with six whole-macro runs resident, 2.1 GB of 23.5 GB stayed available, and signoff
 starts the runs of its planted faults (the model bench, a Verilator build) beside the rows' runs. One of
 the first parallel runs was ended by the kernel's out-of-memory killer when four whole-macro runs and
-three column runs shared the machine. ``make`` therefore gives signoff one slot for each 3.7 GB of
-memory once 4 GB are set aside, and no more slots than cores: five on this machine (JOBS in the
-Makefile).
+three column runs shared the machine. A run touches about 0.14 GB of its 3.7 GB once it is parsed (the
+pages referenced in 20 s of a running checkerboard); the rest is the copied bin cards. ``.ci/run``
+therefore sets up a 16 GB swap file where it can, and ``make`` gives signoff one slot for each 3.7 GB of
+memory and swap once 4 GB are set aside, and no more slots than cores: eight on this machine with the
+swap file, five without (JOBS in the Makefile). Eight copies of the first 300 ns started at once with
+the swap file took 365 to 382 s each (8 GB paged out, parsing took 170 s against 85 s), so eight slots
+carry about a third more than five.
 
 **CI over its 35 minutes.** Steps that cut the run time: KLU with a 1 ns step ceiling (above), a wm
 sample brought from 42 to 7.4 s of one thread (row 0 of rowdec only, the static sweep on the same
@@ -105,12 +109,15 @@ instances with a 1 us ramp), a checkerboard that ends 46 ns after its last CLK r
 datasheet's stretch sweeps (input holds at ff_hot, flip-flop and inverter delays at 0.8 V; six runs of
 4 to 9 minutes) moved to ``make characterize`` (benches/characterize.toml), where the holds are held
 to the datasheet's 0 ns. The model row model_wm_tail shares the ss_cold run of the model rows. Before these
-last two steps and the memory-sized slots, the CI of commit d1ccc6d took 144 minutes on 8 cores, against 80 minutes for the same benches in the CI
+last two steps and the swap file with eight slots, the CI of commit d1ccc6d took 144 minutes on 8 cores, against 80 minutes for the same benches in the CI
 of commit 11cf0d8; with six slots a whole-macro checkerboard run took 16 to 29 minutes of one thread in
 it, against 17 minutes in the runs above. The floor is the 23 whole-macro runs that the locked rows ask for (twelve
 checkerboards, nine wake-ups, power and power-down), about 330 minutes of one thread at the rates above (parsing, operating point and 0.26 s a
-simulated nanosecond). Still open
-(signoff/pending, ci-time).
+simulated nanosecond). With all of these steps the CI of commit 5251e74 took 103 minutes (6,187 s):
+signoff/appvelt.toml about 90 minutes on eight slots with the swap file (checkerboards 21 to 31 minutes
+a run, wake-ups 9 to 11), then signoff/column.toml 13 minutes while most cores stood idle. ``make test``
+now runs the column's configuration on two slots beside the macro's; no whole CI run has timed that
+yet. Still open (signoff/pending, ci-time).
 
 Design failures
 ---------------

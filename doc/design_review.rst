@@ -433,9 +433,9 @@ review-pd`` on commit 9039697.
      - CI, checkerboard: address gap 1.19 ns at ff_hot, 1.1 V, the least of every corner, with RSTART's
        resistor at 20 um (0.97 ns with 15 um).
    * - F13
-     - a wm sample takes 7.4 s of one thread at ss_cold (sim, 200 samples). CI took 69 minutes on
-       8 cores (62 for signoff/appvelt.toml), because a whole-macro run with the extracted column takes
-       about 20 minutes. Not met.
+     - a wm sample takes 7.4 s of one thread at ss_cold (sim, 200 samples). The CI of commit 5251e74
+       took 103 minutes on 8 cores with a swap file and eight slots (144 for d1ccc6d with six and no
+       swap), because the locked rows need 23 whole-macro runs of 9 to 31 minutes each. Not met.
    * - F14
      - this document says what was done (no run).
    * - F15

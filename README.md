@@ -35,7 +35,7 @@ rsense, the detector of the write replica, and aon's power-on holds and SLEEP pa
 
 ## Results
 
-The table is spec/table.md of `signoff run -j 6 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit d1ccc6d on 2026-12-26, which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, the planted faults of the cell (doubled pull-up, caught by the model's tail) and of seq (ISO released before READY, caught by seqbench) were caught, and `make test` passed. The whole-macro runs simulate the extracted column inside the schematic periphery; signoff labels them "on the schematic" because most of their cells are schematics. The wm, hold, clock-to-Q and input rows are schematic only. The rows that begin "model:" and model_wm_tail come from the model (appvelt/model.py, doc/model.rst), which signoff also labels "on the schematic"; the seq rows come from its RTL (Verilator and Icarus) and from the routed netlist of the stock OpenROAD flow. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending.
+The table is spec/table.md of `signoff run -j 8 signoff/appvelt.toml`, run by `.ci/run` in a fresh clone of commit 5251e74 on 2026-12-27, which ended SIGNOFF OPEN: every row that failed is listed in signoff/pending, the planted faults of the cell (doubled pull-up, caught by the model's tail) and of seq (ISO released before READY, caught by seqbench) were caught, and `make test` passed. The whole-macro runs simulate the extracted column inside the schematic periphery; signoff labels them "on the schematic" because most of their cells are schematics. The wm, hold, clock-to-Q and input rows are schematic only. The rows that begin "model:" and model_wm_tail come from the model (appvelt/model.py, doc/model.rst), which signoff also labels "on the schematic"; the seq rows come from its RTL (Verilator and Icarus) and from the routed netlist of the stock OpenROAD flow. The rows that are missed, and the parts not built yet, are listed with their reasons in signoff/pending. The datasheet's stretch sweeps that CI does not run (the input holds at ff_hot, the flip-flop and inverter delays at 0.8 V) are `make characterize` (benches/characterize.toml); its run on commit 5823978 ended SIGNOFF PASS with the three holds met (-0.13 ns at worst against 0 ns, schematic) and no figure at 0.8 V (doc/timing.rst).
 
 The datasheet is doc/datasheet.rst. The blocks are described in doc/column.rst, doc/timing.rst, doc/power.rst, doc/logic.rst and doc/model.rst, the failures met and their causes in doc/design_notes.rst, and the review findings with their runs in doc/design_review.rst.
 
@@ -86,7 +86,7 @@ The datasheet is doc/datasheet.rst. The blocks are described in doc/column.rst, 
 | distance of the low write bitline from VSS when BST rises, every sample of the write-margin run | at most 5 | 0.084053 | mV | ss_cold vdd=0.9 sample 69 | 0.046429 | 0.084053 | met on the schematic |
 | writes of the assist run after which row 0 does not hold the new data once WEN has fallen | at most 0 |  | writes |  |  |  | not measured |
 | lowest bitline replica level at the rise of WEN in back-to-back writes | at least 90 |  | % of VDDP |  |  |  | not measured |
-| model: write margin mean minus 4 sigma of the cell at 0.9 V, slow, 0 C, from its devices' sweeps and fitted threshold sigmas | at least 50 | 405.72 | mV | ss_cold vdd=0.9 | 405.72 | 405.72 | met on the schematic |
+| model: write margin mean minus 4 sigma of the cell at 0.9 V, slow, 0 C, from its devices' sweeps and fitted threshold sigmas | at least 50 | 405.72 | mV | ss_cold | 405.72 | 405.72 | met on the schematic |
 | power-down current with CLK held low; measured for the goal pd_clock_share_ua | no limit | 1.5898 | uA | ff_hot vdd=1.1 | 1.5898 | 1.5898 | measured on the schematic (stretch) |
 | clock to Q of ctrl's flip-flop of project transistors | at most 2 | 1.413 | ns | ss_cold vdd=0.9 | 1.2462 | 1.413 | met on the schematic |
 | setup of CE before CLK through the write decode into the WRQ flip-flop | at most 5 | 4.9596 | ns | sf_cold vdd=0.9 | 4.9592 | 4.9596 | met on the schematic |
@@ -96,14 +96,10 @@ The datasheet is doc/datasheet.rst. The blocks are described in doc/column.rst, 
 | setup of a rising CE before CLK for a read, through the read decode into the RDQ flip-flop | at most 5 | 5.3809 | ns | sf_cold vdd=0.9 | 5.1285 | 5.3809 | missed |
 | setup of a falling WE before CLK for a read after a write, through the read decode into the RDQ flip-flop | at most 5 | 7.1302 | ns | sf_cold vdd=0.9 | 6.6278 | 7.1302 | missed |
 | setup of a falling CE before CLK, by which the read decode drops the read | at most 5 | 4.1118 | ns | sf_cold vdd=0.9 | 3.6106 | 4.1118 | met |
-| hold of A and D after CLK, the latest fall that still leaves the old data (negative: before the rise) | no limit | -0.72579 | ns | ff_hot vdd=0.9 | -0.72579 | -0.33671 | measured (stretch) |
-| hold of CE after CLK, the latest fall that still leaves the write taken (negative: before the rise) | no limit | -0.27476 | ns | ff_hot vdd=0.9 | -0.2842 | -0.27476 | measured (stretch) |
-| hold of CE after CLK through the read decode, the latest fall that still leaves the read taken (negative: before the rise) | no limit | -0.62129 | ns | ff_hot vdd=0.9 | -0.62129 | -0.12593 | measured (stretch) |
-| clock to Q of ctrl's flip-flop at 0.8 V | no limit |  | ns |  |  |  | not measured (stretch) |
-| clock to Q of sky130_fd_sc_hd__dfxtp_1, for comparison | no limit |  | ns |  |  |  | not measured (stretch) |
+| clock to Q of sky130_fd_sc_hd__dfxtp_1, for comparison | no limit | 52.033 | ns | ss_cold vdd=0.9 | 52.033 | 59.88 | measured on the schematic (stretch) |
 | clock to Q of sky130_fd_sc_hd__dfrtp_1, the flip-flop of seq | at most 100 | 52.895 | ns | sf_cold vdd=0.9 | 44.391 | 52.895 | met on the schematic |
-| rise time of sky130_fd_sc_hd__inv_1 at fan-out 4 | no limit |  | ns |  |  |  | not measured (stretch) |
-| rise time of an inverter of pfet_01v8 and nfet_01v8 at fan-out 4 | no limit |  | ns |  |  |  | not measured (stretch) |
+| rise time of sky130_fd_sc_hd__inv_1 at fan-out 4 | no limit | 11.378 | ns | ss_cold vdd=0.9 | 11.378 | 14.458 | measured on the schematic (stretch) |
+| rise time of an inverter of pfet_01v8 and nfet_01v8 at fan-out 4 | no limit | 1.2182 | ns | ss_cold vdd=0.9 | 1.2182 | 1.6105 | measured on the schematic (stretch) |
 
 The model against the schematic in the same run, as the locked goals compare them (mean write margin; the schematic's mean is over 30 samples, and over 200 at ss_cold):
 
@@ -117,7 +113,7 @@ The model against the schematic in the same run, as the locked goals compare the
 
 The write-margin goal at ss_cold, 0.9 V is met in the same run: mean 504.3 mV, sigma 21.3 mV over 200 samples, mean minus 4 sigma 419.2 mV, every sample written.
 
-The checkerboard at each corner, one run per corner, from the CI run above (commit d1ccc6d): the periphery's schematic with the extracted column. The read access is given only for runs with no wrong bit.
+The checkerboard at each corner, one run per corner, from the CI run above (commit 5251e74): the periphery's schematic with the extracted column. The read access is given only for runs with no wrong bit.
 
 | Corner | Errors (read, write) | Read access (ns) | Latch margin (ns) | Address gap (ns) | RWL in writes (%) | WWL in reads (%) |
 |---|---|---|---|---|---|---|
@@ -134,7 +130,7 @@ The checkerboard at each corner, one run per corner, from the CI run above (comm
 | sf_cold 1.1 V | 0, 0 | 6.57 | 20.77 | 3.21 | 0.43 | 0.27 |
 | fs_hot 1.1 V | 0, 0 | 5.20 | 21.43 | 1.50 | 0.86 | 0.80 |
 
-The drawn column, `signoff run -j 6 signoff/column.toml` in the same CI run (commit d1ccc6d): SIGNOFF OPEN. Magic DRC and the kit's KLayout deck pass with no error, netgen LVS matches, capacitance-only extraction passes, and the area is 1,874.8 um² (22.42 by 83.62 um). The assist bench on the extracted column loses its second write at ss_cold and sf_cold, 0.9 V (the write runs past the cycle), so column_nbl_level has no figure. The planted missing MIM via is caught by LVS; the quarter-area boost capacitor cannot be judged while column_nbl_level fails without it. Both open items are in signoff/pending.
+The drawn column, `signoff run -j 8 signoff/column.toml` in the same CI run (commit 5251e74): SIGNOFF OPEN. Magic DRC and the kit's KLayout deck pass with no error, netgen LVS matches, capacitance-only extraction passes, and the area is 1,874.8 um² (22.42 by 83.62 um). The assist bench on the extracted column loses its second write at ss_cold and sf_cold, 0.9 V (the write runs past the cycle), so column_nbl_level has no figure. The planted missing MIM via is caught by LVS; the quarter-area boost capacitor cannot be judged while column_nbl_level fails without it. Both open items are in signoff/pending.
 
 ## Ports
 
@@ -187,7 +183,7 @@ packages of requirements.txt into build/venv, so `make sim` and `make test` work
 | Command | Does |
 |---|---|
 | `make sim` | maps seq and runs the checkerboard at the typical corner and 1.0 V, printing its figures |
-| `make test` | unit tests, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make test` | unit tests, then `signoff run` on each configuration in signoff/, side by side (signoff/column.toml on two slots), then each log and the pending list |
 | `make tables` | gm/ID and fan-out-of-4 tables of the kit's devices into build/tables |
 | `make netlist` | types out spice/core.sp, spice/appvelt.sp and the access benches again |
 | `make gds` | draws the write column into build/gds/column.gds (never committed) |
@@ -203,4 +199,4 @@ Figures that are not met yet, and parts that are not built yet, are listed in si
 
 ## Run time
 
-The `.ci/run` of commit d1ccc6d took 144 minutes (8,648 s) on 8 cores, most of it signoff/appvelt.toml (its spec group 7,297 s) and about 12 minutes signoff/column.toml, against a target of 35 minutes for the whole. The same benches took 80 minutes (4,809 s) in the CI of commit 11cf0d8. signoff runs six runs at once, because each whole-macro ngspice process holds 3.4 GB; a whole-macro checkerboard run with the extracted column took 16 to 29 minutes of one thread in that run, and the twelve of them fill two rounds of six. The model bench makes 16 write runs of the probe a corner and takes about 7 minutes of one thread. Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
+The `.ci/run` of commit 5251e74 took 103 minutes (6,187 s) on 8 cores, against a target of 35 minutes for the whole: the unit tests 2.5 minutes, signoff/appvelt.toml about 90 minutes (its spec group 5,096 s, then its fault runs 389 s) and signoff/column.toml about 13 minutes after it. `.ci/run` set up a 16 GB swap file and signoff ran eight runs at once: a whole-macro ngspice process holds 3.7 GB, most of it the kit's bin cards copied for every device instance, which it reads only while parsing, and the swap file takes those. In that run a whole-macro checkerboard took 21 to 31 minutes, a wake-up run 9 to 11 minutes. The CI of commit d1ccc6d, with six slots and no swap file, took 144 minutes. From the commit after 5251e74 on, `make test` runs signoff/column.toml on two slots of its own beside signoff/appvelt.toml, so that the column's runs fill the cores that the macro's last runs and fault runs leave idle; no whole CI run has timed that arrangement yet. Where the time goes is in doc/design_notes.rst (Simulation cost). Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
