@@ -1,14 +1,9 @@
 SIGNOFF ?= signoff
 # one slot for each 3.7 GB that a whole-macro ngspice run holds, counting swap (most of a run's memory is
-# read only while parsing, see .ci/run), once 7 GB are set aside for the system and for the column's
-# configuration beside it (two column runs of 1.3 GB); six slots with no swap left 2 GB of 24 GB; never
-# more slots than cores
+# read only while parsing, see .ci/run), once 4 GB are set aside for the system and the other runs; six
+# slots with no swap left 2 GB of 24 GB; never more slots than cores
 MEMORY_GB := $(shell awk '/^(MemTotal|SwapTotal):/ {kb += $$2} END {print int(kb / 1048576)}' /proc/meminfo)
-JOBS ?= $(shell echo $(MEMORY_GB) $$(nproc) | awk '{n = int(($$1 - 7) / 3.7); if (n > $$2) n = $$2; if (n < 1) n = 1; print n}')
-# the configurations other than the whole macro's run beside it on two slots of their own, so that their
-# runs fill the cores that the macro's last runs and its fault runs leave idle
-SIDE_JOBS ?= 2
-MAIN_CONFIG := signoff/appvelt.toml
+JOBS ?= $(shell echo $(MEMORY_GB) $$(nproc) | awk '{n = int(($$1 - 4) / 3.7); if (n > $$2) n = $$2; if (n < 1) n = 1; print n}')
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
 # every Python step, the benches' post scripts included, runs in this environment
@@ -84,17 +79,12 @@ datasheet: seq gds picture
 unit: env
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, side by side, so that one that fails does not hide the others; make fails at the end
+# every configuration runs, so that one that fails does not hide the others; make fails at the end
 test: seq gds unit
-	@mkdir -p build/test; status=0; pids=""; \
+	@status=0; \
 	for config in $(CONFIGS); do \
-		slots=$(SIDE_JOBS); [ "$$config" = $(MAIN_CONFIG) ] && slots=$(JOBS); \
-		echo "== signoff run -j $$slots $$config (log in build/test/$$(basename $$config .toml).log)"; \
-		$(SIGNOFF) run -j $$slots $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log; \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run -j $(JOBS) $$config || status=$$?; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

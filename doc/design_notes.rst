@@ -115,9 +115,10 @@ it, against 17 minutes in the runs above. The floor is the 23 whole-macro runs t
 checkerboards, nine wake-ups, power and power-down), about 330 minutes of one thread at the rates above (parsing, operating point and 0.26 s a
 simulated nanosecond). With all of these steps the CI of commit 5251e74 took 103 minutes (6,187 s):
 signoff/appvelt.toml about 90 minutes on eight slots with the swap file (checkerboards 21 to 31 minutes
-a run, wake-ups 9 to 11), then signoff/column.toml 13 minutes while most cores stood idle. ``make test``
-now runs the column's configuration on two slots beside the macro's; no whole CI run has timed that
-yet. Still open (signoff/pending, ci-time).
+a run, wake-ups 9 to 11), then signoff/column.toml 13 minutes while most cores stood idle. Running the column's
+configuration beside the macro's would gain only what the idle cores of the macro's last runs and
+fault runs leave (about 5 minutes by these times), since both compete for the cores before that. Still
+open (signoff/pending, ci-time).
 
 Design failures
 ---------------

@@ -183,7 +183,7 @@ packages of requirements.txt into build/venv, so `make sim` and `make test` work
 | Command | Does |
 |---|---|
 | `make sim` | maps seq and runs the checkerboard at the typical corner and 1.0 V, printing its figures |
-| `make test` | unit tests, then `signoff run` on each configuration in signoff/, side by side (signoff/column.toml on two slots), then each log and the pending list |
+| `make test` | unit tests, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make tables` | gm/ID and fan-out-of-4 tables of the kit's devices into build/tables |
 | `make netlist` | types out spice/core.sp, spice/appvelt.sp and the access benches again |
 | `make gds` | draws the write column into build/gds/column.gds (never committed) |
@@ -199,4 +199,4 @@ Figures that are not met yet, and parts that are not built yet, are listed in si
 
 ## Run time
 
-The `.ci/run` of commit 5251e74 took 103 minutes (6,187 s) on 8 cores, against a target of 35 minutes for the whole: the unit tests 2.5 minutes, signoff/appvelt.toml about 90 minutes (its spec group 5,096 s, then its fault runs 389 s) and signoff/column.toml about 13 minutes after it. `.ci/run` set up a 16 GB swap file and signoff ran eight runs at once: a whole-macro ngspice process holds 3.7 GB, most of it the kit's bin cards copied for every device instance, which it reads only while parsing, and the swap file takes those. In that run a whole-macro checkerboard took 21 to 31 minutes, a wake-up run 9 to 11 minutes. The CI of commit d1ccc6d, with six slots and no swap file, took 144 minutes. From the commit after 5251e74 on, `make test` runs signoff/column.toml on two slots of its own beside signoff/appvelt.toml, so that the column's runs fill the cores that the macro's last runs and fault runs leave idle; no whole CI run has timed that arrangement yet. Where the time goes is in doc/design_notes.rst (Simulation cost). Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
+The `.ci/run` of commit 5251e74 took 103 minutes (6,187 s) on 8 cores, against a target of 35 minutes for the whole: the unit tests 2.5 minutes, signoff/appvelt.toml about 90 minutes (its spec group 5,096 s, then its fault runs 389 s) and signoff/column.toml about 13 minutes after it. `.ci/run` set up a 16 GB swap file and signoff ran eight runs at once: a whole-macro ngspice process holds 3.7 GB, most of it the kit's bin cards copied for every device instance, which it reads only while parsing, and the swap file takes those. In that run a whole-macro checkerboard took 21 to 31 minutes, a wake-up run 9 to 11 minutes. The CI of commit d1ccc6d, with six slots and no swap file, took 144 minutes. Where the time goes is in doc/design_notes.rst (Simulation cost). Bringing the CI under 35 minutes is open (signoff/pending, ci-time).
