@@ -92,8 +92,8 @@ s) against 98 s of KLU factoring; 1,006 s in all. Cuts tried on the same deck, n
 
 Six copies of the first 300 ns run side by side took 248 to 266 s each, against 251 s for one run beside
 one other, so six runs at once do not slow each other through the memory bus. They do fill the
-machine's memory: with six whole-macro runs resident, 2.1 GB of 23.5 GB stayed available, and signoff
-starts the runs of its planted faults (the model bench, a Verilator build) beside the rows' runs. One of
+machine's memory: with six whole-macro runs resident, 2.1 GB of 23.5 GB stayed available, while a
+run of the input bench beside them holds 2.9 GB and one of read_inputs 1.9 GB. One of
 the first parallel runs was ended by the kernel's out-of-memory killer when four whole-macro runs and
 three column runs shared the machine. A run touches about 0.14 GB of its 3.7 GB once it is parsed (the
 pages referenced in 20 s of a running checkerboard); the rest is the copied bin cards. ``.ci/run``
@@ -111,7 +111,9 @@ datasheet's stretch sweeps (input holds at ff_hot, flip-flop and inverter delays
 to the datasheet's 0 ns. The model row model_wm_tail shares the ss_cold run of the model rows. Before these
 last two steps and the swap file with eight slots, the CI of commit d1ccc6d took 144 minutes on 8 cores, against 80 minutes for the same benches in the CI
 of commit 11cf0d8; with six slots a whole-macro checkerboard run took 16 to 29 minutes of one thread in
-it, against 17 minutes in the runs above. The floor is the 23 whole-macro runs that the locked rows ask for (twelve
+it, against 17 minutes in the runs above, and a CI run on this machine has 120 minutes. The likely cause
+is memory: six resident whole-macro runs and an input bench beside them reach the machine's 23.5 GB with
+no swap; that run kept no record of its memory, so the cause is inferred, not measured. The floor is the 23 whole-macro runs that the locked rows ask for (twelve
 checkerboards, nine wake-ups, power and power-down), about 330 minutes of one thread at the rates above (parsing, operating point and 0.26 s a
 simulated nanosecond). With all of these steps the CI of commit 5251e74 took 103 minutes (6,187 s):
 signoff/appvelt.toml about 90 minutes on eight slots with the swap file (checkerboards 21 to 31 minutes

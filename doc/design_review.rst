@@ -29,7 +29,8 @@ Findings
      - every per-access path (input flip-flops, READY synchroniser, wordline and boost timing, output
        stage) is made of nfet_01v8 and pfet_01v8 in ctrl and rsense; seq keeps only the power-down
        supervision at CLK/4
-     - clk2q at ss_cold and sf_cold, 0.9 and 0.8 V (rows own_clk2q, seq_clk2q); checkerboard prints
+     - clk2q at ss_cold and sf_cold, 0.9 V in CI (rows own_clk2q, seq_clk2q) and 0.8 V in make
+       characterize; checkerboard prints
        aq_gap_ns at every corner (row aq_gap); run, see below
    * - R2
      - hd flip-flops toggling on the running CLK draw 5 to 8 uA in power-down at ff_hot, 1.1 V
