@@ -100,8 +100,11 @@ pages referenced in 20 s of a running checkerboard); the rest is the copied bin 
 therefore sets up a 16 GB swap file where it can, and ``make`` gives signoff one slot for each 3.7 GB of
 memory and swap once 4 GB are set aside, and no more slots than cores: eight on this machine with the
 swap file, five without (JOBS in the Makefile). Eight copies of the first 300 ns started at once with
-the swap file took 365 to 382 s each (8 GB paged out, parsing took 170 s against 85 s), so eight slots
-carry about a third more than five.
+the swap file took 365 to 382 s each (8 GB paged out; subcircuit expansion took 170 s against 85 s),
+about 9 % more work an hour than six at once over runs this short, which are mostly parsing. Over whole
+checkerboards the gain is larger: 21 to 31 minutes a run on eight slots in the CI of commit 5251e74,
+against 18.5 to more than 21 minutes on five slots in a CI run of commit b48ad80 stopped after 25
+minutes.
 
 **CI over its 35 minutes.** Steps that cut the run time: KLU with a 1 ns step ceiling (above), a wm
 sample brought from 42 to 7.4 s of one thread (row 0 of rowdec only, the static sweep on the same
